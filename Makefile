@@ -1,0 +1,58 @@
+# melsense: build, the main job, tests and sign-off.
+#   make convert   one conversion run of the whole macro at the typical corner
+#   make test      build, unit tests, RTL bench and `signoff run` (CI calls this)
+PYTHON    ?= python3
+PDK_ROOT  ?= /opt/pdk
+export PDK_ROOT
+# Yosys's abc hangs under a long TMPDIR.
+export TMPDIR := /tmp
+HD_LIB    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CONFIG    := signoff/melsense.toml
+
+.PHONY: all build convert test pytest rtl-test signoff tables clean
+
+all: build
+
+build: build/spice/cdac_array.spice build/spice/sar_logic.spice
+
+# a run-time copy of the kit's typical Liberty, for synthesis
+build/lib/hd_tt.lib: $(HD_LIB)
+	mkdir -p $(@D) && cp $< $@
+
+build/synth/sar_logic.json: rtl/sar_logic.sv tools/synth_sar.ys build/lib/hd_tt.lib
+	mkdir -p $(@D) && yosys -q -l build/synth/yosys.log -s tools/synth_sar.ys
+
+build/spice/sar_logic.spice: build/synth/sar_logic.json tools/sar_netlist.py
+	$(PYTHON) tools/sar_netlist.py --json $< --out $@
+
+build/spice/cdac_array.spice: tools/gen_cdac_array.py
+	$(PYTHON) tools/gen_cdac_array.py --out $@
+
+# the main job: one whole-circuit run at tt (three conversions), then its summary
+convert: build
+	signoff sim $(CONFIG) temperature --corner tt > build/temperature_tt.log
+	signoff sim $(CONFIG) conversion --corner tt | tee build/conversion_tt.log
+	$(PYTHON) tools/convert_summary.py build/conversion_tt.log build/temperature_tt.log
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+rtl-test:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/sar_logic_tb tb/sar_logic_tb.sv rtl/sar_logic.sv
+	vvp -n build/rtl/sar_logic_tb | tee build/rtl/sar_logic_tb.log
+	grep -q "^[0-9]* passed, 0 failed$$" build/rtl/sar_logic_tb.log
+
+signoff: build
+	@echo "--- signoff/pending (open items):"; cat signoff/pending
+	signoff run $(CONFIG)
+
+test: build pytest rtl-test signoff
+
+# sizing tables from ngspice sweeps (gm/ID and inverter delay), into build/tables
+tables:
+	$(PYTHON) tools/gmid.py
+	$(PYTHON) tools/delay_table.py
+
+clean:
+	rm -rf build

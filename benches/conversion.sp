@@ -1,0 +1,84 @@
+* conversion: the whole melsense macro on transistors at 100 kS/s
+* Three conversions after PD release: temperature, temperature, process.
+* The deck writes conversion.txt; melsense.conversion (the bench's post) reads
+* it and prints code_err_lsb and sample_err_lsb. The deck prints power_uw, the
+* mean power from VDDA and VDDD over the second and third conversions.
+*
+* Timing: CLK period T = 833.33 ns, rising edges at (k + 0.5) T. PD falls at
+* 1.2 T; the synchroniser releases at the edge 2.5 T; conversion n samples in
+* [(2.5 + 12n) T, (3.5 + 12n) T] and shows its code with DVALID in
+* [(13.5 + 12n) T, (14.5 + 12n) T]. MODE rises at 19.75 T, before the third
+* conversion starts at 26.5 T.
+
+.include ../spice/melsense.spice
+.param tclk = {1/1.2e6}
+
+* supplies, each with its own source so that its current is measured
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+* bias: 10 uA into IBIAS from the bench's own source (with 100 MOhm of output resistance)
+VBS vbsup 0 {vdd}
+IB vbsup ibias 10u
+RIB vbsup ibias 100meg
+
+* clock, PD and MODE through real source impedance with real edges
+VCK ck0 0 pulse(0 {vddd} {0.5*tclk} 1n 1n {0.5*tclk - 1n} {tclk})
+RCK ck0 clk 200
+VPD pd0 0 pwl(0 {vdd} {1.2*tclk} {vdd} {1.2*tclk + 5n} 0)
+RPD pd0 pd 1k
+VMO mo0 0 pwl(0 0 {19.75*tclk} 0 {19.75*tclk + 5n} {vddd})
+RMO mo0 mode 1k
+
+Xdut vdda vddd 0 ibias clk pd mode d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid dmode melsense
+
+* the receiver: one kit inverter on each output
+XL0 d0 r0 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XL1 d1 r1 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XL2 d2 r2 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XL3 d3 r3 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XL4 d4 r4 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XL5 d5 r5 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XL6 d6 r6 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XL7 d7 r7 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XL8 d8 r8 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XL9 d9 r9 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XLV dvalid rv 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XLM dmode rm 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+
+.save v(clk) v(dvalid) v(dmode) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9)
+.save v(xdut.xcore.samp) v(xdut.xcore.e_l) v(xdut.xcore.e_h) v(xdut.xcore.vproc) v(xdut.xcore.tp) v(xdut.xcore.tn)
+.save i(vdda) i(vddd) v(vdda) v(vddd)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5n 32.15u
+let t0 = 14.5/1.2e6
+let t1 = 38.5/1.2e6
+meas tran ia avg i(vdda) from=$&t0 to=$&t1
+meas tran id avg i(vddd) from=$&t0 to=$&t1
+meas tran va avg v(vdda) from=$&t0 to=$&t1
+meas tran vd avg v(vddd) from=$&t0 to=$&t1
+let power_uw = -(ia*va + id*vd)*1e6
+let ivdda_ua = -ia*1e6
+let ivddd_ua = -id*1e6
+print power_uw ivdda_ua ivddd_ua
+let dout0 = v(d0)
+let dout1 = v(d1)
+let dout2 = v(d2)
+let dout3 = v(d3)
+let dout4 = v(d4)
+let dout5 = v(d5)
+let dout6 = v(d6)
+let dout7 = v(d7)
+let dout8 = v(d8)
+let dout9 = v(d9)
+let samp = v(xdut.xcore.samp)
+let e_l = v(xdut.xcore.e_l)
+let e_h = v(xdut.xcore.e_h)
+let vproc = v(xdut.xcore.vproc)
+let tp = v(xdut.xcore.tp)
+let tn = v(xdut.xcore.tn)
+wrdata conversion.txt v(clk) v(dvalid) v(dmode) dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 samp e_l e_h vproc tp tn
+.endc
+.end

@@ -1,0 +1,66 @@
+* wakeup: PD release to the first valid code, whole macro on transistors
+* PD is high from the start (the operating point is the powered-down state)
+* and falls at 2.2 T; five temperature conversions follow. The deck writes
+* wakeup.txt; melsense.wakeup (the bench's post) prints wake_us: from PD's
+* falling edge to the rising DVALID of the first code that lies within 3 LSB of
+* the settled code (mean of conversions 3 to 5) and of its own sampled ratio.
+*
+* Timing: CLK period T = 833.33 ns, rising edges at (k + 0.5) T; conversion n
+* samples in [(3.5 + 12n) T, (4.5 + 12n) T] and shows its code in
+* [(14.5 + 12n) T, (15.5 + 12n) T]; the fifth ends at 63.5 T = 52.9 us.
+
+.include ../spice/melsense.spice
+.param tclk = {1/1.2e6}
+
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+* bias: 10 uA into IBIAS from the bench's own source (100 MOhm output resistance)
+VBS vbsup 0 {vdd}
+IB vbsup ibias 10u
+RIB vbsup ibias 100meg
+
+VCK ck0 0 pulse(0 {vddd} {0.5*tclk} 1n 1n {0.5*tclk - 1n} {tclk})
+RCK ck0 clk 200
+VPD pd0 0 pwl(0 {vdd} {2.2*tclk} {vdd} {2.2*tclk + 5n} 0)
+RPD pd0 pd 1k
+VMO mode 0 0
+
+Xdut vdda vddd 0 ibias clk pd mode d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid dmode melsense
+
+XL0 d0 r0 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XL1 d1 r1 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XL2 d2 r2 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XL3 d3 r3 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XL4 d4 r4 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XL5 d5 r5 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XL6 d6 r6 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XL7 d7 r7 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XL8 d8 r8 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XL9 d9 r9 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XLV dvalid rv 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XLM dmode rm 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+
+.save v(clk) v(pd) v(dvalid) v(dmode) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9)
+.save v(xdut.xcore.samp) v(xdut.xcore.e_l) v(xdut.xcore.e_h) v(xdut.xcore.vproc)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5n 53.0u
+let dout0 = v(d0)
+let dout1 = v(d1)
+let dout2 = v(d2)
+let dout3 = v(d3)
+let dout4 = v(d4)
+let dout5 = v(d5)
+let dout6 = v(d6)
+let dout7 = v(d7)
+let dout8 = v(d8)
+let dout9 = v(d9)
+let samp = v(xdut.xcore.samp)
+let e_l = v(xdut.xcore.e_l)
+let e_h = v(xdut.xcore.e_h)
+let vproc = v(xdut.xcore.vproc)
+wrdata wakeup.txt v(clk) v(pd) v(dvalid) v(dmode) dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 samp e_l e_h vproc
+.endc
+.end

@@ -1,0 +1,98 @@
+"""Two-point temperature trim of the front-end ratio, and its errors.
+
+The reading is a straight line in the ratio mu:  T = A*mu + B.
+
+Trimmed:   A and B from the die's own mu at the two trim temperatures
+           (1.67 and 88.33 C); the error at each temperature of the sweep is
+           (A*mu + B) - T, and err_trim is the largest |error|.
+Untrimmed: one fixed line for every die, through the nominal hand model's
+           mu at the ends of the range: mu(VBE, dVBE) with VBE = 0.82 V,
+           dVBE = 37.5 mV at -20 C and VBE = 0.59 V, dVBE = 57.5 mV at 110 C
+           (the hand evaluation of the model card in the architecture's
+           principle); err_raw is the largest |error| against that line.
+
+Sweeps are {temperature in C: mu}. A sweep that lacks a temperature, holds a
+value that is not a finite number, or gives equal mu at the two trim points
+raises TrimError.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from typing import Mapping
+
+from melsense import ratio
+
+SWEEP = (-20.0, 1.67, 23.33, 45.0, 66.67, 88.33, 110.0)
+TRIM_AT = (1.67, 88.33)
+HAND_ENDS = {-20.0: (0.82, 0.0375), 110.0: (0.59, 0.0575)}   # T: (VBE, dVBE) of the hand model
+TOL_C = 0.005                                                # temperatures match within this
+
+
+class TrimError(ValueError):
+    """A sweep that can't be trimmed or judged."""
+
+
+@dataclass(frozen=True)
+class Line:
+    """T = a*mu + b."""
+    a: float
+    b: float
+
+    def __call__(self, mu: float) -> float:
+        return self.a * mu + self.b
+
+
+def _finite(value: object, what: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise TrimError(f"{what} = {value!r} is not a finite number")
+    return float(value)
+
+
+def _mu_at(sweep: Mapping[float, float], temp: float) -> float:
+    found = [mu for t, mu in sweep.items() if abs(_finite(t, "temperature") - temp) <= TOL_C]
+    if len(found) != 1:
+        raise TrimError(f"the sweep has {len(found)} points at {temp} C, not one")
+    return _finite(found[0], f"mu at {temp} C")
+
+
+def through(p: tuple[float, float], q: tuple[float, float]) -> Line:
+    """The line through two (mu, T) points."""
+    (mu1, t1), (mu2, t2) = p, q
+    if mu1 == mu2:
+        raise TrimError(f"equal mu {mu1:.6g} at {t1} and {t2} C: no line")
+    a = (t2 - t1) / (mu2 - mu1)
+    return Line(a, t1 - a * mu1)
+
+
+def two_point(sweep: Mapping[float, float], at: tuple[float, float] = TRIM_AT) -> Line:
+    """The trim line through the sweep's own points at the two trim temperatures."""
+    t1, t2 = at
+    return through((_mu_at(sweep, t1), t1), (_mu_at(sweep, t2), t2))
+
+
+def hand_line() -> Line:
+    """The fixed untrimmed line through the hand model's mu at -20 and 110 C."""
+    (t1, n1), (t2, n2) = HAND_ENDS.items()
+    return through((ratio.mu(*n1), t1), (ratio.mu(*n2), t2))
+
+
+def errors(sweep: Mapping[float, float], line: Line, temps: tuple[float, ...] = SWEEP) -> dict[float, float]:
+    """{T: line(mu) - T} at every temperature of the sweep; each one must be there."""
+    return {t: line(_mu_at(sweep, t)) - t for t in temps}
+
+
+def worst(errs: Mapping[float, float]) -> float:
+    """The largest |error|."""
+    if not errs:
+        raise TrimError("no errors to judge")
+    return max(abs(_finite(e, f"error at {t} C")) for t, e in errs.items())
+
+
+def err_trim(sweep: Mapping[float, float], temps: tuple[float, ...] = SWEEP) -> float:
+    return worst(errors(sweep, two_point(sweep), temps))
+
+
+def err_raw(sweep: Mapping[float, float], temps: tuple[float, ...] = SWEEP) -> float:
+    return worst(errors(sweep, hand_line(), temps))
