@@ -18,6 +18,12 @@ comparator noise: input-referred noise of the preamp, an estimate from .noise
 * offset of about the same size that stays constant through one conversion.
 * Also printed: f3db_mhz, the -3 dB frequency of v(OUTP,OUTN)/v(VIP) (.ac),
 * and noise_gain_db, the gain at 10 kHz.
+* Over the plan's 35 uV: 42.9 uV at tt, 40.3 ss_cold, 49.4 ff_hot (this
+* bench, schematic, no mismatch). Stage 1's NMOS loads give ~60 % of the
+* output noise power, its input pair ~30 %, the 2 kOhm sources here ~11 %.
+* Longer or larger loads, or a narrower band, cut it to 32-38 uV at tt but
+* slow the recovery from a full-scale trial, which already sets the limit
+* (see the note on the noise over target); left as it is.
 
 VDDA vdda 0 {vdd}
 VSS vss 0 0

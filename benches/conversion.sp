@@ -32,22 +32,26 @@ RMO mo0 mode 1k
 Xdut vdda vddd 0 ibias clk pd mode d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid dmode melsense
 
 * the receiver: one kit inverter on each output
-XL0 d0 r0 0 0 vddd vddd sky130_fd_sc_hd__inv_1
-XL1 d1 r1 0 0 vddd vddd sky130_fd_sc_hd__inv_1
-XL2 d2 r2 0 0 vddd vddd sky130_fd_sc_hd__inv_1
-XL3 d3 r3 0 0 vddd vddd sky130_fd_sc_hd__inv_1
-XL4 d4 r4 0 0 vddd vddd sky130_fd_sc_hd__inv_1
-XL5 d5 r5 0 0 vddd vddd sky130_fd_sc_hd__inv_1
-XL6 d6 r6 0 0 vddd vddd sky130_fd_sc_hd__inv_1
-XL7 d7 r7 0 0 vddd vddd sky130_fd_sc_hd__inv_1
-XL8 d8 r8 0 0 vddd vddd sky130_fd_sc_hd__inv_1
-XL9 d9 r9 0 0 vddd vddd sky130_fd_sc_hd__inv_1
-XLV dvalid rv 0 0 vddd vddd sky130_fd_sc_hd__inv_1
-XLM dmode rm 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XL0 d0 0 0 vddd vddd r0 sky130_fd_sc_hd__inv_1
+XL1 d1 0 0 vddd vddd r1 sky130_fd_sc_hd__inv_1
+XL2 d2 0 0 vddd vddd r2 sky130_fd_sc_hd__inv_1
+XL3 d3 0 0 vddd vddd r3 sky130_fd_sc_hd__inv_1
+XL4 d4 0 0 vddd vddd r4 sky130_fd_sc_hd__inv_1
+XL5 d5 0 0 vddd vddd r5 sky130_fd_sc_hd__inv_1
+XL6 d6 0 0 vddd vddd r6 sky130_fd_sc_hd__inv_1
+XL7 d7 0 0 vddd vddd r7 sky130_fd_sc_hd__inv_1
+XL8 d8 0 0 vddd vddd r8 sky130_fd_sc_hd__inv_1
+XL9 d9 0 0 vddd vddd r9 sky130_fd_sc_hd__inv_1
+XLV dvalid 0 0 vddd vddd rv sky130_fd_sc_hd__inv_1
+XLM dmode 0 0 vddd vddd rm sky130_fd_sc_hd__inv_1
 
 .save v(clk) v(dvalid) v(dmode) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9)
 .save v(xdut.xcore.samp) v(xdut.xcore.e_l) v(xdut.xcore.e_h) v(xdut.xcore.vproc) v(xdut.xcore.tp) v(xdut.xcore.tn)
 .save i(vdda) i(vddd) v(vdda) v(vddd)
+
+* KLU, the sparse solver: the whole macro's operating point then converges by
+* Newton steps (the default solver fell back to gmin stepping, ~1700 iterations).
+.options klu
 
 .control
 set wr_singlescale

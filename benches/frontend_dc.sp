@@ -2,7 +2,9 @@ frontend_dc: frontend operating point, power-down, wake-up and DAC-kick settling
 * Block bench of the frontend (no row of its own). One transient:
 *   0-3 us    PD = 1: VDDA current of the frontend (ipd_ua) and the IBIAS pin (ibias_pd_v)
 *   3 us      PD falls: wake settling time (wake_us) of E_L, E_H - E_L and VPROC
-*   9-10 us   operating point: e_l, e_h, dvbe_mv, vproc, ibias_v, ivdda_ua, mirror margins
+*   9-10 us   operating point: e_l, e_h, dvbe_mv, vproc, ibias_v, ivdda_ua, mirror margins,
+*             branch currents at 10 us: pnp emitters i_el_ua, i_eh_ua (ratio i_ratio, 5 by
+*             unit count), sense diode i_vproc_ua (drain current of its cascode)
 *   10-16 us  DAC kicks on E_L / E_H, each read 400 ns after it against its settled value
 * Loads: 7.5 pF fixed on E_H plus a 7.2 pF MSB-like MIM switched between E_H and E_L
 * (sample state: 14.7 pF on E_H), 1 pF on E_L, a 0.45 pF VBE-bit-like MIM switched
@@ -65,6 +67,8 @@ XSVS BV9 0 vs vsb bench_tg
 + @m.xdut.xmph1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmphc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xdut.xmpp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmppc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
++ @q.xdut.xql.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] @q.xdut.xqh.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie]
++ @m.xdut.xmppc.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * tolerances well below the 10 uV read on E_H - E_L
 .options reltol=1e-5 vntol=1e-8
@@ -87,6 +91,15 @@ let dvbe_mv = (op_eh - op_el)*1e3
 let ivdda_ua = -ia*1e6
 let iibp_ua = -ip*1e6
 print dvbe_mv ivdda_ua iibp_ua
+* branch currents (emitter currents of the pnp pair; sense branch from its cascode)
+meas tran ie_l find @q.xdut.xql.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] at=10u
+meas tran ie_h find @q.xdut.xqh.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] at=10u
+meas tran id_p find @m.xdut.xmppc.msky130_fd_pr__pfet_01v8_lvt[id] at=10u
+let i_el_ua = abs(ie_l)*1e6
+let i_eh_ua = abs(ie_h)*1e6
+let i_ratio = abs(ie_h/ie_l)
+let i_vproc_ua = abs(id_p)*1e6
+print i_el_ua i_eh_ua i_ratio i_vproc_ua
 * operating-point figures e_l, e_h, vproc are printed at the end
 * mirror margins: VSD - vdsat of the mirror device and of its cascode, per branch
 meas tran vdda_v find v(VDDA) at=10u

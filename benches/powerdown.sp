@@ -29,10 +29,14 @@ VMO mo0 0 pulse(0 {vddd} {3*tclk} 5n 5n {6*tclk} {12*tclk})
 RMO mo0 mode 1k
 
 Xdut vfe vsw vpa vsa vddd 0 ibias clk pd mode d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid dmode melsense_core
-XL0 d0 r0 0 0 vddd vddd sky130_fd_sc_hd__inv_1
-XLV dvalid rv 0 0 vddd vddd sky130_fd_sc_hd__inv_1
+XL0 d0 0 0 vddd vddd r0 sky130_fd_sc_hd__inv_1
+XLV dvalid 0 0 vddd vddd rv sky130_fd_sc_hd__inv_1
 
 .save i(vfe) i(vsw) i(vpa) i(vsa) i(vddd) v(ibias)
+
+* KLU, the sparse solver: the whole macro's operating point then converges by
+* Newton steps (the default solver fell back to gmin stepping, ~1700 iterations).
+.options klu
 
 .control
 tran 2n 6u

@@ -26,6 +26,13 @@ preamp gain: gain, settling, decisions, overload recovery and power-down current
 *                 before) + kick_err, solved from the strobes of trials 0
 *                 and 2 (two signal levels); kick_in_uv = kick_err_uv / gain,
 *                 the kick's differential error at the input.
+*   overload      ovl2_err_uv, ovl4_err_uv: v(OUTP,OUTN) 0.5 ns before the
+*                 strobes of trials 2 and 4 referred to the input through
+*                 the gain, less the +100 / -100 uV applied: what the -50 /
+*                 +50 mV trial before left (slow recovery, or charge lost
+*                 from the storage while a stage clipped). A smaller input
+*                 after a full-scale move is decided right while it exceeds
+*                 this error.
 *   trial 6       CLKC stopped; a 0.2 mV step (+/-0.1 mV): gain_db from the
 *                 output change 2 us later; settle_pct, the part of it
 *                 reached 410 ns after the step (at the strobe); tau_ns from
@@ -150,6 +157,8 @@ meas tran vp_b find v(outp) at=2.2496u
 meas tran vn_b find v(outn) at=2.2496u
 meas tran vp_k find v(outp) at=2.2504u
 meas tran vn_k find v(outn) at=2.2504u
+meas tran vp_b4 find v(outp) at=5.58293u
+meas tran vn_b4 find v(outn) at=5.58293u
 meas tran vp_b2 find v(outp) at=3.91626u
 meas tran vn_b2 find v(outn) at=3.91626u
 meas tran vp_k2 find v(outp) at=3.91706u
@@ -163,6 +172,8 @@ let kick_atten = (dk2-dk0)/(db2-db0)
 let kick_err_uv = 1e6*(dk0-kick_atten*db0)
 let kick_in_uv = kick_err_uv/gain
 let sig_lat_mv = 1e3*db0
+let ovl2_err_uv = 1e6*db2/gain - 100
+let ovl4_err_uv = 1e6*(vp_b4-vn_b4)/gain + 100
 echo "gain_db = $&gain_db"
 echo "settle_pct = $&settle_pct"
 echo "tau_ns = $&tau_ns"
@@ -177,6 +188,8 @@ echo "kick_cm_mv = $&kick_cm_mv"
 echo "kick_atten = $&kick_atten"
 echo "kick_err_uv = $&kick_err_uv"
 echo "kick_in_uv = $&kick_in_uv"
+echo "ovl2_err_uv = $&ovl2_err_uv"
+echo "ovl4_err_uv = $&ovl4_err_uv"
 echo "i_pd_na = $&i_pd_na"
 echo "i_vdda_ua = $&i_vdda_ua"
 echo "i_vdda_cmp_ua = $&i_vdda_cmp_ua"

@@ -1,24 +1,27 @@
 """Process bench: the process path at the slow, typical and fast process, 27 C.
 
-Command bench (run at tt). It reads $SIGNOFF_HEADER, which writes out the kit's
-model section, and makes three headers from it by swapping the process in the
-file names that carry it (continuous/parameters_fet_<p>.spice, corners/<p>.spice,
-corners/<p>/...), the supply (.param vdd and vddd: 1.62 / 1.8 / 1.98 V) and the
-temperature (27 C); a swap that finds nothing stops the bench. Three corners are
-three dies: with a mismatch seed s ($SIGNOFF_SEED set, the header then loads the
-mismatch section) the dies get the seeds 3s, 3s+1 and 3s+2 on the .option seed
-line; without one, the header's seed stays.
+Command bench (its row runs at tt). Three dies, one ngspice run each. The bench
+reads $SIGNOFF_HEADER, which writes out the kit's model section, and makes a
+header per die by swapping the process in the file names that carry it
+(continuous/parameters_fet_<p>.spice, corners/<p>.spice, corners/<p>/...), the
+supply (.param vdd and vddd: 1.62 / 1.8 / 1.98 V) and the temperature (27 C); a
+swap that finds nothing stops the bench. The three dies are three mismatch
+draws: with a sample seed s ($SIGNOFF_SEED set, the header then loads the
+kit's mismatch terms) the dies get the seeds 3s, 3s+1 and 3s+2, so no two
+dies of any sample share a draw; without one (--samples 0) there is no
+mismatch and the header's seed stays.
 
-Each die is one deck (.include of its header and of $SIGNOFF_NETLIST): the
-frontend loaded by cdac_switches in the clock-0 state of a process conversion
-(SAMP = 1, H = 0, VL = 0, VP[9:4] = 1, PD = 0) and by the array's capacitance;
-the nodes are read from the DC operating point (the load deck of the
-temperature bench).
+Each die's deck .includes its header and $SIGNOFF_NETLIST: the frontend loaded
+by cdac_switches held in clock 0 of a process conversion (architecture, sample
+state: SAMP = 1, delta-VBE bank H = 0 so every BH on E_L, VBE bank bits 9..4
+on VPROC (VP = 1), bits 3..0 on VSS (VL = 0), PD = 0), the deck of the
+temperature bench at one temperature. Nodes from the DC operating point.
 
 Figures: code_ss, code_tt, code_ff (floor(1023*(63/63.9375)*VPROC/VREF),
-VREF = VBE + 16*dVBE, each die against its own reference), vproc_ss/tt/ff, and
-gap_codes = min(code_ss - code_tt, code_tt - code_ff), negative when the order
-is wrong. Exits non-zero when a simulation fails or a value is missing.
+VREF = VBE + 16*dVBE, each die against its own reference), vproc_ss/tt/ff,
+vref_ss/tt/ff, and gap_codes = min(code_ss - code_tt, code_tt - code_ff),
+negative when the order is wrong. Exits non-zero when a simulation fails or a
+value is missing.
 """
 
 from __future__ import annotations
@@ -26,15 +29,16 @@ from __future__ import annotations
 import os
 import re
 import sys
+import subprocess
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from temperature import BenchError, env, load_deck, need, run  # noqa: E402
+from temperature import BenchError, env, load_deck, run  # noqa: E402
 from melsense import ratio  # noqa: E402
 
 DIES = (("ss", 1.62), ("tt", 1.8), ("ff", 1.98))
-TEMP = 27
+TEMP = 27.0
 
 
 def swap(text: str, process: str, new: str, vdd: float, seed: int | None) -> str:
@@ -44,7 +48,7 @@ def swap(text: str, process: str, new: str, vdd: float, seed: int | None) -> str
         (rf"corners/{process}\.spice", f"corners/{new}.spice"),
         (rf"corners/{process}/", f"corners/{new}/"),
         (r"(?m)^\.param vdd=\S+", f".param vdd={vdd}"),
-        (r"(?m)^\.temp \S+", f".temp {TEMP}"),
+        (r"(?m)^\.temp \S+", f".temp {TEMP:g}"),
     ]
     if seed is not None:
         rules.append((r"(?m)^(\.option.*\bseed=)\d+", rf"\g<1>{seed}"))
@@ -61,19 +65,20 @@ def main() -> int:
     text = header.read_text()
     seed_text = os.environ.get("SIGNOFF_SEED", "")
     base = int(seed_text) if seed_text else None
-    reads = "print v(E_L) v(E_H) v(VPROC)"
-    code, vproc = {}, {}
+    code, vproc, vref = {}, {}, {}
     for k, (new, vdd) in enumerate(DIES):
         die_header = folder / f"header_{new}.spice"
         die_header.write_text(swap(text, process, new, vdd, None if base is None else 3 * base + k))
         name = f"process_{new}"
-        values = run(load_deck(f"* {name}", str(die_header), netlist, TEMP, samp=1, h=0, vl=0, vp=1, reads=reads),
-                     name, folder)
-        vbe = need(values, "v(e_l)", name)
-        vproc[new] = need(values, "v(vproc)", name)
-        code[new] = ratio.process_code(vproc[new], vbe, need(values, "v(e_h)", name) - vbe)
+        (point,) = run(load_deck(f"* {name}", str(die_header), netlist, (TEMP,), samp=1, h=0, vl=0, vp=1),
+                       name, folder, (TEMP,))
+        vbe, dvbe = point["v(e_l)"], point["v(e_h)"] - point["v(e_l)"]
+        vproc[new] = point["v(vproc)"]
+        vref[new] = ratio.vref(vbe, dvbe)
+        code[new] = ratio.process_code(vproc[new], vbe, dvbe)
     for new, _ in DIES:
         print(f"vproc_{new} = {vproc[new]:.6f}")
+        print(f"vref_{new} = {vref[new]:.6f}")
         print(f"code_{new} = {code[new]}")
     print(f"gap_codes = {min(code['ss'] - code['tt'], code['tt'] - code['ff'])}")
     return 0
@@ -82,6 +87,6 @@ def main() -> int:
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, ratio.RatioError, OSError) as error:
+    except (BenchError, ratio.RatioError, OSError, subprocess.TimeoutExpired) as error:
         print(f"process bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -19,7 +19,8 @@ release: cdac_switches release ordering, break-before-make, rail wake-up
 * beginning to conduct), gap_az_break_ns (AZ 50 % fall to the first old-path
 * gate of BH9 or BV9 leaving its rail by 10 %), delay_total_ns (SAMP input 50 %
 * fall to the last new path of BH9 and BV9 fully on, 10/90 %), bbm_ns (MSB, BH9:
-* old path off to new path beginning to conduct), rail_wake_ns (PD 50 % fall to
+* old path off to new path beginning to conduct), bbm_bv_ns (the same for BV9:
+* VSS -> E_L in event 1, VPROC -> E_L in event 2), rail_wake_ns (PD 50 % fall to
 * the driver rail at 90 % of VDDA), ivdda_pd_na (VDDA current in PD, 0.3-0.45 us),
 * plate_pd_mv (largest |V| of BH9, BH8, BV9 in PD).
 
@@ -159,6 +160,11 @@ meas tran f2hn when ghn=0.9 rise=1 td=3.4u
 meas tran f2ep when gep=0.1 fall=1 td=3.4u
 meas tran f2en when gen=0.9 rise=1 td=3.4u
 
+* BV9: old VSS path (event 1) and VPROC path (event 2) fully off
+meas tran o1sn when gsn=0.1 fall=1 td=1.4u
+meas tran o2pn when gpn=0.1 fall=1 td=3.4u
+meas tran o2pp when gpp=0.9 rise=1 td=3.4u
+
 let gap_rst_az_ns = min(a1 - r1, a2 - r2) * 1e9
 let make1 = min(min(m1lp, m1ln), min(m1ep, m1en))
 let make2 = min(min(m2hp, m2hn), min(m2ep, m2en))
@@ -168,6 +174,7 @@ let on1 = max(max(f1lp, f1ln), max(f1ep, f1en))
 let on2 = max(max(f2hp, f2hn), max(f2ep, f2en))
 let delay_total_ns = max(on1 - s1, on2 - s2) * 1e9
 let bbm_ns = min(min(m1lp, m1ln) - max(o1hn, o1hp), min(m2hp, m2hn) - max(o2ln, o2lp)) * 1e9
-print gap_rst_az_ns gap_az_plate_ns gap_az_break_ns delay_total_ns bbm_ns rail_wake_ns ivdda_pd_na plate_pd_mv
+let bbm_bv_ns = min(min(m1ep, m1en) - o1sn, min(m2ep, m2en) - max(o2pn, o2pp)) * 1e9
+print gap_rst_az_ns gap_az_plate_ns gap_az_break_ns delay_total_ns bbm_ns bbm_bv_ns rail_wake_ns ivdda_pd_na plate_pd_mv
 .endc
 .end

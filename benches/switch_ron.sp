@@ -3,9 +3,10 @@ switch_ron: cdac_switches on-resistance, MSB settling and leakage
 * x1 (slow ramp): E_L, E_H, VPROC all at the node voltage vx, ramped 0 ->
 *   1.1 V at 0.2 V/us (quasi-static: ~0.1 pF on a plate carries 20 nA, 0.2 %
 *   of the test current); H9 = 1 (BH9 on E_H), VL9 = 1 (BV9 on E_L), VP8 = 1
-*   (BV8 on VPROC); a test current is drawn from each of those plates and
-*   R_on = port-to-plate drop / current. (A DC sweep of the whole block needed
-*   gmin stepping at every point and was dropped.)
+*   (BV8 on VPROC), H0 = 0 (BH0, a minimum delta-VBE cell, on E_L); a test
+*   current is drawn from each of those plates and R_on = port-to-plate drop /
+*   current. (A DC sweep of the whole block needed gmin stepping at every
+*   point and was dropped.)
 *   TP and S held at +50 mV, TN at 0 V by sources: their currents give the
 *   reset leakage that the comparator sees (TP against TN).
 * x2 (transient): E_L, E_H from kit pnps (pnp_05v5_W3p40L3p40, collector and
@@ -17,11 +18,13 @@ switch_ron: cdac_switches on-resistance, MSB settling and leakage
 *   (sc_hd flop outputs). States: A temperature sample, B process sample,
 *   C trial with every BH on E_L and every BV on E_L (most off switches from
 *   E_L to VSS); then H9 1 -> 0 -> 1 for the MSB settling.
-* Prints: ron_msb_0p9_kohm, ron_msb_max_kohm (0.5..1.0 V), ron_bv9_el_max_kohm
-* (0.55..0.85 V), ron_bv8_vproc_max_kohm (0.45..0.8 V), settle_msb_ns (H9 input
-* edge to |BH9 - final| < 17 uV, final = 833 ns after the edge; worse of the
-* two directions), el_leak_na (largest of A, B, C), vproc_leak_na (A, C),
-* rst_leak_pa (TP reset at 50 mV minus TN reset at 0 V).
+* Prints: R_on against node voltage, ron_<cell>_<node mV>_kohm at 300, 500,
+* 700, 900 and 1100 mV for msb (BH9 on E_H), bhmin (BH0 on E_L), bv9 (BV9 on
+* E_L) and bv8 (BV8 on VPROC); ron_msb_0p9_kohm, ron_msb_max_kohm (0.5..1.0 V),
+* ron_bv9_el_max_kohm (0.55..0.85 V), ron_bv8_vproc_max_kohm (0.45..0.8 V),
+* settle_msb_ns (H9 input edge to |BH9 - final| < 17 uV, final = 833 ns after
+* the edge; worse of the two directions), el_leak_na (largest of A, B, C),
+* vproc_leak_na (A, C), rst_leak_pa (TP reset at 50 mV minus TN reset at 0 V).
 
 .option method=gear
 vdda vdda 0 {vdd}
@@ -40,6 +43,7 @@ x1 vdda 0 lo1 el1 eh1 ep1 lo1 lo1 lo1 lo1 lo1 lo1 lo1 lo1 lo1 lo1 hi1
 itst9 bh1_9 0 10u
 itstv9 bv1_9 0 1u
 itstp8 bv1_8 0 0.5u
+itst0 bh1_0 0 0.5u
 vtp1 tp1 0 50m
 vtn1 tn1 0 0
 vs1 s1 0 50m
@@ -132,13 +136,35 @@ xctn tn2 0 sky130_fd_pr__cap_mim_m3_1 w=82 l=82
 xcaz az2 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 .control
-save v(ex) v(el1) v(eh1) v(ep1) v(bh1_9) v(bv1_9) v(bv1_8) i(vtp1) i(vtn1)
+save v(ex) v(el1) v(eh1) v(ep1) v(bh1_9) v(bh1_0) v(bv1_9) v(bv1_8) i(vtp1) i(vtn1)
 + v(bh2_9) i(vsel) i(vsep)
 tran 1n 6.4u
 * on-resistance: vx = 0.2 V/us * (t - 0.2 us)
 let rbh = (v(eh1) - v(bh1_9)) / 10e-6 / 1000
 let rbv = (v(el1) - v(bv1_9)) / 1e-6 / 1000
 let rbp = (v(ep1) - v(bv1_8)) / 0.5e-6 / 1000
+let rb0 = (v(el1) - v(bh1_0)) / 0.5e-6 / 1000
+* against node voltage: 300, 500, 700, 900, 1100 mV at 1.7, 2.7, 3.7, 4.7, 5.7 us
+meas tran ron_msb_300_kohm find rbh at=1.7u
+meas tran ron_msb_500_kohm find rbh at=2.7u
+meas tran ron_msb_700_kohm find rbh at=3.7u
+meas tran ron_msb_900_kohm find rbh at=4.7u
+meas tran ron_msb_1100_kohm find rbh at=5.7u
+meas tran ron_bhmin_300_kohm find rb0 at=1.7u
+meas tran ron_bhmin_500_kohm find rb0 at=2.7u
+meas tran ron_bhmin_700_kohm find rb0 at=3.7u
+meas tran ron_bhmin_900_kohm find rb0 at=4.7u
+meas tran ron_bhmin_1100_kohm find rb0 at=5.7u
+meas tran ron_bv9_300_kohm find rbv at=1.7u
+meas tran ron_bv9_500_kohm find rbv at=2.7u
+meas tran ron_bv9_700_kohm find rbv at=3.7u
+meas tran ron_bv9_900_kohm find rbv at=4.7u
+meas tran ron_bv9_1100_kohm find rbv at=5.7u
+meas tran ron_bv8_300_kohm find rbp at=1.7u
+meas tran ron_bv8_500_kohm find rbp at=2.7u
+meas tran ron_bv8_700_kohm find rbp at=3.7u
+meas tran ron_bv8_900_kohm find rbp at=4.7u
+meas tran ron_bv8_1100_kohm find rbp at=5.7u
 meas tran ron_msb_0p9_kohm find rbh at=4.7u
 meas tran ron_msb_max_kohm max rbh from=2.7u to=5.2u
 meas tran ron_bv9_el_max_kohm max rbv from=2.95u to=4.45u

@@ -1,8 +1,15 @@
 """Two-point temperature trim of the front-end ratio, and its errors.
 
-The reading is a straight line in the ratio mu:  T = A*mu + B.
+The reading is a straight line in the ratio mu (the code over 1023):
 
-Trimmed:   A and B from the die's own mu at the two trim temperatures
+    T = A*mu + B        (T in C; A in C per unit of mu, B in C)
+
+so a code D reads T = A*D/1023 + B. The temperature bench prints A and B as
+trim_a and trim_b.
+
+Sweep:     the seven temperatures of the specification, -20 to 110 C in six
+           equal steps of 130/6 C (-20, 1.67, 23.33, 45, 66.67, 88.33, 110).
+Trimmed:   A and B from the die's own mu at the second and sixth of them
            (1.67 and 88.33 C); the error at each temperature of the sweep is
            (A*mu + B) - T, and err_trim is the largest |error|.
 Untrimmed: one fixed line for every die, through the nominal hand model's
@@ -24,8 +31,9 @@ from typing import Mapping
 
 from melsense import ratio
 
-SWEEP = (-20.0, 1.67, 23.33, 45.0, 66.67, 88.33, 110.0)
-TRIM_AT = (1.67, 88.33)
+T_MIN, T_MAX, STEPS = -20.0, 110.0, 6
+SWEEP = tuple(T_MIN + k * (T_MAX - T_MIN) / STEPS for k in range(STEPS + 1))
+TRIM_AT = (SWEEP[1], SWEEP[5])                               # 1.67 and 88.33 C
 HAND_ENDS = {-20.0: (0.82, 0.0375), 110.0: (0.59, 0.0575)}   # T: (VBE, dVBE) of the hand model
 TOL_C = 0.005                                                # temperatures match within this
 
@@ -53,15 +61,15 @@ def _finite(value: object, what: str) -> float:
 def _mu_at(sweep: Mapping[float, float], temp: float) -> float:
     found = [mu for t, mu in sweep.items() if abs(_finite(t, "temperature") - temp) <= TOL_C]
     if len(found) != 1:
-        raise TrimError(f"the sweep has {len(found)} points at {temp} C, not one")
-    return _finite(found[0], f"mu at {temp} C")
+        raise TrimError(f"the sweep has {len(found)} points at {temp:.4g} C, not one")
+    return _finite(found[0], f"mu at {temp:.4g} C")
 
 
 def through(p: tuple[float, float], q: tuple[float, float]) -> Line:
     """The line through two (mu, T) points."""
     (mu1, t1), (mu2, t2) = p, q
     if mu1 == mu2:
-        raise TrimError(f"equal mu {mu1:.6g} at {t1} and {t2} C: no line")
+        raise TrimError(f"equal mu {mu1:.6g} at {t1:.4g} and {t2:.4g} C: no line")
     a = (t2 - t1) / (mu2 - mu1)
     return Line(a, t1 - a * mu1)
 
@@ -96,3 +104,9 @@ def err_trim(sweep: Mapping[float, float], temps: tuple[float, ...] = SWEEP) -> 
 
 def err_raw(sweep: Mapping[float, float], temps: tuple[float, ...] = SWEEP) -> float:
     return worst(errors(sweep, hand_line(), temps))
+
+
+def tag(temp: float) -> str:
+    """The name suffix of a temperature in printed figures: -20 -> m20, 1.667 -> 1p67, 45 -> 45."""
+    text = f"{temp:.2f}".rstrip("0").rstrip(".")
+    return text.replace("-", "m").replace(".", "p")

@@ -1,10 +1,8 @@
 * cdac_switches: bottom-plate switches of the melsense charge-redistribution DAC,
 * one break-before-make generator a bit, ordered release of the sample phase,
 * TP/TN/S resets to VSS and the power-down header of the driver rail.
-* Hand-written. Sizes: reasons beside the devices. "table" = the delay table
-* that tools/delay_table.py writes (build/tables/delay_<corner>.csv); "Ron"
-* figures are from a DC sweep of single kit devices (W = 1 um, 5 mV across),
-* per um of width.
+* Hand-written with literal sizes: no parameters, no expressions, one
+* subcircuit per size class. 684 MOS and one MIM.
 *
 * Rails. VDDA: the few gates that must hold in power-down (PD buffer, reset and
 * AZ drivers), with hvt PMOS against leakage. VR: the driver rail, behind one
@@ -12,194 +10,372 @@
 * break-before-make generator and switch driver runs on it. All n-wells are on
 * VDDA, so no well follows the gated rail down.
 *
-* Release (design review R6). SAMP falls at the edge that starts trial 1:
-*   RST (gate of the TP/TN/S resets) falls one NOR + one inverter later;
-*   AZ falls after one delay pair (csw_dly) more;
-*   every bottom-plate control (H, VL, VP) passes through three delay pairs
-*   before its break-before-make generator, so the first switch to close does
-*   so >= 3 ns after AZ falls. All lines are delayed at every edge (1.2 MHz
-*   clock: the ~10-20 ns lost of an 833 ns trial is small).
-* Power-down: PD = 1 turns the header off, holds RST = 1 (TP, TN, S on VSS) and
+* Release (design review R6). SAMP and the plate controls change at the same
+* clock edge (all from sc_hd flops):
+*   RST (gate of the TP/TN/S resets) falls one NOR + one inverter after SAMP;
+*   AZ falls after one short delay pair (csw_dla, L = 2.5) more;
+*   every plate control (H, VL, VP) passes through one long delay pair
+*   (csw_dlp, L = 5) before its break-before-make gates, so the old path
+*   breaks and the new one makes after AZ has fallen.
+* Both pairs are the same circuit (two directly cascaded low-Vt long-L
+* inverters, the first loaded by the gate of the second), so their corner
+* and temperature spreads track; only L differs. Pair delay, input 50 % to a
+* restoring inverter's 50 % (pair table, tools/delay_table.py --table pair,
+* schematic, Wn 0.42, Wp 1.26; rising / falling input edge, ns):
+*   L 5:    tt 8.12 / 9.41, ss_cold 9.10 / 11.09, ff_hot 8.41 / 8.95
+*   L 2.5:  tt 2.62 / 3.07, ss_cold 2.98 / 3.67, ff_hot 2.60 / 2.81
+* Release bench (schematic, tt / ss_cold / ff_hot): RST to AZ 2.66 / 3.14 /
+* 2.54 ns, AZ to the first plate switch conducting 5.66 / 6.30 / 5.58 ns,
+* SAMP to the last new path fully on 10.5 / 12.9 / 9.9 ns.
+* The plate lines are delayed at every edge (1.2 MHz clock: ~10 ns of an
+* 833 ns trial).
+*
+* Break-before-make: each path's PMOS gate is a NAND of its request and of
+* "every other path's NMOS gate is low", read through one feedback inverter
+* (csw_ifb) whose threshold sits low (strong NMOS, weak long-L PMOS) and whose
+* output rises slowly; the NMOS gate is the inverse of the PMOS gate. A path
+* therefore makes only after the other's NMOS gate is near VSS (its PMOS gate
+* went high one inverter earlier), and breaks at once when its request falls.
+* Old path fully off (NMOS gate < 10 %, PMOS gate > 90 % of the rail) to new
+* path starting to conduct (release bench, schematic, tt / ss_cold / ff_hot):
+* BH9 0.45 / 0.84 / 0.25 ns, BV9 0.52 / 0.90 / 0.34 ns.
+*
+* Power-down (release bench, schematic): VDDA current of the block 0.65 /
+* 0.47 / 3.6 nA at tt / ss_cold / ff_hot; the rail back at 90 % 2.2 / 2.1 /
+* 3.5 ns after PD falls.
+* PD = 1 turns the header off, holds RST = 1 (TP, TN, S on VSS) and
 * AZ = 1, and clamps every bottom plate to VSS through a long-L NMOS. With the
-* rail down every switch NMOS gate falls to VSS; the frontend has E_L, E_H,
+* rail down every switch gate falls towards VSS; the frontend has E_L, E_H,
 * VPROC at VSS then, so no switch joins two live nodes. On release the clamps
 * open at once and the rail is back within a few ns; the controls then set the
-* sample state through the break-before-make generators.
+* sample state through the break-before-make gates.
+*
+* Off-state leakage by device class, single kit devices at ff, 110 C (scratch
+* DC run, schematic), per um of width:
+*   nfet_01v8 L 0.15, Vgs 0, 0.59 V across (VBE-bank switches off between
+*     E_L or VPROC and a plate at VSS; VSS switches under a plate on E_L): 35 pA
+*   nfet_01v8_lvt L 0.15, same bias: 207 pA (kept out of those places; used
+*     only in the delta-VBE bank, where an off switch sits between E_L and E_H,
+*     <= 60 mV across, gate 0.6 V below both ends)
+*   pfet_01v8_lvt L 0.35, gate on the rail: 2 pA, flowing into the node
+*     (well junction)
+*   pfet_01v8_hvt L 0.15 / L 0.5, 1.98 V across: 490 / 6.6 pA (VDDA gates,
+*     header); pfet_01v8 L 0.15: 137 nA (only on VR, behind the header)
+* E_L in the sampling clock of the temperature mode: ten VBE-bank std nfets
+* (4.9 um in all) off across 0.59 V -> ~0.17 nA, against 10 nA for the block.
+* switch_ron bench at ff_hot (schematic, the block with kit pnps): E_L loses
+* 0.15 nA in the temperature sample, 0.49 nA at most (trial, every plate on E_L).
 
 *-------------------------------------------------------------------------------
-* Leaf gates of the driver rail (std-Vt, L = 0.15 unless said). VNW = n-well.
+* Leaf gates (std-Vt, L = 0.15 unless said). VNW = n-well. Inner nodes never
+* reuse a port's letters (SPICE names are case-blind).
 *-------------------------------------------------------------------------------
-.subckt csw_inv Y A VDD VNW VSS wn=0.42 wp=0.84
-* default: minimum inverter, Wp = 2 Wn for near-equal edges (pfet mobility ~1/2.5)
-xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xp Y A VDD VNW sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.subckt csw_inv Y A VDD VNW VSS
+* minimum inverter, Wp = 2 Wn for near-equal edges
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp Y A VDD VNW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends csw_inv
 
+.subckt csw_ifb Y A VDD VNW VSS
+* feedback inverter of the break-before-make: NMOS 0.42/0.15 against a PMOS
+* 0.42/1 about 15x weaker, so Y starts to rise only once A is below ~0.5 V
+* and rises slowly (the make waits); Y falls fast (never on a critical edge)
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp Y A VDD VNW sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends csw_ifb
+
+.subckt csw_nand2 Y A B VDD VNW VSS
+* PMOS-gate driver of a small TG: series NMOS 0.84 (pull-down equal to the
+* minimum inverter's), PMOS 0.84 each
+xna Y A mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnb mid B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpa Y A VDD VNW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpb Y B VDD VNW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends csw_nand2
+
+.subckt csw_nand3 Y A B C VDD VNW VSS
+* three series NMOS 1.26 (pull-down equal to the minimum inverter's)
+xna Y A m1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xnb m1 B m2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xnc m2 C VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xpa Y A VDD VNW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpb Y B VDD VNW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpc Y C VDD VNW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends csw_nand3
+
 .subckt csw_nor2 Y A B VDD VNW VSS
-* minimum NOR: two series pfet 1.26 um (3 x Wn, series stack of two)
+* minimum NOR: two series PMOS 1.26 (3 x Wn, stack of two)
 xna Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpa m A VDD VNW sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xpb Y B m VNW sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xpa mid A VDD VNW sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xpb Y B mid VNW sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends csw_nor2
 
-.subckt csw_nor3 Y A B C VDD VNW VSS
-* minimum 3-input NOR: three series pfet 1.68 um (4 x Wn)
-xna Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnc Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpa m1 A VDD VNW sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xpb m2 B m1 VNW sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xpc Y C m2 VNW sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-.ends csw_nor3
+*-------------------------------------------------------------------------------
+* Delay pairs: two directly cascaded low-Vt long-L inverters, non-inverting.
+* The first drives the second's gate (~90 fF at L 5), which sets most of the
+* delay; the second's slow output is restored by the gates it feeds. Either
+* input edge passes one NMOS-limited and one PMOS-limited stage; Wp = 3 Wn
+* evens the two edges. Gate capacitance only: a MIM load follows its own
+* corner and widened the spread (failure note on the first cut's delay cell).
+*-------------------------------------------------------------------------------
+.subckt csw_dlp Y A VDD VNW VSS
+* plate-control delay, L 5 (input load on the flop ~70 fF: W L Cox, hand estimate)
+xan mid A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xap mid A VDD VNW sky130_fd_pr__pfet_01v8_lvt w=1.26 l=5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xbn Y mid VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbp Y mid VDD VNW sky130_fd_pr__pfet_01v8_lvt w=1.26 l=5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+.ends csw_dlp
+
+.subckt csw_dla Y A VDD VNW VSS
+* auto-zero delay, L 2.5: the same pair, shorter
+xan mid A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xap mid A VDD VNW sky130_fd_pr__pfet_01v8_lvt w=1.26 l=2.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xbn Y mid VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbp Y mid VDD VNW sky130_fd_pr__pfet_01v8_lvt w=1.26 l=2.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+.ends csw_dla
 
 *-------------------------------------------------------------------------------
-* csw_dly: one delay pair, non-inverting. Two long-L low-Vt inverters, each
-* followed by restoring minimum inverters, with one extra inversion between
-* them, so either input edge passes one NMOS-limited and one PMOS-limited
-* long-L stage (delay = rise + fall of the table's row).
-* Low-Vt, Wn 0.42, Wp 1.0 (2.4 Wn), L 4, loaded by gate capacitance only:
-* table pair delay tt 2.83, ss_cold 3.67, ff_hot 2.48 ns (spread 1.48). A MIM
-* load was rejected: the MIM's own corner (cap high at ss_cold, low at
-* ff_hot) widened the spread to 1.8-2.0 (table, MIM 3 um and 5 um rows).
+* csw_bh_*: one delta-VBE-bank bit. H = 1 puts BH on E_H, else on E_L.
+* H -> csw_dlp -> hd; hdb = ~hd. gHp = NAND(hd, okH), gHn = ~gHp,
+* gLp = NAND(hdb, okL), gLn = ~gLp, okH = ~gLn, okL = ~gHn (csw_ifb).
+* TGs: low-Vt NMOS and PMOS (design review R1; pfet_01v8_lvt L = 0.35 is the
+* kit's minimum). An off TG here sits between E_L and E_H (<= 60 mV), so the
+* low-Vt NMOS leaks little; in power-down every node is at VSS.
+* TG widths by the bit's units (MSB 512 u, up to 8.6 pF at cap high): PMOS
+* 16 / 8 / 4 / 2 / 1 / 0.55 um for bits 9 / 8 / 7 / 6 / 5 / 4..0, NMOS a
+* quarter (>= 0.42). MSB: pfet_lvt 16/0.35 ~1.5 kOhm at 0.9 V, ss_cold (Ron
+* 23.7 kOhm um); tau with the 2.6 kOhm of E_L ~35 ns.
+* PD clamp: nfet 0.42/0.5 from BH to VSS, gate PDI.
 *-------------------------------------------------------------------------------
-.subckt csw_dly Y A VDD VNW VSS
-xan m1 A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xap m1 A VDD VNW sky130_fd_pr__pfet_01v8_lvt w=1.0 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb1 r1 m1 VDD VNW VSS csw_inv
-xb2 r2 r1 VDD VNW VSS csw_inv
-xcn m2 r2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcp m2 r2 VDD VNW sky130_fd_pr__pfet_01v8_lvt w=1.0 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb3 r3 m2 VDD VNW VSS csw_inv
-xb4 Y r3 VDD VNW VSS csw_inv
-.ends csw_dly
-
-*-------------------------------------------------------------------------------
-* csw_bh: one delta-VBE-bank bit. H = 1 puts BH on E_H, else on E_L.
-* Input: one minimum inverter (load on the sc_hd flop). Three delay pairs.
-* Break-before-make: aH = NOR(~Hd, fL), aL = NOR(Hd, fH); fX is the NMOS gate
-* of path X through four minimum inverters, so a path is enabled only after the
-* other path's PMOS gate is high and its NMOS gate is low. (With two inverters
-* the gap from the old NMOS gate at 10 % to the new PMOS gate at 90 % was
-* 0.08 ns at ff_hot, release bench; each pair of inverters adds ~0.06 ns.) Each TG: low-Vt NMOS and
-* PMOS (design review R1), PMOS gate driven first on, last off.
-* wp, wn: TG widths; wdn, wdp: PMOS-gate driver.
-* PD clamp: nfet 0.42/0.5 from BH to VSS, gate PDI. Off-state leakage at
-* ff 110 C, 0.6 V across: ~10 pA (DC, single device), against the 10 nA E_L
-* budget for the whole block.
-*-------------------------------------------------------------------------------
-.subckt csw_bh VR VNW VSS PDI E_L E_H H BH wp=0.55 wn=0.42 wdn=0.42 wdp=0.84
-xi hb H VR VNW VSS csw_inv
-xd1 hb1 hb VR VNW VSS csw_dly
-xd2 hb2 hb1 VR VNW VSS csw_dly
-xd3 hbd hb2 VR VNW VSS csw_dly
-xh hd hbd VR VNW VSS csw_inv
-* break-before-make
-xah aH hbd fL VR VNW VSS csw_nor2
-xal aL hd fH VR VNW VSS csw_nor2
-* path H: PMOS gate, NMOS gate, feedback
-xgph gHp aH VR VNW VSS csw_inv wn={wdn} wp={wdp}
-xgnh gHn gHp VR VNW VSS csw_inv
-xf1h fH1 gHn VR VNW VSS csw_inv
-xf2h fH2 fH1 VR VNW VSS csw_inv
-xf3h fH3 fH2 VR VNW VSS csw_inv
-xf4h fH fH3 VR VNW VSS csw_inv
-* path L
-xgpl gLp aL VR VNW VSS csw_inv wn={wdn} wp={wdp}
-xgnl gLn gLp VR VNW VSS csw_inv
-xf1l fL1 gLn VR VNW VSS csw_inv
-xf2l fL2 fL1 VR VNW VSS csw_inv
-xf3l fL3 fL2 VR VNW VSS csw_inv
-xf4l fL fL3 VR VNW VSS csw_inv
-* transmission gates (lvt; pfet L = 0.35 is the kit's minimum for pfet_01v8_lvt)
-xnh E_H gHn BH VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xph E_H gHp BH VNW sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xnl E_L gLn BH VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xpl E_L gLp BH VNW sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-* power-down clamp
+.subckt csw_bh_9 VR VNW VSS PDI E_L E_H H BH
+xd hd H VR VNW VSS csw_dlp
+xi hdb hd VR VNW VSS csw_inv
+* PMOS-gate drivers: NAND with series NMOS 2 um, PMOS 2 um, for ~55 fF of gate
+xhna gHp hd hm VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhnb hm okH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhpa gHp hd VR VNW sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhpb gHp okH VR VNW sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlna gLp hdb lm VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlnb lm okL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlpa gLp hdb VR VNW sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlpb gLp okL VR VNW sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NMOS-gate drivers: nfet 0.84 for a fast fall (the break the other path waits on)
+xhin gHn gHp VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhip gHn gHp VR VNW sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xlin gLn gLp VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlip gLn gLp VR VNW sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xfh okL gHn VR VNW VSS csw_ifb
+xfl okH gLn VR VNW VSS csw_ifb
+xnh E_H gHn BH VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xph E_H gHp BH VNW sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xnl E_L gLn BH VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpl E_L gLp BH VNW sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcl BH PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends csw_bh
+.ends csw_bh_9
+
+.subckt csw_bh_8 VR VNW VSS PDI E_L E_H H BH
+xd hd H VR VNW VSS csw_dlp
+xi hdb hd VR VNW VSS csw_inv
+* PMOS-gate drivers: series NMOS 1 um, PMOS 1 um, for ~28 fF
+xhna gHp hd hm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhnb hm okH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhpa gHp hd VR VNW sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhpb gHp okH VR VNW sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlna gLp hdb lm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlnb lm okL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlpa gLp hdb VR VNW sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlpb gLp okL VR VNW sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhi gHn gHp VR VNW VSS csw_inv
+xli gLn gLp VR VNW VSS csw_inv
+xfh okL gHn VR VNW VSS csw_ifb
+xfl okH gLn VR VNW VSS csw_ifb
+xnh E_H gHn BH VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xph E_H gHp BH VNW sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnl E_L gLn BH VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpl E_L gLp BH VNW sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcl BH PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends csw_bh_8
+
+.subckt csw_bh_7 VR VNW VSS PDI E_L E_H H BH
+xd hd H VR VNW VSS csw_dlp
+xi hdb hd VR VNW VSS csw_inv
+xhg gHp hd okH VR VNW VSS csw_nand2
+xlg gLp hdb okL VR VNW VSS csw_nand2
+xhi gHn gHp VR VNW VSS csw_inv
+xli gLn gLp VR VNW VSS csw_inv
+xfh okL gHn VR VNW VSS csw_ifb
+xfl okH gLn VR VNW VSS csw_ifb
+xnh E_H gHn BH VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xph E_H gHp BH VNW sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnl E_L gLn BH VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpl E_L gLp BH VNW sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcl BH PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends csw_bh_7
+
+.subckt csw_bh_6 VR VNW VSS PDI E_L E_H H BH
+xd hd H VR VNW VSS csw_dlp
+xi hdb hd VR VNW VSS csw_inv
+xhg gHp hd okH VR VNW VSS csw_nand2
+xlg gLp hdb okL VR VNW VSS csw_nand2
+xhi gHn gHp VR VNW VSS csw_inv
+xli gLn gLp VR VNW VSS csw_inv
+xfh okL gHn VR VNW VSS csw_ifb
+xfl okH gLn VR VNW VSS csw_ifb
+xnh E_H gHn BH VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xph E_H gHp BH VNW sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnl E_L gLn BH VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpl E_L gLp BH VNW sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcl BH PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends csw_bh_6
+
+.subckt csw_bh_5 VR VNW VSS PDI E_L E_H H BH
+xd hd H VR VNW VSS csw_dlp
+xi hdb hd VR VNW VSS csw_inv
+xhg gHp hd okH VR VNW VSS csw_nand2
+xlg gLp hdb okL VR VNW VSS csw_nand2
+xhi gHn gHp VR VNW VSS csw_inv
+xli gLn gLp VR VNW VSS csw_inv
+xfh okL gHn VR VNW VSS csw_ifb
+xfl okH gLn VR VNW VSS csw_ifb
+xnh E_H gHn BH VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xph E_H gHp BH VNW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnl E_L gLn BH VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpl E_L gLp BH VNW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcl BH PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends csw_bh_5
+
+.subckt csw_bh_min VR VNW VSS PDI E_L E_H H BH
+* bits 4..0 (16..1 units)
+xd hd H VR VNW VSS csw_dlp
+xi hdb hd VR VNW VSS csw_inv
+xhg gHp hd okH VR VNW VSS csw_nand2
+xlg gLp hdb okL VR VNW VSS csw_nand2
+xhi gHn gHp VR VNW VSS csw_inv
+xli gLn gLp VR VNW VSS csw_inv
+xfh okL gHn VR VNW VSS csw_ifb
+xfl okH gLn VR VNW VSS csw_ifb
+xnh E_H gHn BH VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xph E_H gHp BH VNW sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xnl E_L gLn BH VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpl E_L gLp BH VNW sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xcl BH PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends csw_bh_min
 
 *-------------------------------------------------------------------------------
-* csw_bv3: one VBE-bank bit 4..9 (32..1 units, directly on TP). VL = 1: BV on
+* csw_bv3_*: one VBE-bank bit 4..9 (32..1 units, directly on TP). VL = 1: BV on
 * E_L; VP = 1: on VPROC; both 0: on VSS (VL, VP one-hot from the logic).
-* Three paths, each enabled only when both others are off (NMOS gates low,
-* through four inverters, as in csw_bh). E_L and VPROC paths: lvt pfet (does the work at
-* ss_cold, E_L 0.82 V) with a std nfet (works at low nodes, leaks ~12 pA at
-* ff 110 C with 0.6 V across, W 0.42); VSS path: one std nfet.
-* wp, wn: E_L and VPROC TG widths.
+* VL -> csw_dlp -> ld, VP -> csw_dlp -> vpd, sel = NOR(ld, vpd).
+* gEp = NAND(ld, nS, nP), gPp = NAND(vpd, nS, nE), gSb = NAND(sel, nE, nP);
+* gXn = ~gXp; nX = ~gXn (csw_ifb): each path makes only when both others'
+* NMOS gates are low.
+* E_L and VPROC paths: pfet_01v8_lvt (does the work at ss_cold, E_L 0.82 V)
+* with a std nfet (works at low nodes, and sits off across E_L or VPROC while
+* the plate is on VSS: std-Vt, 35 pA/um at ff 110 C); VSS path: one std nfet.
+* TG widths: PMOS 2 / 1 / 0.55 / 0.42 um for bits 9 / 8 / 7 / 6..4, NMOS 1 /
+* 0.5 / 0.42 / 0.42. Bit 9 (32 u, <= 0.54 pF): pfet_lvt 2/0.35 ~23 kOhm at
+* 0.82 V, ss_cold (Ron 46 kOhm um at 0.8 V) -> tau ~14 ns with r_e.
+* VSS path: nfet 0.42/0.15, ~2.1 kOhm at 0 V, 32 units -> ~1 ns.
 *-------------------------------------------------------------------------------
-.subckt csw_bv3 VR VNW VSS PDI E_L VPROC VL VP BV wp=0.42 wn=0.42
-xil lb VL VR VNW VSS csw_inv
-xip pb VP VR VNW VSS csw_inv
-xdl1 lb1 lb VR VNW VSS csw_dly
-xdl2 lb2 lb1 VR VNW VSS csw_dly
-xdl3 lbd lb2 VR VNW VSS csw_dly
-xdp1 pb1 pb VR VNW VSS csw_dly
-xdp2 pb2 pb1 VR VNW VSS csw_dly
-xdp3 pbd pb2 VR VNW VSS csw_dly
-* sel = ~(Ld | Pd); aE = Ld & ~fS & ~fP; aP = Pd & ~fS & ~fE; aS = sel & ~fE & ~fP
-xld ld lbd VR VNW VSS csw_inv
-xpd pd pbd VR VNW VSS csw_inv
-xss sel ld pd VR VNW VSS csw_nor2
-xsb nsel sel VR VNW VSS csw_inv
-xae aE lbd fS fP VR VNW VSS csw_nor3
-xap aP pbd fS fE VR VNW VSS csw_nor3
-xas aS nsel fE fP VR VNW VSS csw_nor3
-* path E_L
-xgpe gEp aE VR VNW VSS csw_inv
-xgne gEn gEp VR VNW VSS csw_inv
-xf1e fE1 gEn VR VNW VSS csw_inv
-xf2e fE2 fE1 VR VNW VSS csw_inv
-xf3e fE3 fE2 VR VNW VSS csw_inv
-xf4e fE fE3 VR VNW VSS csw_inv
-* path VPROC
-xgpp gPp aP VR VNW VSS csw_inv
-xgnp gPn gPp VR VNW VSS csw_inv
-xf1p fP1 gPn VR VNW VSS csw_inv
-xf2p fP2 fP1 VR VNW VSS csw_inv
-xf3p fP3 fP2 VR VNW VSS csw_inv
-xf4p fP fP3 VR VNW VSS csw_inv
-* path VSS
-xgbs gSb aS VR VNW VSS csw_inv
-xgns gSn gSb VR VNW VSS csw_inv
-xf1s fS1 gSn VR VNW VSS csw_inv
-xf2s fS2 fS1 VR VNW VSS csw_inv
-xf3s fS3 fS2 VR VNW VSS csw_inv
-xf4s fS fS3 VR VNW VSS csw_inv
-xne E_L gEn BV VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xpe E_L gEp BV VNW sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xnp VPROC gPn BV VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xpp VPROC gPp BV VNW sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-* VSS path: nfet 0.42/0.15, ~2.1 kOhm at 0 V (Ron 900 Ohm um), 32 units -> 1 ns
+.subckt csw_bv3_9 VR VNW VSS PDI E_L VPROC VL VP BV
+xdl ld VL VR VNW VSS csw_dlp
+xdp vpd VP VR VNW VSS csw_dlp
+xsl sel ld vpd VR VNW VSS csw_nor2
+xge gEp ld nS nP VR VNW VSS csw_nand3
+xgp gPp vpd nS nE VR VNW VSS csw_nand3
+xgs gSb sel nE nP VR VNW VSS csw_nand3
+xie gEn gEp VR VNW VSS csw_inv
+xip gPn gPp VR VNW VSS csw_inv
+xis gSn gSb VR VNW VSS csw_inv
+xfe nE gEn VR VNW VSS csw_ifb
+xfp nP gPn VR VNW VSS csw_ifb
+xfs nS gSn VR VNW VSS csw_ifb
+xne E_L gEn BV VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpe E_L gEp BV VNW sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnp VPROC gPn BV VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpp VPROC gPp BV VNW sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xns BV gSn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcl BV PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends csw_bv3
+.ends csw_bv3_9
+
+.subckt csw_bv3_8 VR VNW VSS PDI E_L VPROC VL VP BV
+xdl ld VL VR VNW VSS csw_dlp
+xdp vpd VP VR VNW VSS csw_dlp
+xsl sel ld vpd VR VNW VSS csw_nor2
+xge gEp ld nS nP VR VNW VSS csw_nand3
+xgp gPp vpd nS nE VR VNW VSS csw_nand3
+xgs gSb sel nE nP VR VNW VSS csw_nand3
+xie gEn gEp VR VNW VSS csw_inv
+xip gPn gPp VR VNW VSS csw_inv
+xis gSn gSb VR VNW VSS csw_inv
+xfe nE gEn VR VNW VSS csw_ifb
+xfp nP gPn VR VNW VSS csw_ifb
+xfs nS gSn VR VNW VSS csw_ifb
+xne E_L gEn BV VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpe E_L gEp BV VNW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnp VPROC gPn BV VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpp VPROC gPp BV VNW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xns BV gSn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcl BV PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends csw_bv3_8
+
+.subckt csw_bv3_7 VR VNW VSS PDI E_L VPROC VL VP BV
+xdl ld VL VR VNW VSS csw_dlp
+xdp vpd VP VR VNW VSS csw_dlp
+xsl sel ld vpd VR VNW VSS csw_nor2
+xge gEp ld nS nP VR VNW VSS csw_nand3
+xgp gPp vpd nS nE VR VNW VSS csw_nand3
+xgs gSb sel nE nP VR VNW VSS csw_nand3
+xie gEn gEp VR VNW VSS csw_inv
+xip gPn gPp VR VNW VSS csw_inv
+xis gSn gSb VR VNW VSS csw_inv
+xfe nE gEn VR VNW VSS csw_ifb
+xfp nP gPn VR VNW VSS csw_ifb
+xfs nS gSn VR VNW VSS csw_ifb
+xne E_L gEn BV VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpe E_L gEp BV VNW sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xnp VPROC gPn BV VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp VPROC gPp BV VNW sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xns BV gSn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcl BV PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends csw_bv3_7
+
+.subckt csw_bv3_min VR VNW VSS PDI E_L VPROC VL VP BV
+* bits 6..4 (8..2 units)
+xdl ld VL VR VNW VSS csw_dlp
+xdp vpd VP VR VNW VSS csw_dlp
+xsl sel ld vpd VR VNW VSS csw_nor2
+xge gEp ld nS nP VR VNW VSS csw_nand3
+xgp gPp vpd nS nE VR VNW VSS csw_nand3
+xgs gSb sel nE nP VR VNW VSS csw_nand3
+xie gEn gEp VR VNW VSS csw_inv
+xip gPn gPp VR VNW VSS csw_inv
+xis gSn gSb VR VNW VSS csw_inv
+xfe nE gEn VR VNW VSS csw_ifb
+xfp nP gPn VR VNW VSS csw_ifb
+xfs nS gSn VR VNW VSS csw_ifb
+xne E_L gEn BV VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpe E_L gEp BV VNW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnp VPROC gPn BV VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp VPROC gPp BV VNW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xns BV gSn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcl BV PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends csw_bv3_min
 
 *-------------------------------------------------------------------------------
 * csw_bv2: one VBE-bank bit 0..3 (8..1 units on S): E_L or VSS, as csw_bv3
 * without the VPROC path. Minimum switches (8 units = 0.13 pF).
+* VL -> csw_dlp -> ld; ldb = ~ld; gEp = NAND(ld, nS), gSb = NAND(ldb, nE).
 *-------------------------------------------------------------------------------
 .subckt csw_bv2 VR VNW VSS PDI E_L VL BV
-xil lb VL VR VNW VSS csw_inv
-xdl1 lb1 lb VR VNW VSS csw_dly
-xdl2 lb2 lb1 VR VNW VSS csw_dly
-xdl3 lbd lb2 VR VNW VSS csw_dly
-xld ld lbd VR VNW VSS csw_inv
-xae aE lbd fS VR VNW VSS csw_nor2
-xas aS ld fE VR VNW VSS csw_nor2
-xgpe gEp aE VR VNW VSS csw_inv
-xgne gEn gEp VR VNW VSS csw_inv
-xf1e fE1 gEn VR VNW VSS csw_inv
-xf2e fE2 fE1 VR VNW VSS csw_inv
-xf3e fE3 fE2 VR VNW VSS csw_inv
-xf4e fE fE3 VR VNW VSS csw_inv
-xgbs gSb aS VR VNW VSS csw_inv
-xgns gSn gSb VR VNW VSS csw_inv
-xf1s fS1 gSn VR VNW VSS csw_inv
-xf2s fS2 fS1 VR VNW VSS csw_inv
-xf3s fS3 fS2 VR VNW VSS csw_inv
-xf4s fS fS3 VR VNW VSS csw_inv
+xdl ld VL VR VNW VSS csw_dlp
+xil ldb ld VR VNW VSS csw_inv
+xge gEp ld nS VR VNW VSS csw_nand2
+xgs gSb ldb nE VR VNW VSS csw_nand2
+xie gEn gEp VR VNW VSS csw_inv
+xis gSn gSb VR VNW VSS csw_inv
+xfe nE gEn VR VNW VSS csw_ifb
+xfs nS gSn VR VNW VSS csw_ifb
 xne E_L gEn BV VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpe E_L gEp BV VNW sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xns BV gSn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -213,9 +389,9 @@ xcl BV PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 + VL0 VL1 VL2 VL3 VL4 VL5 VL6 VL7 VL8 VL9 VP4 VP5 VP6 VP7 VP8 VP9 AZ
 + BH0 BH1 BH2 BH3 BH4 BH5 BH6 BH7 BH8 BH9 BV0 BV1 BV2 BV3 BV4 BV5 BV6 BV7 BV8 BV9 TP TN S
 
-* --- always-on gates on VDDA (hvt pfet: 0.38 nA/um off at ff 110 C, 1.98 V,
-* against 129 nA/um for std-Vt L = 0.15; DC, single device) ---
-* PD buffer: pdb = ~PD (minimum input), PDI = PD (header gate ~0.2 pF + 20 clamps)
+* --- always-on gates on VDDA (hvt PMOS: 0.49 nA/um off at ff 110 C, 1.98 V,
+* against 137 nA/um for std-Vt L = 0.15; scratch DC run, single device) ---
+* PD buffer: pdb = ~PD (minimum input), PDI = PD (header gate ~0.15 pF + 20 clamps)
 xpd1n pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpd1p pdb PD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpd2n PDI pdb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -228,18 +404,18 @@ xsgpb sgb PDI sgm VDDA sky130_fd_pr__pfet_01v8_hvt w=1.26 l=0.15 ad=0.3654 as=0.
 * RST = SAMP | PD: gates of the three resets (~40 fF); nfet 1 um pulls it down in ~0.1 ns
 xrsn RST sgb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrsp RST sgb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* AZ = ~(sgb & sgbd): rises with SAMP (or PD), falls one delay pair after RST.
-* Drives 100-200 fF of preamp switch gates: series nfet 2 um (~0.9 kOhm) ->
-* ~0.2 ns fall; hvt pfet 2 um each.
+* AZ = ~(sgb & sgbd): rises with SAMP (or PD), falls one short delay pair
+* after RST. Drives 100-200 fF of preamp switch gates: series nfet 2 um
+* (~0.9 kOhm) -> ~0.2 ns fall; hvt pfet 2 um each.
 xazna AZ sgb azm VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xaznb azm sgbd VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xazpa AZ sgb VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xazpb AZ sgbd VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the AZ delay: one pair on the driver rail (in PD sgbd sits low: AZ stays 1)
-xdaz sgbd sgb VR VDDA VSS csw_dly
+* the AZ delay on the driver rail (in PD the rail is down, sgbd low: AZ stays 1)
+xdaz sgbd sgb VR VDDA VSS csw_dla
 
 * --- header and driver rail ---
-* hvt pfet, L = 0.5: off leakage ~5 pA/um at ff 110 C, 1.98 V (0.2 nA for
+* hvt pfet, L = 0.5: off leakage 6.6 pA/um at ff 110 C, 1.98 V (0.27 nA for
 * 40 um); on, it refills the rail in a few ns.
 xhdr VR PDI VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * rail decoupling: MIM 30 x 30 um, ~1.9 pF, holds the rail while many lines switch at once
@@ -251,30 +427,25 @@ xrtp TP RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps
 xrtn TN RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrs S RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* --- delta-VBE bank: TG width scaled with the bit's units down to a minimum
-* cell. MSB (512 u, up to 8.6 pF): pfet_lvt 16/0.35 ~1.5 kOhm at 0.9 V, ss_cold
-* (Ron 23.7 kOhm um), nfet_lvt 4/0.15 for the lower nodes; tau with the
-* 2.6 kOhm of E_L ~35 ns, 7.6 tau (35 mV -> 17 uV) ~270 ns < 400 ns. ---
-xbh9 VR VDDA VSS PDI E_L E_H H9 BH9 csw_bh wp=16 wn=4 wdn=1 wdp=2
-xbh8 VR VDDA VSS PDI E_L E_H H8 BH8 csw_bh wp=8 wn=2 wdn=0.5 wdp=1
-xbh7 VR VDDA VSS PDI E_L E_H H7 BH7 csw_bh wp=4 wn=1
-xbh6 VR VDDA VSS PDI E_L E_H H6 BH6 csw_bh wp=2 wn=0.5
-xbh5 VR VDDA VSS PDI E_L E_H H5 BH5 csw_bh wp=1 wn=0.42
-xbh4 VR VDDA VSS PDI E_L E_H H4 BH4 csw_bh
-xbh3 VR VDDA VSS PDI E_L E_H H3 BH3 csw_bh
-xbh2 VR VDDA VSS PDI E_L E_H H2 BH2 csw_bh
-xbh1 VR VDDA VSS PDI E_L E_H H1 BH1 csw_bh
-xbh0 VR VDDA VSS PDI E_L E_H H0 BH0 csw_bh
+* --- delta-VBE bank ---
+xbh9 VR VDDA VSS PDI E_L E_H H9 BH9 csw_bh_9
+xbh8 VR VDDA VSS PDI E_L E_H H8 BH8 csw_bh_8
+xbh7 VR VDDA VSS PDI E_L E_H H7 BH7 csw_bh_7
+xbh6 VR VDDA VSS PDI E_L E_H H6 BH6 csw_bh_6
+xbh5 VR VDDA VSS PDI E_L E_H H5 BH5 csw_bh_5
+xbh4 VR VDDA VSS PDI E_L E_H H4 BH4 csw_bh_min
+xbh3 VR VDDA VSS PDI E_L E_H H3 BH3 csw_bh_min
+xbh2 VR VDDA VSS PDI E_L E_H H2 BH2 csw_bh_min
+xbh1 VR VDDA VSS PDI E_L E_H H1 BH1 csw_bh_min
+xbh0 VR VDDA VSS PDI E_L E_H H0 BH0 csw_bh_min
 
-* --- VBE bank. Bit 9 (32 u, <= 0.54 pF): pfet_lvt 2/0.35 ~23 kOhm at 0.82 V,
-* ss_cold (Ron 46 kOhm um at 0.8 V) -> tau ~12 ns; halved per bit to the
-* minimum 0.42 um. ---
-xbv9 VR VDDA VSS PDI E_L VPROC VL9 VP9 BV9 csw_bv3 wp=2 wn=1
-xbv8 VR VDDA VSS PDI E_L VPROC VL8 VP8 BV8 csw_bv3 wp=1 wn=0.5
-xbv7 VR VDDA VSS PDI E_L VPROC VL7 VP7 BV7 csw_bv3 wp=0.55 wn=0.42
-xbv6 VR VDDA VSS PDI E_L VPROC VL6 VP6 BV6 csw_bv3
-xbv5 VR VDDA VSS PDI E_L VPROC VL5 VP5 BV5 csw_bv3
-xbv4 VR VDDA VSS PDI E_L VPROC VL4 VP4 BV4 csw_bv3
+* --- VBE bank ---
+xbv9 VR VDDA VSS PDI E_L VPROC VL9 VP9 BV9 csw_bv3_9
+xbv8 VR VDDA VSS PDI E_L VPROC VL8 VP8 BV8 csw_bv3_8
+xbv7 VR VDDA VSS PDI E_L VPROC VL7 VP7 BV7 csw_bv3_7
+xbv6 VR VDDA VSS PDI E_L VPROC VL6 VP6 BV6 csw_bv3_min
+xbv5 VR VDDA VSS PDI E_L VPROC VL5 VP5 BV5 csw_bv3_min
+xbv4 VR VDDA VSS PDI E_L VPROC VL4 VP4 BV4 csw_bv3_min
 xbv3 VR VDDA VSS PDI E_L VL3 BV3 csw_bv2
 xbv2 VR VDDA VSS PDI E_L VL2 BV2 csw_bv2
 xbv1 VR VDDA VSS PDI E_L VL1 BV1 csw_bv2

@@ -112,12 +112,19 @@ XQH VSS VSS E_H sky130_fd_pr__pnp_05v5_W3p40L3p40
 * 64 near-minimum nfet_01v8 0.42/0.15: eight parallel strings of eight in
 * series, all gates on VPROC. The array keeps the unit's W/L (8*0.42/(8*0.15))
 * and so its current density, so the corner shift of the near-minimum device
-* stays (its threshold corner term is scaled up ~4x at this size in the kit's
-* model), while the local spread falls with the device count.
+* stays (the kit scales its threshold corner term ~4x at this size), while the
+* local spread falls with the device count: a string is one composite device
+* whose threshold is close to the mean of its eight (they share the gate
+* overdrive), sigma/sqrt(8), and eight strings in parallel average again,
+* sigma/sqrt(64) = sigma/8 of one device. A quarter (~15 mV, 16 devices) would
+* leave the tt-ff gap (43 codes) only ~1.5 sigma of two dies' difference above
+* 20 codes; at the measured 1/7 it is ~2.8 sigma.
 * Device sweep, 10 uA, 27 C (ngspice, kit models): VPROC 1.009 / 0.922 / 0.860 V
-* at ss / tt / ff (gaps 87 / 62 mV, ~61 / 43 codes at ~700 codes/V); local
-* spread (20 copies, tt_mm) 6.2 mV against ~60 mV for one 0.42/0.15 device.
-* VPROC 1.03 V at ss -20 C leaves ~0.59 V for the x1 mirror and its cascode.
+* at ss / tt / ff (gaps 87 / 62 mV, ~60 / 43 codes at ~690 codes/V).
+* Local spread, 10 uA from an ideal bench source, 27 C, kit mismatch, 30 copies
+* each, seeds 1 and 2, at tt / ss / ff alike: one 0.42/0.15 device 58-64 mV,
+* this array 7.8-9.2 mV (1/7 of it). VPROC 1.03 V at ss -20 C leaves ~0.59 V
+* for the x1 mirror and its cascode.
 XS1 VPROC VSS frontend_sense_string
 XS2 VPROC VSS frontend_sense_string
 XS3 VPROC VSS frontend_sense_string

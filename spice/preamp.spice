@@ -12,20 +12,24 @@
 *   INP/INN -> stage 1 (PMOS pair, NMOS diode + cross-coupled load, ~25 V/V)
 *           -> C1 -> stage 2 (NMOS pair, low-Vt PMOS diode + cross-coupled
 *              load, ~12 V/V) -> C2 -> OUTP/OUTN (the StrongARM's inputs)
-* Why two stages: with one stage the latch's kick (~0.5 V common mode at each
-* strobe) went through the storage capacitors into the stage outputs, which
-* carried the stored offset and answered the kick unequally; the residual
-* offset reached ~100 uV (comparator_offset, tt, 20 seeds). Now the kick meets
-* stage 2's outputs, and what error it makes there is divided by the gain of
-* both stages (~300) instead of ~38; the latch itself is 12x smaller (less
-* kick) as its offset is divided by ~300 too.
+* Why two stages (the plan, Blocks in the architecture, asks one stage with
+* output offset storage): with one stage the latch's kick (~0.5 V common mode
+* at each strobe) went through the storage capacitors into the stage's
+* outputs, which carried the stored offset and answered the kick unequally:
+* half of the trip points fell outside +/-120 uV (comparator_offset, tt, 20
+* seeds; see the note on the latch kickback). Now the kick meets stage 2's
+* outputs, and the error it makes there is divided by both stages' gain
+* (~330) instead of ~38; the latch is 12x smaller (less kick), its offset
+* divided by ~330 too.
+* The cost: 16 uA more than the plan's 30 uA and a second AZ pair.
 * Both AZ switch pairs open together: stage 1's switch-charge mismatch on C1
 * (~0.03 fC / 0.39 pF ~ 80 uV at G2P/G2N) is ~3 uV at the input behind
 * stage 1's gain; storing it in stage 2 would need stage 2 to settle in the
 * ~3 ns before the DAC's plates move, against its ~90 ns time constant.
 *
 * Supply current: 10 uA bias diode + 28 uA stage 1 + 2 uA NB2 bias + 2 uA VR
-* replica + 4 uA stage 2 = 46 uA (budget ~50 uA).
+* replica + 4 uA stage 2 = 46 uA (preamp_gain, schematic: 46.2 uA at tt, 44.9
+* ss_cold, 47.4 ff_hot), over the plan's ~30 uA by ~29 uW at 1.8 V.
 * No loop anywhere: the cross-coupled loads take their common mode from their
 * diodes, the AZ bias points are replica/bias nodes.
 * Sizes from the gm/ID tables of tools/gmid.py (tt, 27 C, |VDS| = 0.9 V).
@@ -167,9 +171,11 @@ XML2XN E2N E2P VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.3 l=2 ad=0.377 as=0.377
 
 * ---- VR: replica of stage 2's output common mode ------------------------------------
 * One side's load (W = 1.9 + 1.3 um as one diode) at the side's 2 uA, sunk by
-* one copy of the NB2 diode: VR = VDDA - 0.68 V at tt (0.9-1.45 V over the
-* corners). C2's top plates are held there in AZ, so when stage 2 clips (one
-* side to VDDA) OUTP/OUTN rise at most to VDDA: the AZ switches stay off.
+* one copy of the NB2 diode: VR = VDDA - 0.68 V at tt (preamp_gain: 0.80 V
+* ss_cold, 1.12 V tt, 1.49 V ff_hot). C2's top plates are held there in AZ, so
+* when stage 2 clips (one side to VDDA) OUTP/OUTN rise to about VDDA, and
+* above it for a few ns when the latch hands back its gate charge: hence the
+* long AZ switches below.
 XMRP VR VR VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
 XMRN VR NB2 SLF VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
@@ -189,7 +195,16 @@ XC2N OUTN E2N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * the noise bandwidth.
 XCEP E2P VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCEN E2N VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XS2P OUTP AZB VR VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS2N OUTN AZB VR VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* AZ switches to VR: low-Vt PMOS (VR is 0.8 V at ss, -20 C: a standard-Vt
+* PMOS with its body on VDDA would be off there). L = 2 um: when stage 2
+* clips, one top plate rests within ~0.1 V of VDDA and the strobe's end lifts
+* it ~0.1 V above; a 0.42/0.35 um switch leaked 30-80 nA there, then 0.9 uA
+* (ff, 110 C), and lost ~29 fC of C2's charge in one overloaded trial: +0.35 mV
+* of error at the input in the next (see the note on the AZ switch leak).
+* At 1/2 um the leak at 1.9 V is ~0.5 nA; on at ss, -20 C (VSG = 0.8 V) it is
+* ~1.3 MOhm, tau ~0.37 us on C2: one clock of AZ from power-down left 1.8 uV
+* at the input (preamp_gain deck, ss_cold, mismatch seed 1).
+XS2P OUTP AZB VR VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2N OUTN AZB VR VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends preamp

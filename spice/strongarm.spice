@@ -3,7 +3,8 @@
 * Ports: VDDA VSS CLKC INP INN Q QB
 *   CLKC=1 evaluate, CLKC=0 precharge (and held low in PD: no static current).
 *   Q=1 when INP > INN at the rising CLKC edge; Q/QB hold until the next one.
-*   INP/INN come from the preamp's storage capacitors at 0.9-1.45 V common mode.
+*   INP/INN come from the preamp's storage capacitors at 0.8-1.5 V common mode
+*   (0.80 V ss_cold, 1.12 V tt, 1.49 V ff_hot; preamp_gain, schematic).
 * CLKC comes from a drive-1 hd gate: it sees one small inverter (~2 fF); a
 * second inverter on VDDA drives the tail and the four precharge devices.
 * Every MOS: one finger, ad = as = W*0.29 um, pd = ps = 2*(W+0.29) um.
@@ -25,14 +26,15 @@ XB2p CK CKB VDDA VDDA sky130_fd_pr__pfet_01v8 w=6.72 l=0.3 ad=1.949 as=1.949 pd=
 XMT TL CK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- input pair -------------------------------------------------------------------
-* The latch's offset is divided by both preamp stages (~25 x 12 = 300 V/V;
-* the storage cancels the stages' own): sigma <= ~4.5 mV keeps it <= 15 uV.
+* The latch's offset is divided by both preamp stages (~330 V/V at tt; the
+* storage cancels the stages' own): sigma <= ~4.5 mV keeps it <= 15 uV.
 * Standard Vt (the kit's low-Vt NMOS matches ~3x worse at the same area; see
-* the note on the low-Vt latch). 4/1 um a side (4 um^2): sigma ~2.5 mV by
-* Pelgrom from the 1.0 mV read at 25 um^2 (latch alone, 10 seeds, tt),
-* ~8 uV behind the preamp. 12x less gate area than the one-stage cut
-* (2 x 10/2.5 um a side): 12x less kick into C2. The inputs sit at VR,
-* 0.9-1.45 V over the corners, enough for a standard-Vt pair at ss, -20 C.
+* the note on the low-Vt latch). 4/1 um a side (4 um^2): sigma 3.9 mV (latch
+* alone, 20 seeds, tt; worse than the ~2.5 mV scaled from 10/2.5 um, see the
+* note on the small pair), ~12 uV behind the preamp. 12x less gate area than
+* the one-stage cut (2 x 10/2.5 um a side): 12x less kick into C2. The inputs
+* sit at VR, 0.80 V at ss, -20 C: enough for a standard-Vt pair there
+* (preamp_gain ss_cold decides in ~3.4 ns).
 XMI1 P INP TL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMI2 N INN TL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

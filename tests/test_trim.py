@@ -7,85 +7,119 @@ import pytest
 from melsense import ratio
 from melsense import trim as T
 
-M0, M1 = 0.5, 0.0015          # mu = M0 + M1*T: a straight front end, 1/M1 = 667 C per unit mu
+A, B = 700.0, -300.0            # a known line T = A*mu + B
+T1, T2 = T.TRIM_AT
 
 
-def line_sweep(bow=0.0, cube=0.0):
-    """mu(T) = M0 + M1*T + bow*(T - 1.67)*(T - 88.33) + cube*(T - 1.67)*(T - 88.33)*T."""
-    return {t: M0 + M1 * t + (bow + cube * t) * (t - 1.67) * (t - 88.33) for t in T.SWEEP}
+def line_sweep(a=A, b=B, curve=0.0):
+    """mu(T) on the line T = a*mu + b plus curve*(T - T1)*(T - T2), zero at the trim points."""
+    return {t: (t - b) / a + curve * (t - T1) * (t - T2) for t in T.SWEEP}
 
 
-def test_straight_line_trims_to_zero():
+def test_sweep_is_the_specification_seven_temperatures():
+    assert len(T.SWEEP) == 7
+    assert T.SWEEP[0] == -20.0 and T.SWEEP[-1] == 110.0
+    steps = [b - a for a, b in zip(T.SWEEP, T.SWEEP[1:])]
+    assert steps == pytest.approx([130 / 6] * 6)
+    assert T.TRIM_AT == pytest.approx((1.6667, 88.3333), abs=1e-4)
+    assert [T.tag(t) for t in T.SWEEP] == ["m20", "1p67", "23p33", "45", "66p67", "88p33", "110"]
+
+
+def test_straight_line_is_recovered_with_zero_error():
+    line = T.two_point(line_sweep())
+    assert line.a == pytest.approx(A, rel=1e-12)
+    assert line.b == pytest.approx(B, rel=1e-12)
+    assert T.err_trim(line_sweep()) == pytest.approx(0, abs=1e-9)
+    # a code reads back as a temperature through the printed coefficients
+    assert line(0.5) == pytest.approx(50.0)
+
+
+def test_known_curvature_gives_known_errors_with_sign():
+    # error at T is A*c*(T - T1)*(T - T2): at -20 C, 700 * 2e-6 * (-21.667) * (-108.333) = +3.286 C
+    c = 2e-6
+    errs = T.errors(line_sweep(curve=c), T.two_point(line_sweep(curve=c)))
+    assert errs[-20.0] == pytest.approx(A * c * (-20 - T1) * (-20 - T2), rel=1e-9)
+    assert errs[-20.0] == pytest.approx(3.2861, abs=1e-3)
+    assert errs[110.0] == pytest.approx(A * c * (110 - T1) * (110 - T2), rel=1e-9)
+    assert errs[45.0] < 0                                 # the middle bows the other way
+    assert errs[45.0] == pytest.approx(-A * c * (43.333**2), rel=1e-4)
+    assert T.err_trim(line_sweep(curve=c)) == pytest.approx(3.2861, abs=1e-3)
+    # a factor of 2 in the curvature is a factor of 2 in the error
+    assert T.err_trim(line_sweep(curve=2 * c)) == pytest.approx(6.5722, abs=2e-3)
+
+
+def test_trim_points_are_the_second_and_sixth_temperatures():
+    # a sweep bent only at 1.67 C: trimming there leaves every other point off
     sweep = line_sweep()
-    line = T.two_point(sweep)
-    assert line.a == pytest.approx(1 / M1, rel=1e-12)
-    assert line.b == pytest.approx(-M0 / M1, rel=1e-12)
-    assert T.err_trim(sweep) < 1e-9
-
-
-def test_quadratic_bow_leaves_its_known_residual():
-    # The bow is zero at both trim points, so the trim line is the straight part and the
-    # error is bow*(T - 1.67)*(T - 88.33)/M1; its largest size, at -20 and at 110 C, is
-    # 21.67*108.33 = 2347.5 C^2 times bow/M1: 1e-7/0.0015*2347.5 = 0.1565 C.
-    sweep = line_sweep(bow=-1e-7)
-    assert T.err_trim(sweep) == pytest.approx(0.15650, abs=2e-4)
+    sweep[T.SWEEP[1]] += 0.001                            # 0.7 C of mu at A = 700
     errs = T.errors(sweep, T.two_point(sweep))
-    assert errs[-20.0] == pytest.approx(-0.15650, abs=2e-4)    # sign: below the line at the ends
-    assert errs[45.0] == pytest.approx(+0.12517, abs=2e-4)     # 43.33^2*1e-7/0.0015
-    assert abs(errs[1.67]) < 1e-9 and abs(errs[88.33]) < 1e-9
+    assert errs[T.SWEEP[1]] == pytest.approx(0, abs=1e-9)
+    assert errs[T.SWEEP[5]] == pytest.approx(0, abs=1e-9)
+    assert abs(errs[-20.0]) > 0.1
 
 
 def test_swapped_trim_points_give_the_same_line():
-    sweep = line_sweep(bow=2e-7)
-    ahead, swapped = T.two_point(sweep), T.two_point(sweep, (88.33, 1.67))
+    sweep = line_sweep(curve=2e-7)
+    ahead, swapped = T.two_point(sweep), T.two_point(sweep, (T2, T1))
     assert swapped.a == pytest.approx(ahead.a, rel=1e-12)
     assert swapped.b == pytest.approx(ahead.b, rel=1e-12)
-    assert T.err_trim(sweep) > 0.1   # the bow is really there
+    assert T.err_trim(sweep) > 0.1                        # the bow is really there
 
 
-def test_worst_picks_the_largest_in_both_orders():
-    assert T.worst({1.0: 0.3, 2.0: -0.5}) == 0.5
-    assert T.worst({1.0: -0.5, 2.0: 0.3}) == 0.5
-    # an asymmetric (cubic) bow: the worst end is the hot one, then mirrored, the cold one
-    hot = line_sweep(cube=1e-9)
-    cold = {t: M0 + M1 * t - 1e-9 * (t - 1.67) * (t - 88.33) * (90 - t) for t in T.SWEEP}
+def test_worst_end_of_an_asymmetric_bow():
+    # a cubic bow: the worst end is the hot one; mirrored, the cold one
+    hot = {t: (t - B) / A + 1e-9 * (t - T1) * (t - T2) * t for t in T.SWEEP}
+    cold = {t: (t - B) / A - 1e-9 * (t - T1) * (t - T2) * (90 - t) for t in T.SWEEP}
     e_hot, e_cold = T.errors(hot, T.two_point(hot)), T.errors(cold, T.two_point(cold))
     assert abs(e_hot[110.0]) > abs(e_hot[-20.0]) and T.err_trim(hot) == pytest.approx(abs(e_hot[110.0]))
     assert abs(e_cold[-20.0]) > abs(e_cold[110.0]) and T.err_trim(cold) == pytest.approx(abs(e_cold[-20.0]))
 
 
-def test_raw_error_against_the_hand_line():
+def test_untrimmed_line_through_the_hand_model():
+    lo, hi = ratio.mu(0.82, 0.0375), ratio.mu(0.59, 0.0575)
+    assert lo == pytest.approx(0.6 / 1.42) and hi == pytest.approx(0.92 / 1.51)
     hand = T.hand_line()
-    # the hand line reads the hand model's ends exactly
-    assert hand(ratio.mu(0.82, 0.0375)) == pytest.approx(-20.0, abs=1e-9)
-    assert hand(ratio.mu(0.59, 0.0575)) == pytest.approx(110.0, abs=1e-9)
-    # mu ~0.42 at -20 C to ~0.61 at 110 C: about 0.69 C a code, ~700 C per unit mu
-    assert 600 < hand.a < 800
-    # a die on the hand line, shifted by 0.001 in mu, reads a*0.001 off everywhere
-    sweep = {t: (t - hand.b) / hand.a + 0.001 for t in T.SWEEP}
-    assert T.err_raw(sweep) == pytest.approx(hand.a * 0.001, rel=1e-9)
-    assert T.err_trim(sweep) < 1e-9
+    assert hand(lo) == pytest.approx(-20.0) and hand(hi) == pytest.approx(110.0)
+    # a die that reads 1 C warm everywhere on the hand line: err_raw 1 C, err_trim 0
+    warm = {t: (t + 1 - hand.b) / hand.a for t in T.SWEEP}
+    assert T.err_raw(warm) == pytest.approx(1.0, rel=1e-9)
+    assert all(e == pytest.approx(1.0) for e in T.errors(warm, hand).values())
+    assert T.err_trim(warm) == pytest.approx(0, abs=1e-9)
 
 
-@pytest.mark.parametrize("bad", ["missing", "nan_mu", "nan_temp", "twice", "flat", "none"])
-def test_bad_sweeps_raise(bad):
+def test_reversed_sweep_is_caught_by_the_untrimmed_error():
+    # mu falling with T (a swapped pnp pair or a reversed order) trims to a line, but not the hand one
+    rev = {t: mu for t, mu in zip(T.SWEEP, reversed(list(line_sweep().values())))}
+    assert T.two_point(rev).a < 0
+    assert T.err_raw(rev) > 100
+
+
+def test_worst_is_the_largest_magnitude_in_either_order():
+    assert T.worst({1.0: 0.3, 2.0: -0.9, 3.0: 0.5}) == 0.9
+    assert T.worst({3.0: 0.5, 2.0: -0.9, 1.0: 0.3}) == 0.9
+    assert T.worst({1.0: -0.2, 2.0: 0.7}) == 0.7
+    assert T.worst({2.0: 0.7, 1.0: -0.2}) == 0.7
+
+
+@pytest.mark.parametrize("spoil", ["missing", "nan", "nan_temp", "none", "duplicate", "flat"])
+def test_garbled_sweeps_are_refused(spoil):
     sweep = line_sweep()
-    if bad == "missing":
+    if spoil == "missing":
         del sweep[45.0]
-    elif bad == "nan_mu":
-        sweep[66.67] = math.nan
-    elif bad == "nan_temp":
+    elif spoil == "nan":
+        sweep[66.66666666666667] = math.nan
+    elif spoil == "nan_temp":
         sweep[math.nan] = 0.5
-    elif bad == "twice":
+    elif spoil == "none":
+        sweep[T1] = None
+    elif spoil == "duplicate":
         sweep[45.001] = sweep[45.0]
-    elif bad == "flat":
-        sweep[88.33] = sweep[1.67]
-    elif bad == "none":
-        sweep[1.67] = None
+    elif spoil == "flat":
+        sweep[T2] = sweep[T1]
     with pytest.raises(T.TrimError):
         T.err_trim(sweep)
 
 
-def test_no_errors_raise():
+def test_no_errors_to_judge():
     with pytest.raises(T.TrimError):
         T.worst({})

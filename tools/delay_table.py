@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Delay per stage of the release-delay cell of cdac_switches, from ngspice.
+"""Delay tables of the release-delay cells of cdac_switches, from ngspice.
 
-One delay stage is a long-L inverter (nfet Wn x L, pfet Wp = 2.4 Wn x L, both
+Stage table (the first cut's cell, kept for its failure note): one delay
+stage is a long-L inverter (nfet Wn x L, pfet Wp = 2.4 Wn x L, both
 standard-Vt or both low-Vt) loading its node with a kit MIM (cap_mim_m3_1,
 side a um, or none) and one minimum inverter (nfet 0.42/0.15, pfet
 0.84/0.15) that restores the edge. The stage is non-inverting: rise_ns is
@@ -12,7 +13,15 @@ project's locked corner list) the script runs one transient of chains of
 three stages for every (Wn, L, MIM side) and writes the middle stage's rising
 and falling delay (50 % to 50 %) to build/tables/delay_<corner>.csv.
 
-Usage: python3 tools/delay_table.py [--corner tt|ss_cold|ff_hot]...
+Pair table (the cell in use, csw_dlp and csw_dla): two long-L inverters
+cascaded directly, the first loaded by the gate of the second, the second by
+one minimum inverter that restores the edge (nfet Wn x L and pfet Wp x L in
+both, both standard-Vt or both low-Vt; the input driven through 1 kOhm with
+0.2 ns edges). rise_ns is the delay from the input's rising 50 % to the
+restoring inverter's falling 50 %, fall_ns the other edge. Written to
+build/tables/delay_pair_<corner>.csv for every (vt, Wn, Wp, L).
+
+Usage: python3 tools/delay_table.py [--corner tt|ss_cold|ff_hot]... [--table stage|pair|both]
 Needs ngspice and $PDK_ROOT (sky130A). Runs at most two ngspice at once.
 """
 import argparse
@@ -36,6 +45,9 @@ WN = [0.42, 0.84]
 VT = ["std", "lvt"]
 LD = [0.5, 1.0, 2.0, 4.0]
 MIM = [0.0, 3.0, 5.0]  # side of a square cap_mim_m3_1, um (0 = none)
+PAIR_WN = [0.42]
+PAIR_WP = [1.0, 1.26]
+PAIR_L = [1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 6.0]
 
 
 def model_lines(process, passive):
@@ -100,6 +112,48 @@ def deck(corner):
     return "\n".join(lines) + "\n"
 
 
+def pair_deck(corner):
+    process, vdd, temp, passive = CORNERS[corner]
+    lines = [f"* pair delay table {corner}", model_lines(process, passive), f".temp {temp}",
+             f"vdd vdd 0 {vdd}",
+             f"vin ins 0 pwl(0 0 2n 0 2.2n {vdd} 40n {vdd} 40.2n 0)", "rin ins in 1k"]
+    meas = []
+    for k, (vt, wn, wp, ld) in enumerate(product(VT, PAIR_WN, PAIR_WP, PAIR_L)):
+        sfx = "_lvt" if vt == "lvt" else ""
+        lines += [mos(f"xa{k}n", f"m{k}", "in", "0", "0", "nfet_01v8" + sfx, wn, ld),
+                  mos(f"xa{k}p", f"m{k}", "in", "vdd", "vdd", "pfet_01v8" + sfx, wp, ld),
+                  mos(f"xb{k}n", f"d{k}", f"m{k}", "0", "0", "nfet_01v8" + sfx, wn, ld),
+                  mos(f"xb{k}p", f"d{k}", f"m{k}", "vdd", "vdd", "pfet_01v8" + sfx, wp, ld),
+                  mos(f"xc{k}n", f"o{k}", f"d{k}", "0", "0", "nfet_01v8", 0.42, 0.15),
+                  mos(f"xc{k}p", f"o{k}", f"d{k}", "vdd", "vdd", "pfet_01v8", 0.84, 0.15),
+                  mos(f"xe{k}n", f"e{k}", f"o{k}", "0", "0", "nfet_01v8", 0.42, 0.15),
+                  mos(f"xe{k}p", f"e{k}", f"o{k}", "vdd", "vdd", "pfet_01v8", 0.84, 0.15)]
+        half = vdd / 2
+        meas.append(f"meas tran r{k} trig v(in) val={half} rise=1 targ v(o{k}) val={half} fall=1")
+        meas.append(f"meas tran f{k} trig v(in) val={half} fall=1 targ v(o{k}) val={half} rise=1")
+        meas.append(f"echo row {k} {vt} {wn} {wp} {ld} \"$&r{k}\" \"$&f{k}\"")
+    lines += [".option method=gear", ".control", "set num_threads=1", "tran 5p 80n", *meas, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_pair(corner):
+    with tempfile.TemporaryDirectory(prefix="delay_pair_") as tmp:
+        path = Path(tmp, "deck.sp")
+        path.write_text(pair_deck(corner))
+        out = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp)
+    rows = [line.split()[2:] for line in out.stdout.splitlines() if line.startswith("row ")]
+    n = len(VT) * len(PAIR_WN) * len(PAIR_WP) * len(PAIR_L)
+    if out.returncode or len(rows) != n or any(len(r) != 6 for r in rows):
+        sys.exit(f"delay_table: ngspice failed at {corner} (pairs):\n{out.stdout[-2000:]}\n{out.stderr[-2000:]}")
+    OUT.mkdir(parents=True, exist_ok=True)
+    csv = OUT / f"delay_pair_{corner}.csv"
+    with csv.open("w") as f:
+        f.write("vt,wn_um,wp_um,l_um,rise_ns,fall_ns\n")
+        for vt, wn, wp, ld, rise, fall in rows:  # "row k vt wn wp l rise fall"
+            f.write(f"{vt},{wn},{wp},{ld},{float(rise)*1e9:.3f},{float(fall)*1e9:.3f}\n")
+    return csv
+
+
 def run(corner):
     with tempfile.TemporaryDirectory(prefix="delay_") as tmp:
         path = Path(tmp, "deck.sp")
@@ -120,9 +174,12 @@ def run(corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
+    parser.add_argument("--table", choices=["stage", "pair", "both"], default="both")
     args = parser.parse_args()
+    jobs = [(fn, c) for c in (args.corner or list(CORNERS))
+            for name, fn in (("stage", run), ("pair", run_pair)) if args.table in (name, "both")]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        for csv in pool.map(run, args.corner or list(CORNERS)):
+        for csv in pool.map(lambda job: job[0](job[1]), jobs):
             print(csv.relative_to(ROOT))
 
 

@@ -25,7 +25,7 @@ import tempfile
 import numpy as np
 
 DEVICES = ["nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt", "pfet_01v8_hvt"]
-LENGTHS = [0.15, 0.5, 1.0, 2.0]
+LENGTHS = [0.15, 0.35, 0.5, 1.0, 2.0, 3.0, 4.0]
 LMIN = {"pfet_01v8_lvt": 0.35}   # um; the kit's other devices here start at 0.15
 W = 5.0          # um, one finger
 VDD = 1.8        # V, body/source of the PMOS

@@ -1,5 +1,11 @@
 # comparator: the latch's kickback set the offset after auto-zero
 
+**Departure from the plan.** The architecture (Blocks) gives the preamp one
+stage with output offset storage; the preamp now has two, each with its own
+output offset storage, for the reason below. The cost is 46 uA against the
+plan's ~30 uA (~29 uW more at 1.8 V) and a second pair of AZ switches; the
+ports are unchanged.
+
 **What failed.** comparator_offset at tt over 20 seeds (schematic, one
 preamp stage + StrongARM, output offset storage): 10 of 20 trip points fell
 outside the +/-120 uV ramps, and of the other ten only four were within
@@ -27,7 +33,11 @@ to settle in the ~3 ns before the plates move (its AZ time constant is
 
 **Result.** comparator_offset, tt, 20 seeds: all trip points inside
 +/-46 uV, sigma 19 uV, hysteresis ~ -0.9 uV (before the power-down footer
-was added; the rerun is in the report). preamp_gain (tt, 6 seeds) puts the
+was added). Rerun with the footer and the 1/2 um C2 switches
+(comparator_offset, schematic): 0.36 uV at tt, 0.45 uV ss_cold, 0.50 uV
+ff_hot without mismatch; tt, 20 samples: -20.7 to +12.7 uV, sigma 9.4 uV,
+every trip point within 22 uV; hysteresis -0.9 uV, or +8.9 uV (one 10 uV
+ramp step) in three samples. preamp_gain (tt, 6 seeds) puts the
 kick's own differential error at the input at 1-16 uV (kick_in_uv), the
 auto-zero residue at 1-4 uV (az_res_uv); the rest is the latch's offset
 (~3.9 mV sigma alone, see the note on the small latch) over ~330 V/V.

@@ -31,3 +31,11 @@ placeholder switches, before the cdac_switches cell existed) then gave codes
 run) gaps of 38 to 60 codes. The series stack raises VPROC to ~1.03 V at ss
 -20 C, which leaves ~0.59 V for the x1 mirror and its cascode (margin of the
 cascode 0.19 V at ss_cold in the frontend_dc bench).
+
+**Spread rechecked.** The local spread of the chosen array, 10 uA from an ideal
+bench source, 27 C, kit mismatch, 30 copies at each of tt / ss / ff, seeds 1
+and 2: 7.8-9.2 mV against 58-64 mV for one 0.42/0.15 device (1/7; 1/8 is the
+1/sqrt(64) of averaging). The process bench with the transistor-level
+cdac_switches in the process-mode sample state (schematic, tt row,
+--samples 0): codes 698 / 639 / 596, gap 43; with three mismatch samples
+(three dies, three draws each: seeds 3-11) gaps 60, 50 and 43 codes.

@@ -19,3 +19,12 @@ edge passes one NMOS-limited and one PMOS-limited stage. Table row lvt, Wn
 0.42, L 4, no MIM: 2.83 / 3.67 / 2.48 ns (tt / ss_cold / ff_hot), spread 1.48.
 Same table with MIM rows (lvt, L 2, MIM 3 um: spread 2.0) confirms the MIM as
 the larger part of the spread.
+
+**Second cut.** The cell in use now is a pair of long-L low-Vt inverters
+cascaded directly, the first loaded by the second's gate and nothing else
+(csw_dlp, Wn 0.42, Wp 1.26, L 5; the auto-zero delay csw_dla is the same pair
+at L 2.5). Pair table (tools/delay_table.py --table pair, lvt, Wn 0.42, Wp
+1.26, L 5; rise / fall input edge): 8.12 / 9.41 ns at tt, 9.10 / 11.09 at
+ss_cold, 8.41 / 8.95 at ff_hot, a spread of 1.3 over corners and edges,
+still without a MIM.
+

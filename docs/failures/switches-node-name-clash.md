@@ -10,4 +10,6 @@ restoring inverter). SPICE names are case-blind, so the restoring inverter
 drove the delay pair's own input: each line's input inverter fought it.
 
 **Fix.** Inner nodes of csw_dly renamed r1..r3. Rule kept for the file: inner
-nodes never reuse a port's letters.
+nodes never reuse a port's letters. The second cut keeps the rule (its delay
+pairs csw_dlp and csw_dla have the inner node `mid`, the NAND gates `mid`,
+`m1`, `m2`).
