@@ -30,8 +30,8 @@ build/spice/cdac_array.spice: tools/gen_cdac_array.py
 
 # the main job: one whole-circuit run at tt (three conversions), then its summary
 convert: build
-	signoff sim $(CONFIG) temperature --corner tt > build/temperature_tt.log
-	signoff sim $(CONFIG) conversion --corner tt | tee build/conversion_tt.log
+	signoff sim $(CONFIG) temperature --corner tt --samples 0 --out build/convert/temperature > build/temperature_tt.log
+	signoff sim $(CONFIG) conversion --corner tt --samples 0 --out build/convert/conversion | tee build/conversion_tt.log
 	$(PYTHON) tools/convert_summary.py build/conversion_tt.log build/temperature_tt.log
 
 pytest:

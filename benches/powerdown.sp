@@ -24,7 +24,8 @@ RIB vbsup ibias 100meg
 
 VCK ck0 0 pulse(0 {vddd} {0.5*tclk} 1n 1n {0.5*tclk - 1n} {tclk})
 RCK ck0 clk 200
-VPD pd 0 {vdd}
+VPD pd0 0 {vdd}
+RPD pd0 pd 1k
 VMO mo0 0 pulse(0 {vddd} {3*tclk} 5n 5n {6*tclk} {12*tclk})
 RMO mo0 mode 1k
 

@@ -23,7 +23,8 @@ VCK ck0 0 pulse(0 {vddd} {0.5*tclk} 1n 1n {0.5*tclk - 1n} {tclk})
 RCK ck0 clk 200
 VPD pd0 0 pwl(0 {vdd} {2.2*tclk} {vdd} {2.2*tclk + 5n} 0)
 RPD pd0 pd 1k
-VMO mode 0 0
+VMO mo0 0 0
+RMO mo0 mode 1k
 
 Xdut vdda vddd 0 ibias clk pd mode d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid dmode melsense
 
