@@ -42,6 +42,8 @@ module sar_logic_tb;
   endfunction
 
   int want, mode_at_start;
+  real t_rise, high_ns;
+  real pd_phase[5] = '{0.05, 0.3, 0.5, 0.7, 0.95};
   initial begin
     repeat (3) @(posedge CLK);
     #100 PD = 0;
@@ -53,6 +55,29 @@ module sar_logic_tb;
       want = expected(DMODE);
       if (DOUT == want && DMODE == (n % 3 == 2)) passed++;
       else begin failed++; $display("conversion %0d: DOUT %0d DMODE %0d, want %0d mode %0d", n, DOUT, DMODE, want, n % 3 == 2); end
+    end
+    // PD raised at five phases of the DVALID clock (design review R9): DVALID
+    // must stay high for the whole clock, and then the outputs clear at the
+    // next edge; after PD falls again the first code is valid.
+    foreach (pd_phase[k]) begin
+      @(posedge DVALID);
+      t_rise = $realtime;
+      #(pd_phase[k] * 833.333) PD = 1;
+      @(negedge DVALID);
+      high_ns = $realtime - t_rise;
+      if (high_ns > 833.333 - 1 && high_ns < 833.333 + 1) passed++;
+      else begin failed++; $display("PD at %0.2f of the DVALID clock: DVALID high %0.1f ns", pd_phase[k], high_ns); end
+      #1;
+      if (DOUT === 10'd0 && DMODE === 1'b0) passed++;
+      else begin failed++; $display("PD at %0.2f: DOUT %b DMODE %b after DVALID fell", pd_phase[k], DOUT, DMODE); end
+      repeat (3) @(posedge CLK);
+      #100 PD = 0;
+      MODE = 0;
+      @(posedge DVALID);
+      #1;
+      want = expected(DMODE);
+      if (DOUT == want && DMODE == 0) passed++;
+      else begin failed++; $display("first code after PD at %0.2f: DOUT %0d, want %0d", pd_phase[k], DOUT, want); end
     end
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

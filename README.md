@@ -65,8 +65,8 @@ The tests (unit tests of the measurement code, the RTL bench, and
 Other targets: `make build` (the generated netlists: the capacitor array
 from `tools/gen_cdac_array.py`, the SAR logic through Yosys and
 `tools/sar_netlist.py`), `make tables` (gm/ID and delay tables from ngspice
-sweeps), `make sweeps` (longer runs kept out of CI, results recorded in
-`docs/sweeps.md`).
+sweeps). One bench at one corner, while designing:
+`signoff sim signoff/melsense.toml BENCH --corner tt --out build/sim/BENCH`.
 
 ## Layout of the repository
 
@@ -76,7 +76,7 @@ sweeps), `make sweeps` (longer runs kept out of CI, results recorded in
 | rtl/, tb/ | SAR logic in SystemVerilog and its self-checking Icarus bench |
 | benches/ | ngspice decks and command benches named in `signoff/melsense.toml` |
 | melsense/ | measurement code (ratio, codes from waveforms, trim, wake-up) |
-| tests/ | pytest tests of the measurement code; inputs the project writes in tests/cases/ |
+| tests/ | pytest tests of the measurement code, on records synthesised by `tests/synthetic.py` |
 | tools/ | generators (array netlist, logic netlist), sizing tables, summaries |
 | signoff/ | sign-off configuration, the locked limits (copy), the pending list |
 | docs/ | review table (`review.md`), design failures (`failures/`) |
