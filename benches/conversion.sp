@@ -53,10 +53,14 @@ XLM dmode 0 0 vddd vddd rm sky130_fd_sc_hd__inv_1
 * Newton steps (the default solver fell back to gmin stepping, ~1700 iterations).
 .options klu
 
+* Print step 20 ns, which is also the largest time step; the clock edges'
+* breakpoints and the truncation-error control set the steps near edges. Against
+* a 5 ns step at tt it gave the same codes, power within 0.01 uW and the same
+* sample error, in 21 % less run time.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 32.15u
+tran 20n 32.15u
 let t0 = 14.5/1.2e6
 let t1 = 38.5/1.2e6
 meas tran ia avg i(vdda) from=$&t0 to=$&t1

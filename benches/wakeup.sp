@@ -48,10 +48,13 @@ XLM dmode 0 0 vddd vddd rm sky130_fd_sc_hd__inv_1
 * Newton steps (the default solver fell back to gmin stepping, ~1700 iterations).
 .options klu
 
+* Print step 20 ns, which is also the largest time step; the clock edges'
+* breakpoints and the truncation-error control set the steps near edges (as in
+* the conversion bench, where it matched a 5 ns step at tt).
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 53.0u
+tran 20n 53.0u
 let dout0 = v(d0)
 let dout1 = v(d1)
 let dout2 = v(d2)

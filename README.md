@@ -36,7 +36,37 @@ near-minimum nfet diode (VPROC) is converted against the same reference.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (every block as transistors, the
+SAR logic as the kit's sc_hd cell transistors; no layout is drawn yet), made
+by one whole `signoff run signoff/melsense.toml` at commit cf8199e, except
+where the row says otherwise. Conversions run at 27 °C at each corner
+(tt 1.8 V; ss_cold ss 1.62 V; ff_hot ff 1.98 V); mismatch rows use the kit's
+fixed-seed local mismatch.
+
+| figure | limit | tt | ss_cold | ff_hot | mismatch | status |
+|---|---|---|---|---|---|---|
+| conversion.code_err_lsb, each code against its own sampled ratio | ≤ 3 LSB | 1 | 1 | 0 | 1 in each of 5 samples (tt) | met |
+| conversion.power_uw, active power at 100 kS/s | ≤ 400 µW | 234.8 | (207.3) | (263.8) | 232.8 – 237.7 | met at tt |
+| conversion.sample_err_lsb, node movement at the sample instant | printed | 0.00014 | 0.00020 | 0.00012 | ≤ 0.00017 | printed |
+| temperature.err_trim_c, after two-point trim, −20 to 110 °C | ≤ 2 °C (stretch 1) | 0.46 – 0.51 | 0.49 – 0.54 | 0.43 – 0.48 | 10 samples a corner | met, stretch met |
+| temperature.err_raw_c, before trim | printed | 0.63 – 2.66 | 1.16 – 3.70 | 0.86 – 3.67 | 10 samples a corner | printed |
+| wakeup.wake_us, PD release to first valid code | ≤ 20 µs (stretch 13) | | 10.25 | | | met, stretch met |
+| powerdown.ivdda_ua, VDDA with PD high | ≤ 1 µA | | | 0.0051 | | met |
+| process.gap_codes, smallest gap slow/typical/fast at 27 °C | ≥ 20 codes | 43 (698 / 639 / 596) | | | 29 – 60 in 10 samples | met |
+| temperature.el_leak_na, E_L lost into the switches at 110 °C (own row) | ≤ 10 nA | | | 0.146 | | met |
+| comparator.noise_uvrms, a .noise estimate | printed (budget 35 µV) | 42.9 | 40.3 | 49.4 | | printed; over the budget |
+| array.dnl_lsb, cdac_array.area_um2 | ≤ 0.5 LSB; printed | | | | | not built: the array is not drawn |
+| model.code_diff_lsb | ≤ 2 LSB | | | | | not built: no model yet |
+| logic.failures, logic.reset_unknowns | 0; 0 | | | | | not built |
+| flow slack (slow, fast), DRC, antenna | ≥ 0 ns; 0; 0 | | | | | not built |
+
+Power at ss_cold and ff_hot is shown for reference only; its row is set at tt.
+The codes of the conversion runs sit 0 or 1 LSB below the code of their own
+sampled ratio in every run. One whole-circuit conversion run (three
+conversions, 32 µs of transient) took 16.4 minutes at tt on one core here
+(`signoff sim signoff/melsense.toml conversion --corner tt`, 5 ns print step;
+13 minutes with the 20 ns print step the decks now use, same figures).
+Every open item, with its reason, is in `signoff/pending`.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off; the run ends
 `SIGNOFF OPEN` while any row stands in `signoff/pending`, and each open row is
