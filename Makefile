@@ -32,7 +32,7 @@ build/spice/cdac_array.spice: tools/gen_cdac_array.py
 convert: build
 	signoff sim $(CONFIG) temperature --corner tt --samples 0 --out build/convert/temperature > build/temperature_tt.log
 	signoff sim $(CONFIG) conversion --corner tt --samples 0 --out build/convert/conversion | tee build/conversion_tt.log
-	$(PYTHON) tools/convert_summary.py build/conversion_tt.log build/temperature_tt.log
+	$(PYTHON) tools/convert_summary.py build/convert/conversion build/convert/temperature
 
 pytest:
 	$(PYTHON) -m pytest -q tests
