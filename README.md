@@ -38,8 +38,9 @@ near-minimum nfet diode (VPROC) is converted against the same reference.
 
 All figures below are from the schematic (every block as transistors, the
 SAR logic as the kit's sc_hd cell transistors; no layout is drawn yet), made
-by one whole `signoff run signoff/melsense.toml` at commit cf8199e, except
-where the row says otherwise. Conversions run at 27 °C at each corner
+by the whole `signoff run signoff/melsense.toml` that CI (`.ci/run`, through
+`make test`) ran on a clean clone of commit bf05755, except where the text
+says otherwise. Conversions run at 27 °C at each corner
 (tt 1.8 V; ss_cold ss 1.62 V; ff_hot ff 1.98 V); mismatch rows use the kit's
 fixed-seed local mismatch.
 
@@ -47,7 +48,7 @@ fixed-seed local mismatch.
 |---|---|---|---|---|---|---|
 | conversion.code_err_lsb, each code against its own sampled ratio | ≤ 3 LSB | 1 | 1 | 0 | 1 in each of 5 samples (tt) | met |
 | conversion.power_uw, active power at 100 kS/s | ≤ 400 µW | 234.8 | (207.3) | (263.8) | 232.8 – 237.7 | met at tt |
-| conversion.sample_err_lsb, node movement at the sample instant | printed | 0.00014 | 0.00020 | 0.00012 | ≤ 0.00017 | printed |
+| conversion.sample_err_lsb, node movement at the sample instant | printed | 0.00014 | 0.00019 | 0.00012 | ≤ 0.00017 | printed |
 | temperature.err_trim_c, after two-point trim, −20 to 110 °C | ≤ 2 °C (stretch 1) | 0.46 – 0.51 | 0.49 – 0.54 | 0.43 – 0.48 | 10 samples a corner | met, stretch met |
 | temperature.err_raw_c, before trim | printed | 0.63 – 2.66 | 1.16 – 3.70 | 0.86 – 3.67 | 10 samples a corner | printed |
 | wakeup.wake_us, PD release to first valid code | ≤ 20 µs (stretch 13) | | 10.25 | | | met, stretch met |
@@ -65,7 +66,8 @@ The codes of the conversion runs sit 0 or 1 LSB below the code of their own
 sampled ratio in every run. One whole-circuit conversion run (three
 conversions, 32 µs of transient) took 16.4 minutes at tt on one core here
 (`signoff sim signoff/melsense.toml conversion --corner tt`, 5 ns print step;
-13 minutes with the 20 ns print step the decks now use, same figures).
+12.9 minutes with the 20 ns print step the decks now use, same figures); the
+whole CI run took 33 minutes on an 8-core machine.
 Every open item, with its reason, is in `signoff/pending`.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off; the run ends
