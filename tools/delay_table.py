@@ -136,39 +136,32 @@ def pair_deck(corner):
     return "\n".join(lines) + "\n"
 
 
-def run_pair(corner):
-    with tempfile.TemporaryDirectory(prefix="delay_pair_") as tmp:
+def _table(corner, deck_text, count, name, header):
+    """Run one deck, check that it printed `count` rows of six fields, write the CSV."""
+    with tempfile.TemporaryDirectory(prefix="delay_") as tmp:
         path = Path(tmp, "deck.sp")
-        path.write_text(pair_deck(corner))
+        path.write_text(deck_text)
         out = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp)
     rows = [line.split()[2:] for line in out.stdout.splitlines() if line.startswith("row ")]
-    n = len(VT) * len(PAIR_WN) * len(PAIR_WP) * len(PAIR_L)
-    if out.returncode or len(rows) != n or any(len(r) != 6 for r in rows):
-        sys.exit(f"delay_table: ngspice failed at {corner} (pairs):\n{out.stdout[-2000:]}\n{out.stderr[-2000:]}")
+    if out.returncode or len(rows) != count or any(len(r) != 6 for r in rows):
+        sys.exit(f"delay_table: ngspice failed at {corner} ({name}):\n{out.stdout[-2000:]}\n{out.stderr[-2000:]}")
     OUT.mkdir(parents=True, exist_ok=True)
-    csv = OUT / f"delay_pair_{corner}.csv"
+    csv = OUT / f"{name}_{corner}.csv"
     with csv.open("w") as f:
-        f.write("vt,wn_um,wp_um,l_um,rise_ns,fall_ns\n")
-        for vt, wn, wp, ld, rise, fall in rows:  # "row k vt wn wp l rise fall"
-            f.write(f"{vt},{wn},{wp},{ld},{float(rise)*1e9:.3f},{float(fall)*1e9:.3f}\n")
+        f.write(header + ",rise_ns,fall_ns\n")
+        for *keys, rise, fall in rows:  # "row k <four keys> rise fall"
+            f.write(",".join(keys) + f",{float(rise)*1e9:.3f},{float(fall)*1e9:.3f}\n")
     return csv
 
 
 def run(corner):
-    with tempfile.TemporaryDirectory(prefix="delay_") as tmp:
-        path = Path(tmp, "deck.sp")
-        path.write_text(deck(corner))
-        out = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp)
-    rows = [line.split()[2:] for line in out.stdout.splitlines() if line.startswith("row ")]
-    if out.returncode or len(rows) != len(VT) * len(WN) * len(LD) * len(MIM) or any(len(r) != 6 for r in rows):
-        sys.exit(f"delay_table: ngspice failed at {corner}:\n{out.stdout[-2000:]}\n{out.stderr[-2000:]}")
-    OUT.mkdir(parents=True, exist_ok=True)
-    csv = OUT / f"delay_{corner}.csv"
-    with csv.open("w") as f:
-        f.write("vt,wn_um,l_um,mim_side_um,rise_ns,fall_ns\n")
-        for vt, wn, ld, side, rise, fall in rows:  # "row k vt wn l side rise fall"
-            f.write(f"{vt},{wn},{ld},{side},{float(rise)*1e9:.3f},{float(fall)*1e9:.3f}\n")
-    return csv
+    return _table(corner, deck(corner), len(VT) * len(WN) * len(LD) * len(MIM),
+                  "delay", "vt,wn_um,l_um,mim_side_um")
+
+
+def run_pair(corner):
+    return _table(corner, pair_deck(corner), len(VT) * len(PAIR_WN) * len(PAIR_WP) * len(PAIR_L),
+                  "delay_pair", "vt,wn_um,wp_um,l_um")
 
 
 def main():
