@@ -1,14 +1,15 @@
 * conversion: the whole melsense macro on transistors at 100 kS/s
-* Three conversions after PD release: temperature, temperature, process.
+* Two conversions after PD release: temperature, then process.
 * The deck writes conversion.txt; melsense.conversion (the bench's post) reads
 * it and prints code_err_lsb and sample_err_lsb. The deck prints power_uw, the
-* mean power from VDDA and VDDD over the second and third conversions.
+* mean power from VDDA and VDDD over both conversions (24 clocks).
 *
 * Timing: CLK period T = 833.33 ns, rising edges at (k + 0.5) T. PD falls at
 * 1.2 T; the synchroniser releases at the edge 2.5 T; conversion n samples in
 * [(2.5 + 12n) T, (3.5 + 12n) T] and shows its code with DVALID in
-* [(13.5 + 12n) T, (14.5 + 12n) T]. MODE rises at 19.75 T, before the third
-* conversion starts at 26.5 T.
+* [(13.5 + 12n) T, (14.5 + 12n) T]. MODE rises at 7.75 T, before the second
+* conversion starts at 14.5 T; the record ends at 26.6 T, after the second
+* DVALID pulse.
 
 .include ../spice/melsense.spice
 .param tclk = {1/1.2e6}
@@ -26,7 +27,7 @@ VCK ck0 0 pulse(0 {vddd} {0.5*tclk} 1n 1n {0.5*tclk - 1n} {tclk})
 RCK ck0 clk 200
 VPD pd0 0 pwl(0 {vdd} {1.2*tclk} {vdd} {1.2*tclk + 5n} 0)
 RPD pd0 pd 1k
-VMO mo0 0 pwl(0 0 {19.75*tclk} 0 {19.75*tclk + 5n} {vddd})
+VMO mo0 0 pwl(0 0 {7.75*tclk} 0 {7.75*tclk + 5n} {vddd})
 RMO mo0 mode 1k
 
 Xdut vdda vddd 0 ibias clk pd mode d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid dmode melsense
@@ -60,9 +61,9 @@ XLM dmode 0 0 vddd vddd rm sky130_fd_sc_hd__inv_1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 32.15u
-let t0 = 14.5/1.2e6
-let t1 = 38.5/1.2e6
+tran 20n 22.17u
+let t0 = 2.5/1.2e6
+let t1 = 26.5/1.2e6
 meas tran ia avg i(vdda) from=$&t0 to=$&t1
 meas tran id avg i(vddd) from=$&t0 to=$&t1
 meas tran va avg v(vdda) from=$&t0 to=$&t1

@@ -29,7 +29,7 @@ switch_ron: cdac_switches on-resistance, MSB settling and leakage
 .option method=gear
 vdda vdda 0 {vdd}
 
-* ---------------- x1: on-resistance on a slow ramp ----------------
+* x1: on-resistance on a slow ramp
 vx ex 0 pwl(0 0 0.2u 0 5.7u 1.1)
 vsel1 el1 ex 0
 vseh1 eh1 ex 0
@@ -48,7 +48,7 @@ vtp1 tp1 0 50m
 vtn1 tn1 0 0
 vs1 s1 0 50m
 
-* ---------------- x2: transient ----------------
+* x2: transient
 * pnp emitters at 10 and 50 uA; 0 V senses between the emitters and the block
 il vdda el_e 10u
 ih vdda eh_e 50u

@@ -1,56 +1,136 @@
-Second design review of the plan
-================================
+Design review: failing cases and what covers them
+=================================================
 
-A second reading of the plan and the specification (architecture and budgets,
-benches) raised the cases below; nothing was simulated for that reading. Each
-case is entered here in the project's own words, with what was run to answer
-it and where it stands. The first review's findings R1-R11 and their runs are
-in docs/review.md.
+One table for every case raised against the plan: R1-R11 (first review of
+the plan), R12-R16 (review of the drawn array, the model and the CI cost) and
+the two cases of a second reading (S1, S2), each in the project's own words.
+Severity: *high* breaks a binding row, *medium* eats most of a budget,
+*low* a margin or a figure's meaning. A figure names its run; "CI run" is the
+whole ``signoff run`` of both configurations that ``.ci/run`` made on a clean
+clone of the commit named in the README's results. Open items stand in
+``signoff/pending``.
 
-Case 1: local mismatch of the sense diode hides the process shift
-------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
 
-*The case.* The process code is read from one near-minimum ``nfet_01v8``
-diode (0.42/0.15 um), chosen small because the corner shift of the threshold
-grows as the device shrinks. Its local mismatch grows too: with a threshold
-coefficient of about 3.4 mV um, sigma is about 13 mV on 0.063 um^2, and the
-process path gives about 700 codes a volt, so about 9 codes on one die and
-about 13 codes between two dies. At the 20-code gap about 6 % of slow/typical
-pairs would read in the wrong order, and the process bench, run on three
-nominal corners without mismatch, could not see it.
-
-*What was done.* The case held for the plan, and was fixed in the circuit and in the bench.
-The sense diode in ``frontend`` is 64 near-minimum ``nfet_01v8`` devices
-(0.42/0.15 um), eight parallel strings of eight in series, which keeps the
-single device's current density and so its corner shift, while the local
-spread falls to about one seventh of one device's (device sweeps in ngspice:
-7.8-9.2 mV against 58-64 mV for one device). The ``process`` bench now also
-runs with the kit's fixed-seed mismatch: each of its three dies (slow,
-typical, fast process, each at its own supply, 27 C) is its own draw, three
-seeds per sample. The project's row ``process_mismatch`` holds the 20-code
-gap over 10 samples. ``signoff sim signoff/melsense.toml process --corner tt``
-(schematic): nominal codes 698 / 639 / 596, gap 43 codes; over the 10 samples
-the gap ran from 29 to 60 codes (sigma 9.6), so the row is met.
-
-Case 2: hot leakage of the DAC switches shifts E_L
---------------------------------------------------
-
-*The case.* In the sampling clock the ten VBE-bank plates sit at VSS, each with
-an off switch to E_L (0.59 V at 110 C). Every 100 nA lost from E_L's 10 uA
-lowers E_L by about 0.33 mV and moves mu by about 1.5 codes, about 1 C; the
-loss grows exponentially with temperature, so a two-point trim removes only
-part of it. A temperature bench of the front end alone cannot see it, and the
-conversion row at 27 C compares each code with its own already shifted ratio.
-
-*What was done.* The case held for the plan, and was fixed in the bench, with a budget of
-its own. The ``temperature`` bench now loads ``frontend`` with the
-transistor-level ``cdac_switches`` held in their clock-0 (sampling) state,
-wired to E_L, E_H and VPROC as in the macro, and prints ``el_leak_na``, the
-current lost from E_L into the switch block at 110 C, beside the trimmed
-error, which now includes that loss. The project's row ``el_leakage`` holds
-it at 10 nA or less at ff_hot (10 nA moves mu by about 0.15 code). The
-VBE-bank switches that face E_L in that state are standard-Vt nfets, off
-with Vgs = 0 (low-Vt devices stay in the delta-VBE bank, where an off switch
-has at most 60 mV across it), so the loss is small: ``signoff sim signoff/melsense.toml temperature`` (schematic, nominal)
-gave 0.055 nA at tt and 0.146 nA at ff_hot, and the trimmed error with the
-switches on was 0.48 / 0.51 / 0.45 C at tt / ss_cold / ff_hot.
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - R1
+     - A standard-Vt TG is off at ss, -20 C, 1.62 V near 0.9 V: the ΔVBE MSB
+       cannot settle.
+     - high
+     - Low-Vt TGs sized for R_on <= 4 kOhm at 0.9 V; small VBE-bank and VPROC
+       switches.
+     - ``switch_ron`` at the three corners and with mismatch (doc/mismatch.md);
+       ``conversion`` and ``wakeup`` at ss_cold (CI run).
+   * - R2
+     - An undriven VCM; S swinging over its reset turned that reset on.
+     - high
+     - TP, TN, S reset to VSS; PMOS-input preamp at 0 V; the VBE sub-bank
+       samples VSS in process mode.
+     - ``conversion`` in both modes at every corner and five mismatch samples
+       (CI run). No figure of S's swing is printed.
+   * - R3
+     - Latch offset left behind the auto-zeroed preamp.
+     - high
+     - Two preamp stages with cascaded output offset storage (~330 V/V) ahead
+       of a small latch.
+     - ``comparator_offset`` over 20 seeds at tt, ss_cold, ff_hot
+       (doc/mismatch.md); ``conversion_mismatch`` (CI run).
+   * - R4
+     - Couplings of the bit lines and of S to TP in the drawn array.
+     - high
+     - Budgets per line and summed; straps and bit lines at right angles;
+       bit lines on met1 under BD met2 sheets.
+     - ``array`` bench on the extracted array (couplings, α, DNL) in both
+       configurations, its planted 0.5 fF test (tests/test_array.py).
+   * - R5
+     - Leakage in power-down; IBIAS with nowhere to go.
+     - high
+     - One break-before-make generator a bit, driver rail behind a PD header,
+       latch clock low in PD, IBIAS sunk in PD.
+     - ``powerdown`` at ff_hot, a sense per block (CI run); ff 110 C 1.62 V
+       crossing (doc/crossings.md).
+   * - R6
+     - Reset, auto-zero and plates released on one edge.
+     - high
+     - Ordered release: resets, then AZ (short delay pair), then the plates
+       (long delay pair).
+     - Rows ``release_rst_az`` and ``release_az_plate`` at the three corners;
+       planted fault ``release_delay`` (CI run); ``release`` with mismatch
+       (doc/mismatch.md).
+   * - R7
+     - VPROC both sampled input and mirror reference.
+     - high
+     - A separate sense diode on a mirrored copy of the bias.
+     - ``process`` and ``process_mismatch`` (CI run).
+   * - R8
+     - A node disturbed at the sampling instant is invisible to "own ratio".
+     - medium
+     - The ratio is read at the end of clock 0; ``sample_err_lsb`` printed.
+     - ``tests/test_conversion.py::test_dip_at_the_sample_instant``;
+       ``conversion`` (CI run).
+   * - R9
+     - PD inside the DVALID clock cut DVALID short.
+     - high
+     - Outputs clear through the synchroniser at clock edges.
+     - ``make rtl-test`` (PD at five phases); planted fault
+       ``output_clear_async`` (CI run).
+   * - R10
+     - A wake-up figure blind to settling.
+     - medium
+     - Valid = within 3 LSB of the settled code and of its own ratio.
+     - ``tests/test_wakeup.py``; ``wakeup`` at ss_cold (CI run). Open: the
+       planted slow-settling record.
+   * - R11
+     - A model on the ideal ΔVBE sits 17-19 codes low.
+     - medium
+     - The model takes VBE(T), ΔVBE(T) from front-end runs at its corner.
+     - ``temperature`` prints ΔVBE/((kT/q) ln 5). Open: the model.
+   * - R12
+     - Bit lines under gaps couple to TP: DNL ~1.1 LSB, α off by ~1 %.
+     - high
+     - TP straps over capm rows only; bit lines under their column's plates,
+       or on met1 under a BD sheet; a crossing count per line.
+     - ``array`` bench (each BV/BH→TP, α, DNL) at three corners; the planted
+       layout fault.
+   * - R13
+     - S's met4 beside TP's: S→TP 4-6 fF, or 5 fF to ground through a fence;
+       the bridge over BV lines.
+     - high
+     - S cluster ringed by dummies at the top edge of the matrix, so S leaves
+       by the shortest way (from the centre its route alone put 4.75 fF on S);
+       its point mirror holds dummies; bridge at the cluster's edge with
+       nothing beneath or above it (doc/failures, S to ground).
+     - ``array`` bench (S→TP, S to ground, bit-3 step).
+   * - R14
+     - CI over 180 CPU-minutes.
+     - high
+     - Two conversions a conversion run; short benches for faults.
+     - CPU count by bench in the README (CI run).
+   * - R15
+     - No static slip can move the model's figure.
+     - medium
+     - The model's fault is a dynamic one.
+     - Open: the model and its fault.
+   * - R16
+     - Dummies on an unlabelled VSS float or fail LVS.
+     - high
+     - Dummies, shields and fences on BD; the schematic lists the dummies.
+     - LVS of ``cdac_array``; every bench on the extracted array (CI run).
+   * - S1
+     - Local mismatch of one near-minimum sense diode hides the process shift.
+     - high
+     - 64 near-minimum devices (eight strings of eight).
+     - Row ``process_mismatch``, 10 samples (CI run).
+   * - S2
+     - Hot leakage of the DAC switches draws current from E_L.
+     - medium
+     - Standard-Vt nfets, off at Vgs = 0, face E_L; low-Vt only in the
+       ΔVBE bank.
+     - Row ``el_leakage`` at ff_hot; ``temperature`` loads the front end with
+       the switch block (CI run).

@@ -2,74 +2,30 @@
 * one break-before-make generator a bit, ordered release of the sample phase,
 * TP/TN/S resets to VSS and the power-down header of the driver rail.
 * Hand-written with literal sizes: no parameters, no expressions, one
-* subcircuit per size class. 684 MOS and one MIM.
+* subcircuit per size class.
 *
 * Rails. VDDA: the few gates that must hold in power-down (PD buffer, reset and
 * AZ drivers), with hvt PMOS against leakage. VR: the driver rail, behind one
-* hvt long-L PMOS header switched by PD (design review R5); every delay line,
-* break-before-make generator and switch driver runs on it. All n-wells are on
+* hvt long-L PMOS header switched by PD (design review R5). All n-wells are on
 * VDDA, so no well follows the gated rail down.
-*
-* Release (design review R6). SAMP and the plate controls change at the same
-* clock edge (all from sc_hd flops):
-*   RST (gate of the TP/TN/S resets) falls one NOR + one inverter after SAMP;
-*   AZ falls after one short delay pair (csw_dla, L = 2.5) more;
-*   every plate control (H, VL, VP) passes through one long delay pair
-*   (csw_dlp, L = 5) before its break-before-make gates, so the old path
-*   breaks and the new one makes after AZ has fallen.
-* Both pairs are the same circuit (two directly cascaded low-Vt long-L
-* inverters, the first loaded by the gate of the second), so their corner
-* and temperature spreads track; only L differs. Pair delay, input 50 % to a
-* restoring inverter's 50 % (pair table, tools/delay_table.py --table pair,
-* schematic, Wn 0.42, Wp 1.26; rising / falling input edge, ns):
-*   L 5:    tt 8.12 / 9.41, ss_cold 9.10 / 11.09, ff_hot 8.41 / 8.95
-*   L 2.5:  tt 2.62 / 3.07, ss_cold 2.98 / 3.67, ff_hot 2.60 / 2.81
-* Release bench (schematic, tt / ss_cold / ff_hot): RST to AZ 2.66 / 3.14 /
-* 2.54 ns, AZ to the first plate switch conducting 5.66 / 6.30 / 5.58 ns,
-* SAMP to the last new path fully on 10.5 / 12.9 / 9.9 ns.
-* The plate lines are delayed at every edge (1.2 MHz clock: ~10 ns of an
-* 833 ns trial).
-*
-* Break-before-make: each path's PMOS gate is a NAND of its request and of
-* "every other path's NMOS gate is low", read through one feedback inverter
-* (csw_ifb) whose threshold sits low (strong NMOS, weak long-L PMOS) and whose
-* output rises slowly; the NMOS gate is the inverse of the PMOS gate. A path
-* therefore makes only after the other's NMOS gate is near VSS (its PMOS gate
-* went high one inverter earlier), and breaks at once when its request falls.
-* Old path fully off (NMOS gate < 10 %, PMOS gate > 90 % of the rail) to new
-* path starting to conduct (release bench, schematic, tt / ss_cold / ff_hot):
-* BH9 0.45 / 0.84 / 0.25 ns, BV9 0.52 / 0.90 / 0.34 ns.
-*
-* Power-down (release bench, schematic): VDDA current of the block 0.65 /
-* 0.47 / 3.6 nA at tt / ss_cold / ff_hot; the rail back at 90 % 2.2 / 2.1 /
-* 3.5 ns after PD falls.
-* PD = 1 turns the header off, holds RST = 1 (TP, TN, S on VSS) and
-* AZ = 1, and clamps every bottom plate to VSS through a long-L NMOS. With the
-* rail down every switch gate falls towards VSS; the frontend has E_L, E_H,
-* VPROC at VSS then, so no switch joins two live nodes. On release the clamps
-* open at once and the rail is back within a few ns; the controls then set the
-* sample state through the break-before-make gates.
+* The plate-control delay pairs (csw_dlp) run on VDDA (the cells' VNW port), not
+* on VR: their long-L input gates, switched by the logic at every clock edge,
+* dumped ~0.1 pC into VR (63 mV dip at tt), and VR is the gate level of every
+* conducting switch, so E_L, E_H and VPROC were kicked by mV while the TP reset
+* was opening (failure note on the release kick). Off in power-down they leak
+* pA (lvt, L 5).
 *
 * Off-state leakage by device class, single kit devices at ff, 110 C (scratch
-* DC run, schematic), per um of width:
-*   nfet_01v8 L 0.15, Vgs 0, 0.59 V across (VBE-bank switches off between
-*     E_L or VPROC and a plate at VSS; VSS switches under a plate on E_L): 35 pA
-*   nfet_01v8_lvt L 0.15, same bias: 207 pA (kept out of those places; used
-*     only in the delta-VBE bank, where an off switch sits between E_L and E_H,
-*     <= 60 mV across, gate 0.6 V below both ends)
-*   pfet_01v8_lvt L 0.35, gate on the rail: 2 pA, flowing into the node
-*     (well junction)
+* DC run, schematic), per um of width; it sets which class goes where:
+*   nfet_01v8 L 0.15, Vgs 0, 0.59 V across: 35 pA (VBE-bank and VPROC switches)
+*   nfet_01v8_lvt L 0.15, same bias: 207 pA (only in the delta-VBE bank, where
+*     an off switch has <= 60 mV across and its gate 0.6 V below both ends)
+*   pfet_01v8_lvt L 0.35, gate on the rail: 2 pA, into the node (well junction)
 *   pfet_01v8_hvt L 0.15 / L 0.5, 1.98 V across: 490 / 6.6 pA (VDDA gates,
 *     header); pfet_01v8 L 0.15: 137 nA (only on VR, behind the header)
-* E_L in the sampling clock of the temperature mode: ten VBE-bank std nfets
-* (4.9 um in all) off across 0.59 V -> ~0.17 nA, against 10 nA for the block.
-* switch_ron bench at ff_hot (schematic, the block with kit pnps): E_L loses
-* 0.15 nA in the temperature sample, 0.49 nA at most (trial, every plate on E_L).
 
-*-------------------------------------------------------------------------------
 * Leaf gates (std-Vt, L = 0.15 unless said). VNW = n-well. Inner nodes never
 * reuse a port's letters (SPICE names are case-blind).
-*-------------------------------------------------------------------------------
 .subckt csw_inv Y A VDD VNW VSS
 * minimum inverter, Wp = 2 Wn for near-equal edges
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -111,14 +67,18 @@ xpa mid A VDD VNW sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3
 xpb Y B mid VNW sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends csw_nor2
 
-*-------------------------------------------------------------------------------
 * Delay pairs: two directly cascaded low-Vt long-L inverters, non-inverting.
 * The first drives the second's gate (~90 fF at L 5), which sets most of the
 * delay; the second's slow output is restored by the gates it feeds. Either
 * input edge passes one NMOS-limited and one PMOS-limited stage; Wp = 3 Wn
 * evens the two edges. Gate capacitance only: a MIM load follows its own
 * corner and widened the spread (failure note on the first cut's delay cell).
-*-------------------------------------------------------------------------------
+* Pair delay, input 50 % to a restoring inverter's 50 % (tools/delay_table.py
+* --table pair, schematic; rising / falling input edge, ns):
+*   L 5:    tt 8.12 / 9.41, ss_cold 9.10 / 11.09, ff_hot 8.41 / 8.95
+*   L 2.5:  tt 2.62 / 3.07, ss_cold 2.98 / 3.67, ff_hot 2.60 / 2.81
+* The plate-control pair (L 5) follows the AZ pair (L 2.5) on the same edge, so
+* the plates move after AZ has fallen (design review R6); both track over corners.
 .subckt csw_dlp Y A VDD VNW VSS
 * plate-control delay, L 5 (input load on the flop ~70 fF: W L Cox, hand estimate)
 xan mid A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -135,7 +95,6 @@ xbn Y mid VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.5 ad=0.1218 as=0.1218 p
 xbp Y mid VDD VNW sky130_fd_pr__pfet_01v8_lvt w=1.26 l=2.5 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 .ends csw_dla
 
-*-------------------------------------------------------------------------------
 * csw_bh_*: one delta-VBE-bank bit. H = 1 puts BH on E_H, else on E_L.
 * H -> csw_dlp -> hd; hdb = ~hd. gHp = NAND(hd, okH), gHn = ~gHp,
 * gLp = NAND(hdb, okL), gLn = ~gLp, okH = ~gLn, okL = ~gHn (csw_ifb).
@@ -147,9 +106,8 @@ xbp Y mid VDD VNW sky130_fd_pr__pfet_01v8_lvt w=1.26 l=2.5 ad=0.3654 as=0.3654 p
 * quarter (>= 0.42). MSB: pfet_lvt 16/0.35 ~1.5 kOhm at 0.9 V, ss_cold (Ron
 * 23.7 kOhm um); tau with the 2.6 kOhm of E_L ~35 ns.
 * PD clamp: nfet 0.42/0.5 from BH to VSS, gate PDI.
-*-------------------------------------------------------------------------------
 .subckt csw_bh_9 VR VNW VSS PDI E_L E_H H BH
-xd hd H VR VNW VSS csw_dlp
+xd hd H VNW VNW VSS csw_dlp
 xi hdb hd VR VNW VSS csw_inv
 * PMOS-gate drivers: NAND with series NMOS 2 um, PMOS 2 um, for ~55 fF of gate
 xhna gHp hd hm VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -175,7 +133,7 @@ xcl BH PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 .ends csw_bh_9
 
 .subckt csw_bh_8 VR VNW VSS PDI E_L E_H H BH
-xd hd H VR VNW VSS csw_dlp
+xd hd H VNW VNW VSS csw_dlp
 xi hdb hd VR VNW VSS csw_inv
 * PMOS-gate drivers: series NMOS 1 um, PMOS 1 um, for ~28 fF
 xhna gHp hd hm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -198,7 +156,7 @@ xcl BH PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 .ends csw_bh_8
 
 .subckt csw_bh_7 VR VNW VSS PDI E_L E_H H BH
-xd hd H VR VNW VSS csw_dlp
+xd hd H VNW VNW VSS csw_dlp
 xi hdb hd VR VNW VSS csw_inv
 xhg gHp hd okH VR VNW VSS csw_nand2
 xlg gLp hdb okL VR VNW VSS csw_nand2
@@ -214,7 +172,7 @@ xcl BH PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 .ends csw_bh_7
 
 .subckt csw_bh_6 VR VNW VSS PDI E_L E_H H BH
-xd hd H VR VNW VSS csw_dlp
+xd hd H VNW VNW VSS csw_dlp
 xi hdb hd VR VNW VSS csw_inv
 xhg gHp hd okH VR VNW VSS csw_nand2
 xlg gLp hdb okL VR VNW VSS csw_nand2
@@ -230,7 +188,7 @@ xcl BH PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 .ends csw_bh_6
 
 .subckt csw_bh_5 VR VNW VSS PDI E_L E_H H BH
-xd hd H VR VNW VSS csw_dlp
+xd hd H VNW VNW VSS csw_dlp
 xi hdb hd VR VNW VSS csw_inv
 xhg gHp hd okH VR VNW VSS csw_nand2
 xlg gLp hdb okL VR VNW VSS csw_nand2
@@ -247,7 +205,7 @@ xcl BH PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 
 .subckt csw_bh_min VR VNW VSS PDI E_L E_H H BH
 * bits 4..0 (16..1 units)
-xd hd H VR VNW VSS csw_dlp
+xd hd H VNW VNW VSS csw_dlp
 xi hdb hd VR VNW VSS csw_inv
 xhg gHp hd okH VR VNW VSS csw_nand2
 xlg gLp hdb okL VR VNW VSS csw_nand2
@@ -262,7 +220,6 @@ xpl E_L gLp BH VNW sky130_fd_pr__pfet_01v8_lvt w=0.55 l=0.35 ad=0.1595 as=0.1595
 xcl BH PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends csw_bh_min
 
-*-------------------------------------------------------------------------------
 * csw_bv3_*: one VBE-bank bit 4..9 (32..1 units, directly on TP). VL = 1: BV on
 * E_L; VP = 1: on VPROC; both 0: on VSS (VL, VP one-hot from the logic).
 * VL -> csw_dlp -> ld, VP -> csw_dlp -> vpd, sel = NOR(ld, vpd).
@@ -276,10 +233,9 @@ xcl BH PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 * 0.5 / 0.42 / 0.42. Bit 9 (32 u, <= 0.54 pF): pfet_lvt 2/0.35 ~23 kOhm at
 * 0.82 V, ss_cold (Ron 46 kOhm um at 0.8 V) -> tau ~14 ns with r_e.
 * VSS path: nfet 0.42/0.15, ~2.1 kOhm at 0 V, 32 units -> ~1 ns.
-*-------------------------------------------------------------------------------
 .subckt csw_bv3_9 VR VNW VSS PDI E_L VPROC VL VP BV
-xdl ld VL VR VNW VSS csw_dlp
-xdp vpd VP VR VNW VSS csw_dlp
+xdl ld VL VNW VNW VSS csw_dlp
+xdp vpd VP VNW VNW VSS csw_dlp
 xsl sel ld vpd VR VNW VSS csw_nor2
 xge gEp ld nS nP VR VNW VSS csw_nand3
 xgp gPp vpd nS nE VR VNW VSS csw_nand3
@@ -299,8 +255,8 @@ xcl BV PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 .ends csw_bv3_9
 
 .subckt csw_bv3_8 VR VNW VSS PDI E_L VPROC VL VP BV
-xdl ld VL VR VNW VSS csw_dlp
-xdp vpd VP VR VNW VSS csw_dlp
+xdl ld VL VNW VNW VSS csw_dlp
+xdp vpd VP VNW VNW VSS csw_dlp
 xsl sel ld vpd VR VNW VSS csw_nor2
 xge gEp ld nS nP VR VNW VSS csw_nand3
 xgp gPp vpd nS nE VR VNW VSS csw_nand3
@@ -320,8 +276,8 @@ xcl BV PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 .ends csw_bv3_8
 
 .subckt csw_bv3_7 VR VNW VSS PDI E_L VPROC VL VP BV
-xdl ld VL VR VNW VSS csw_dlp
-xdp vpd VP VR VNW VSS csw_dlp
+xdl ld VL VNW VNW VSS csw_dlp
+xdp vpd VP VNW VNW VSS csw_dlp
 xsl sel ld vpd VR VNW VSS csw_nor2
 xge gEp ld nS nP VR VNW VSS csw_nand3
 xgp gPp vpd nS nE VR VNW VSS csw_nand3
@@ -342,8 +298,8 @@ xcl BV PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 
 .subckt csw_bv3_min VR VNW VSS PDI E_L VPROC VL VP BV
 * bits 6..4 (8..2 units)
-xdl ld VL VR VNW VSS csw_dlp
-xdp vpd VP VR VNW VSS csw_dlp
+xdl ld VL VNW VNW VSS csw_dlp
+xdp vpd VP VNW VNW VSS csw_dlp
 xsl sel ld vpd VR VNW VSS csw_nor2
 xge gEp ld nS nP VR VNW VSS csw_nand3
 xgp gPp vpd nS nE VR VNW VSS csw_nand3
@@ -362,13 +318,11 @@ xns BV gSn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xcl BV PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends csw_bv3_min
 
-*-------------------------------------------------------------------------------
 * csw_bv2: one VBE-bank bit 0..3 (8..1 units on S): E_L or VSS, as csw_bv3
 * without the VPROC path. Minimum switches (8 units = 0.13 pF).
 * VL -> csw_dlp -> ld; ldb = ~ld; gEp = NAND(ld, nS), gSb = NAND(ldb, nE).
-*-------------------------------------------------------------------------------
 .subckt csw_bv2 VR VNW VSS PDI E_L VL BV
-xdl ld VL VR VNW VSS csw_dlp
+xdl ld VL VNW VNW VSS csw_dlp
 xil ldb ld VR VNW VSS csw_inv
 xge gEp ld nS VR VNW VSS csw_nand2
 xgs gSb ldb nE VR VNW VSS csw_nand2
@@ -382,15 +336,13 @@ xns BV gSn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xcl BV PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends csw_bv2
 
-*-------------------------------------------------------------------------------
 * The block.
-*-------------------------------------------------------------------------------
 .subckt cdac_switches VDDA VSS PD E_L E_H VPROC SAMP H0 H1 H2 H3 H4 H5 H6 H7 H8 H9
 + VL0 VL1 VL2 VL3 VL4 VL5 VL6 VL7 VL8 VL9 VP4 VP5 VP6 VP7 VP8 VP9 AZ
 + BH0 BH1 BH2 BH3 BH4 BH5 BH6 BH7 BH8 BH9 BV0 BV1 BV2 BV3 BV4 BV5 BV6 BV7 BV8 BV9 TP TN S
 
-* --- always-on gates on VDDA (hvt PMOS: 0.49 nA/um off at ff 110 C, 1.98 V,
-* against 137 nA/um for std-Vt L = 0.15; scratch DC run, single device) ---
+* Always-on gates on VDDA (hvt PMOS: 0.49 nA/um off at ff 110 C, 1.98 V,
+* against 137 nA/um for std-Vt L = 0.15; scratch DC run, single device).
 * PD buffer: pdb = ~PD (minimum input), PDI = PD (header gate ~0.15 pF + 20 clamps)
 xpd1n pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpd1p pdb PD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -414,20 +366,20 @@ xazpb AZ sgbd VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 p
 * the AZ delay on the driver rail (in PD the rail is down, sgbd low: AZ stays 1)
 xdaz sgbd sgb VR VDDA VSS csw_dla
 
-* --- header and driver rail ---
+* header and driver rail
 * hvt pfet, L = 0.5: off leakage 6.6 pA/um at ff 110 C, 1.98 V (0.27 nA for
 * 40 um); on, it refills the rail in a few ns.
 xhdr VR PDI VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * rail decoupling: MIM 30 x 30 um, ~1.9 pF, holds the rail while many lines switch at once
 xcr VR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* --- TP / TN / S resets to VSS (identical TP and TN: common-mode injection
-* and leakage). nfet L = 0.5; W = 2 -> ~1.6 kOhm at ss_cold, tau 24 ns on 15 pF ---
+* TP / TN / S resets to VSS (identical TP and TN: common-mode injection
+* and leakage). nfet L = 0.5; W = 2 -> ~1.6 kOhm at ss_cold, tau 24 ns on 15 pF.
 xrtp TP RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrtn TN RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrs S RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* --- delta-VBE bank ---
+* delta-VBE bank
 xbh9 VR VDDA VSS PDI E_L E_H H9 BH9 csw_bh_9
 xbh8 VR VDDA VSS PDI E_L E_H H8 BH8 csw_bh_8
 xbh7 VR VDDA VSS PDI E_L E_H H7 BH7 csw_bh_7
@@ -439,7 +391,7 @@ xbh2 VR VDDA VSS PDI E_L E_H H2 BH2 csw_bh_min
 xbh1 VR VDDA VSS PDI E_L E_H H1 BH1 csw_bh_min
 xbh0 VR VDDA VSS PDI E_L E_H H0 BH0 csw_bh_min
 
-* --- VBE bank ---
+* VBE bank
 xbv9 VR VDDA VSS PDI E_L VPROC VL9 VP9 BV9 csw_bv3_9
 xbv8 VR VDDA VSS PDI E_L VPROC VL8 VP8 BV8 csw_bv3_8
 xbv7 VR VDDA VSS PDI E_L VPROC VL7 VP7 BV7 csw_bv3_7

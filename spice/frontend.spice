@@ -39,7 +39,7 @@ XM8 N7 D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 
 .subckt frontend VDDA VSS IBIAS PD E_L E_H VPROC IBP
 
-* ---- power-down control ----------------------------------------------------
+* power-down control
 * PD inverter: small, L = 0.5 for low off leakage (the whole frontend draws 0.5 nA
 * from VDDA in PD at ff_hot, frontend_dc bench, schematic).
 XMPI PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -52,7 +52,7 @@ XMNPD IBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 XMPPD1 VGP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPPD2 VCP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- NMOS reference and mirror (IBIAS node is the gate line) ----------------
+* NMOS reference and mirror (IBIAS node is the gate line)
 * MN0: reference diode, 8/4: VGS ~0.74 V at 10 uA (tt 27 C), long L for
 * output resistance of the copies, 32 um2 for matching of the copies.
 XMN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -68,14 +68,14 @@ XMN2 IBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 * MN3: 2.5 uA (W/4, same L) for the cascode bias diode.
 XMN3 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- cascode bias ------------------------------------------------------------
+* cascode bias
 * MPB: lvt 1/3 diode at 2.5 uA, VSG 1.05 / 0.95 / 0.82 V (ss_cold / tt / ff_hot),
 * 0.3-0.5 V more than the lvt 16/0.5 cascodes at 10 uA; the difference sets the
 * mirror devices' VSD and tracks over process and temperature (same device
 * type). L = 2 gave only 0.10 V of mirror margin at ss_cold (VCP too high).
 XMPB VCP VCP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- PMOS reference (wide-swing cascoded diode) -----------------------------
+* PMOS reference (wide-swing cascoded diode)
 * Mirror unit 16/2 std-Vt: 32 um2 for matching (ratio error is PTAT-like and
 * mostly trimmed), L = 2 for output resistance; VSG ~1.21 V at 10 uA (tt 27 C),
 * 1.29 V at ss -20 C leaves VGP ~0.33 V above VSS for MN1 at 1.62 V.
@@ -84,11 +84,11 @@ XMPB VCP VCP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.
 XMPR  NR  VGP VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMPRC VGP VCP NR   VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* ---- x1 into E_L (10 uA) -----------------------------------------------------
+* x1 into E_L (10 uA)
 XMPL  NL  VGP VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMPLC E_L VCP NL   VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* ---- x5 into E_H (50 uA): five repeated units, each with its own cascode -----
+* x5 into E_H (50 uA): five repeated units, each with its own cascode
 XMPH1  NH1 VGP VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMPHC1 E_H VCP NH1  VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMPH2  NH2 VGP VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -100,15 +100,15 @@ XMPHC4 E_H VCP NH4  VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 
 XMPH5  NH5 VGP VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMPHC5 E_H VCP NH5  VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* ---- x1 into the sense diode (10 uA) ---------------------------------------
+* x1 into the sense diode (10 uA)
 XMPP  NP    VGP VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMPPC VPROC VCP NP   VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* ---- pnp pair ----------------------------------------------------------------
+* pnp pair
 XQL VSS VSS E_L sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQH VSS VSS E_H sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* ---- process sense diode -----------------------------------------------------
+* process sense diode
 * 64 near-minimum nfet_01v8 0.42/0.15: eight parallel strings of eight in
 * series, all gates on VPROC. The array keeps the unit's W/L (8*0.42/(8*0.15))
 * and so its current density, so the corner shift of the near-minimum device

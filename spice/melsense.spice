@@ -2,19 +2,6 @@
 * Decks .include this file; the leaf blocks' subcircuits come from their own
 * files (signoff supplies them from the configuration's cell list).
 *
-* Pins: VDDA (analog), VDDD (logic), VSS, IBIAS (10 uA into the macro from the
-* bench's own source), CLK (1.2 MHz), PD (1 = down), MODE (0 temperature,
-* 1 process, taken at each conversion start), DOUT0..9, DVALID, DMODE.
-*
-* Estimated wire loads (before layout; plain capacitors to VSS stand for
-* routing that extraction will later replace):
-*   TP, TN: ~150 um of met4 from the array to the preamp, shielded: 25 fF each
-*   S: inside the array: 2 fF
-*   E_L, E_H: ~300 um of met3 from the front end across the switch row: 45 fF each
-*   VPROC: ~200 um of met3: 30 fF
-*   AZ, CLKC, the comparator output: ~100 um of met2: 15 fF each
-*   SAMP and the bit controls: ~100 um of met2 from the logic to the switch row: 15 fF each
-
 * melsense wires every block's analog supply to VDDA. melsense_core is the same
 * circuit with each block's supply on its own port (VFE front end, VSW switch
 * drivers, VPA preamp, VSA latch), so that a bench can measure each block's
@@ -30,13 +17,18 @@ Xarr TP TN S BH0 BH1 BH2 BH3 BH4 BH5 BH6 BH7 BH8 BH9 BV0 BV1 BV2 BV3 BV4 BV5 BV6
 Xpre VPA VSS PD IBP TP TN AZ CP CN preamp
 Xsa VSA VSS CLKC CP CN CMP CMPB strongarm
 Xlog VDDD VSS CLK PD MODE CMP SAMP CLKC H0 H1 H2 H3 H4 H5 H6 H7 H8 H9 VL0 VL1 VL2 VL3 VL4 VL5 VL6 VL7 VL8 VL9 VP4 VP5 VP6 VP7 VP8 VP9 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DVALID DMODE sar_logic
-* estimated wire loads
+* Wire loads outside the drawn array (estimates: plain capacitors to VSS for
+* routing not drawn yet). The array's own wiring (S, and TP's and TN's share
+* inside the array) comes from its extraction.
+* TP, TN: ~150 um of met4 from the array's edge to the preamp, shielded
 CwTP TP VSS 25f
 CwTN TN VSS 25f
-CwS S VSS 2f
+* E_L, E_H: ~300 um of met3 from the front end across the switch row
 CwEL E_L VSS 45f
 CwEH E_H VSS 45f
+* VPROC: ~200 um of met3
 CwVP VPROC VSS 30f
+* AZ, CLKC, the comparator outputs, SAMP and the bit controls: ~100 um of met2 each
 CwAZ AZ VSS 15f
 CwCK CLKC VSS 15f
 CwCM CMP VSS 15f

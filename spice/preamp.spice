@@ -1,14 +1,5 @@
 * preamp: the comparator's gain, two stages with cascaded output offset storage.
 *
-* Ports: VDDA VSS PD IBP INP INN AZ OUTP OUTN
-*   IBP   bias: a PMOS diode from VDDA; the front end sinks 10 uA from it.
-*   INP/INN sit at 0 V (TP/TN reset to VSS) and move within about +/-50 mV.
-*   AZ=1  auto-zero: both stages' output offsets are stored, stage 1's on C1
-*         (top plates G2P/G2N held at TAIL1), stage 2's on C2 (top plates
-*         OUTP/OUTN held at VR, a replica of stage 2's output common mode).
-*   PD=1  IBP pulled to VDDA, every current off, no static current.
-* OUTP-OUTN follows INP-INN (non-inverting).
-*
 *   INP/INN -> stage 1 (PMOS pair, NMOS diode + cross-coupled load, ~25 V/V)
 *           -> C1 -> stage 2 (NMOS pair, low-Vt PMOS diode + cross-coupled
 *              load, ~12 V/V) -> C2 -> OUTP/OUTN (the StrongARM's inputs)
@@ -37,7 +28,7 @@
 
 .subckt preamp VDDA VSS PD IBP INP INN AZ OUTP OUTN
 
-* ---- control inverters on VDDA (no static current) ---------------------------
+* control inverters on VDDA (no static current)
 * PDB = not PD, AZB = not AZ; each drives a few fF: small devices. The PMOS
 * are L = 0.3 um: both are off in PD (PD = 1, AZ = 1 while powered down),
 * and a 0.15 um pfet_01v8 leaks ~100 nA/um at ff, 110 C, 1.98 V (90 nA each
@@ -47,7 +38,7 @@ XIPDp PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 
 XIAZn AZB AZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIAZp AZB AZ VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ---- PD footer: every NMOS source of the bias and gain paths on SLF ------------
+* PD footer: every NMOS source of the bias and gain paths on SLF
 * With IBP at VDDA the low-Vt PMOS units still leak ~6 nA each at ff, 110 C
 * (15 units ~ 110 nA through the pairs and loads to VSS); the footer cuts
 * every such path in PD. In operation it carries a constant 36 uA (both
@@ -56,7 +47,7 @@ XIAZp AZB AZ VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 
 * ss, -20 C; off, ~0.1 nA.
 XMF SLF PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- bias: PMOS diode on IBP, 5 units of 2 uA --------------------------------
+* bias: PMOS diode on IBP, 5 units of 2 uA
 * gm/ID table, pfet_01v8_lvt L=2: gm/ID = 10 at 0.325 uA/um, VSG = 0.61 V, so a
 * 2 uA unit is W = 6 um; low-Vt keeps IBP ~0.6 V below VDDA for the front
 * end's sink (a standard-Vt diode would sit 1.2-1.4 V below it at ss, -20 C).
@@ -69,8 +60,8 @@ XMB5 IBP IBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12
 * L = 0.3: off in operation, it would leak ~0.1 uA of IBP at ff, 110 C at 0.15 um.
 XMPD IBP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ==== stage 1 ===================================================================
-* ---- tail: 14 units = 28 uA ------------------------------------------------------
+* Stage 1
+* tail: 14 units = 28 uA
 * Same unit as the diode; at gm/ID = 10 its VSD,sat ~ 0.15 V: at ss, -20 C,
 * 1.62 V the tail node sits ~1.3 V, leaving ~0.3 V across the tail.
 * 28 uA (18 uA before): the input-referred noise goes as 1/sqrt(gm1*tau).
@@ -89,7 +80,7 @@ XMT12 TAIL1 IBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd
 XMT13 TAIL1 IBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMT14 TAIL1 IBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* ---- input pair: standard-Vt PMOS, body on VDDA ------------------------------
+* input pair: standard-Vt PMOS, body on VDDA
 * Gates at 0 V: a standard-Vt device keeps its drain saturated up to ~|Vt|,
 * above the load's ~0.84 V; a low-Vt pair would need its drains below
 * ~0.35 V. Body on VDDA: ~0.14 V more |Vt| keeps the pair saturated at ff,
@@ -107,7 +98,7 @@ XMIN2 DB INN TAIL1 VDDA sky130_fd_pr__pfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.5
 XMIN3 DB INN TAIL1 VDDA sky130_fd_pr__pfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
 XMIN4 DB INN TAIL1 VDDA sky130_fd_pr__pfet_01v8 w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
-* ---- load: diode + cross-coupled NMOS, 14 uA a side ---------------------------
+* load: diode + cross-coupled NMOS, 14 uA a side
 * gm/ID table, nfet_01v8 L=2: gm/ID = 7 at 4.8 uA/um, VGS = 0.83 V; at L = 3
 * 14 uA takes W_d + W_x = 4.55 um. L = 3 for the loads' 1/f noise.
 * W_x/W_d = 0.9: differential conductance gm_d - gm_x + gds ~ 0.1 gm_d, so
@@ -119,7 +110,7 @@ XMLXA DA DB SLF VSS sky130_fd_pr__nfet_01v8 w=2.15 l=3 ad=0.6235 as=0.6235 pd=4.
 XMLDB DB DB SLF VSS sky130_fd_pr__nfet_01v8 w=2.4 l=3 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XMLXB DB DA SLF VSS sky130_fd_pr__nfet_01v8 w=2.15 l=3 ad=0.6235 as=0.6235 pd=4.88 ps=4.88
 
-* ---- C1: stage 1's output offset storage ----------------------------------------
+* C1: stage 1's output offset storage
 * Bottom plate on the stage-1 output, top plate on stage 2's gates (~30 fF:
 * 0.93 of the signal passes). 14 x 14 um ~ 0.39 pF: in AZ stage 1 drives C1
 * with tau = C1*A1/gm1 ~ 50 ns, 17 tau in the 833 ns sampling clock; kT/C1
@@ -137,19 +128,19 @@ XC1N G2N DA sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XS1P G2P AZB TAIL1 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS1N G2N AZB TAIL1 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ==== stage 2 ===================================================================
-* ---- bias: one 2 uA unit into an NMOS diode (NB2) ---------------------------------
+* Stage 2
+* bias: one 2 uA unit into an NMOS diode (NB2)
 * gm/ID table, nfet_01v8 L=2: 2 uA in W = 1.6 um is 1.25 uA/um, gm/ID ~ 13,
 * VGS ~ 0.70 V. Off in PD with the units (IBP at VDDA).
 XMB6 NB2 IBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMN2D NB2 NB2 SLF VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
-* ---- tail: two copies of the diode = 4 uA -----------------------------------------
+* tail: two copies of the diode = 4 uA
 * VDS,sat ~ 2/(gm/ID) ~ 0.15 V; the tail node sits at TAIL1 - VGS2 ~ 0.45-0.6 V.
 XMT2A TAIL2 NB2 SLF VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMT2B TAIL2 NB2 SLF VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
-* ---- input pair: standard-Vt NMOS -------------------------------------------------
+* input pair: standard-Vt NMOS
 * Its offset is stored on C2, and its noise is divided by A1: small.
 * gm/ID table, nfet_01v8 L=1: gm/ID = 20 at 0.39 uA/um, so 2 uA is W = 5 um;
 * gm2 ~ 40 uS, input capacitance ~30 fF against C1.
@@ -157,7 +148,7 @@ XMT2B TAIL2 NB2 SLF VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3
 XM2P E2N G2P TAIL2 VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM2N E2P G2N TAIL2 VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* ---- load: low-Vt PMOS diode + cross-coupled, 2 uA a side --------------------------
+* load: low-Vt PMOS diode + cross-coupled, 2 uA a side
 * gm/ID table, pfet_01v8_lvt L=2: gm/ID = 8 at 0.62 uA/um, VSG = 0.68 V, so
 * 2 uA is W_d + W_x = 3.2 um; W_x/W_d = 0.68: conductance
 * (1-r)/(1+r)*gm_load ~ 3.0 uS + gds, A2 = 40u/3.3u ~ 12. Margin against
@@ -169,7 +160,7 @@ XML2XP E2P E2N VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.3 l=2 ad=0.377 as=0.377
 XML2DN E2N E2N VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38
 XML2XN E2N E2P VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
-* ---- VR: replica of stage 2's output common mode ------------------------------------
+* VR: replica of stage 2's output common mode
 * One side's load (W = 1.9 + 1.3 um as one diode) at the side's 2 uA, sunk by
 * one copy of the NB2 diode: VR = VDDA - 0.68 V at tt (preamp_gain: 0.80 V
 * ss_cold, 1.12 V tt, 1.49 V ff_hot). C2's top plates are held there in AZ, so
@@ -179,7 +170,7 @@ XML2XN E2N E2P VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.3 l=2 ad=0.377 as=0.377
 XMRP VR VR VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
 XMRN VR NB2 SLF VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
-* ---- C2: stage 2's output offset storage, on the latch inputs ---------------------
+* C2: stage 2's output offset storage, on the latch inputs
 * 12 x 12 um ~ 0.29 pF against the latch's ~20 fF input: 0.93 of the signal
 * passes; in AZ tau = C2/3.3 uS ~ 90 ns, 9 tau in the sampling clock (an
 * error there is divided by A1*A2).

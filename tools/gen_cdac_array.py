@@ -32,6 +32,17 @@ Banks on the one top plate TP (bit i of the code):
     charge, kickback and leakage are common-mode. Large squares keep the
     extracted array short; their smaller perimeter share leaves TN a few per
     cent off TP at the capacitor corners, which the auto-zero stores.
+    Eight squares of 30.74 um: one of the kit's KLayout decks flags capm
+    wider than 40 um (capm.6), and two columns of four stand beside the
+    140 um matrix.
+  Dummies: DUMMY_UNITS units drawn like the others, both plates on BD (the
+    array's ground port), so that LVS sees the layout's nets and no net
+    floats in the extracted netlist: the ring around the 31 x 37 matrix
+    (33 * 39 - 31 * 37 = 140) less the one position S leaves by (139), the
+    ring of the S cluster at the top of the matrix (5 * 6 - 15 - 2 = 13: the
+    bridge and the open position over it are no dummies), the cluster's
+    point mirror at the bottom (5 * 6 = 30) and the centre unit (1);
+    tools/draw_cdac_array.py checks its placement against this count.
 Top plates (c0) face TP, S and TN; the bridge's top plate faces S, so its
 bottom plate's parasitic lands on TP (a gain term) and not on S (a ratio term).
 """
@@ -42,7 +53,8 @@ from pathlib import Path
 
 UNIT_UM = 2.5
 DW_UM = 0.15                 # the kit's nominal sw_cap_mim_dw
-TN_CAPS = 4
+TN_CAPS = 8
+DUMMY_UNITS = 139 + 13 + 30 + 1
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 
@@ -83,6 +95,9 @@ def lines():
     out.append(f"* TN dummy: {TN_CAPS} MIMs of {side} um, bottom plates on BD")
     for _ in range(TN_CAPS):
         add("TN", "BD", f"w={side} l={side}")
+    out.append(f"* dummies: {DUMMY_UNITS} units, both plates on BD")
+    for _ in range(DUMMY_UNITS):
+        add("BD", "BD")
     out.append(".ends cdac_array")
     return out
 
