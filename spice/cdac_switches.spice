@@ -8,12 +8,14 @@
 * AZ drivers), with hvt PMOS against leakage. VR: the driver rail, behind one
 * hvt long-L PMOS header switched by PD (design review R5). All n-wells are on
 * VDDA, so no well follows the gated rail down.
-* The plate-control delay pairs (csw_dlp) run on VDDA (the cells' VNW port), not
-* on VR: their long-L input gates, switched by the logic at every clock edge,
-* dumped ~0.1 pC into VR (63 mV dip at tt), and VR is the gate level of every
-* conducting switch, so E_L, E_H and VPROC were kicked by mV while the TP reset
-* was opening (failure note on the release kick). Off in power-down they leak
-* pA (lvt, L 5).
+* VD: the plate-control delay pairs' (csw_dlp) own rail, behind a second hvt
+* header switched by PD. Their long-L input gates, switched by the logic at
+* every clock edge, dumped ~0.1 pC into VR (63 mV dip at tt) when they ran on
+* it, and VR is the gate level of every conducting switch, so E_L, E_H and
+* VPROC were kicked by mV while the TP reset was opening. On VDDA instead, their
+* inputs, driven from VDDD, left the low-Vt PMOS conducting in power-down when
+* VDDD sits below VDDA (1.37 uA at ff, 110 C, 1.98 / 1.62 V). Failure notes
+* on the release kick and on the split-supply leak.
 *
 * Off-state leakage by device class, single kit devices at ff, 110 C (scratch
 * DC run, schematic), per um of width; it sets which class goes where:
@@ -106,8 +108,8 @@ xbp Y mid VDD VNW sky130_fd_pr__pfet_01v8_lvt w=1.26 l=2.5 ad=0.3654 as=0.3654 p
 * quarter (>= 0.42). MSB: pfet_lvt 16/0.35 ~1.5 kOhm at 0.9 V, ss_cold (Ron
 * 23.7 kOhm um); tau with the 2.6 kOhm of E_L ~35 ns.
 * PD clamp: nfet 0.42/0.5 from BH to VSS, gate PDI.
-.subckt csw_bh_9 VR VNW VSS PDI E_L E_H H BH
-xd hd H VNW VNW VSS csw_dlp
+.subckt csw_bh_9 VR VD VNW VSS PDI E_L E_H H BH
+xd hd H VD VNW VSS csw_dlp
 xi hdb hd VR VNW VSS csw_inv
 * PMOS-gate drivers: NAND with series NMOS 2 um, PMOS 2 um, for ~55 fF of gate
 xhna gHp hd hm VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -132,8 +134,8 @@ xpl E_L gLp BH VNW sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32
 xcl BH PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends csw_bh_9
 
-.subckt csw_bh_8 VR VNW VSS PDI E_L E_H H BH
-xd hd H VNW VNW VSS csw_dlp
+.subckt csw_bh_8 VR VD VNW VSS PDI E_L E_H H BH
+xd hd H VD VNW VSS csw_dlp
 xi hdb hd VR VNW VSS csw_inv
 * PMOS-gate drivers: series NMOS 1 um, PMOS 1 um, for ~28 fF
 xhna gHp hd hm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -155,8 +157,8 @@ xpl E_L gLp BH VNW sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.
 xcl BH PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends csw_bh_8
 
-.subckt csw_bh_7 VR VNW VSS PDI E_L E_H H BH
-xd hd H VNW VNW VSS csw_dlp
+.subckt csw_bh_7 VR VD VNW VSS PDI E_L E_H H BH
+xd hd H VD VNW VSS csw_dlp
 xi hdb hd VR VNW VSS csw_inv
 xhg gHp hd okH VR VNW VSS csw_nand2
 xlg gLp hdb okL VR VNW VSS csw_nand2
@@ -171,8 +173,8 @@ xpl E_L gLp BH VNW sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.5
 xcl BH PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends csw_bh_7
 
-.subckt csw_bh_6 VR VNW VSS PDI E_L E_H H BH
-xd hd H VNW VNW VSS csw_dlp
+.subckt csw_bh_6 VR VD VNW VSS PDI E_L E_H H BH
+xd hd H VD VNW VSS csw_dlp
 xi hdb hd VR VNW VSS csw_inv
 xhg gHp hd okH VR VNW VSS csw_nand2
 xlg gLp hdb okL VR VNW VSS csw_nand2
@@ -187,8 +189,8 @@ xpl E_L gLp BH VNW sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.5
 xcl BH PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends csw_bh_6
 
-.subckt csw_bh_5 VR VNW VSS PDI E_L E_H H BH
-xd hd H VNW VNW VSS csw_dlp
+.subckt csw_bh_5 VR VD VNW VSS PDI E_L E_H H BH
+xd hd H VD VNW VSS csw_dlp
 xi hdb hd VR VNW VSS csw_inv
 xhg gHp hd okH VR VNW VSS csw_nand2
 xlg gLp hdb okL VR VNW VSS csw_nand2
@@ -203,9 +205,9 @@ xpl E_L gLp BH VNW sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.5
 xcl BH PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends csw_bh_5
 
-.subckt csw_bh_min VR VNW VSS PDI E_L E_H H BH
+.subckt csw_bh_min VR VD VNW VSS PDI E_L E_H H BH
 * bits 4..0 (16..1 units)
-xd hd H VNW VNW VSS csw_dlp
+xd hd H VD VNW VSS csw_dlp
 xi hdb hd VR VNW VSS csw_inv
 xhg gHp hd okH VR VNW VSS csw_nand2
 xlg gLp hdb okL VR VNW VSS csw_nand2
@@ -233,9 +235,9 @@ xcl BH PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 * 0.5 / 0.42 / 0.42. Bit 9 (32 u, <= 0.54 pF): pfet_lvt 2/0.35 ~23 kOhm at
 * 0.82 V, ss_cold (Ron 46 kOhm um at 0.8 V) -> tau ~14 ns with r_e.
 * VSS path: nfet 0.42/0.15, ~2.1 kOhm at 0 V, 32 units -> ~1 ns.
-.subckt csw_bv3_9 VR VNW VSS PDI E_L VPROC VL VP BV
-xdl ld VL VNW VNW VSS csw_dlp
-xdp vpd VP VNW VNW VSS csw_dlp
+.subckt csw_bv3_9 VR VD VNW VSS PDI E_L VPROC VL VP BV
+xdl ld VL VD VNW VSS csw_dlp
+xdp vpd VP VD VNW VSS csw_dlp
 xsl sel ld vpd VR VNW VSS csw_nor2
 xge gEp ld nS nP VR VNW VSS csw_nand3
 xgp gPp vpd nS nE VR VNW VSS csw_nand3
@@ -254,9 +256,9 @@ xns BV gSn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xcl BV PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends csw_bv3_9
 
-.subckt csw_bv3_8 VR VNW VSS PDI E_L VPROC VL VP BV
-xdl ld VL VNW VNW VSS csw_dlp
-xdp vpd VP VNW VNW VSS csw_dlp
+.subckt csw_bv3_8 VR VD VNW VSS PDI E_L VPROC VL VP BV
+xdl ld VL VD VNW VSS csw_dlp
+xdp vpd VP VD VNW VSS csw_dlp
 xsl sel ld vpd VR VNW VSS csw_nor2
 xge gEp ld nS nP VR VNW VSS csw_nand3
 xgp gPp vpd nS nE VR VNW VSS csw_nand3
@@ -275,9 +277,9 @@ xns BV gSn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xcl BV PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends csw_bv3_8
 
-.subckt csw_bv3_7 VR VNW VSS PDI E_L VPROC VL VP BV
-xdl ld VL VNW VNW VSS csw_dlp
-xdp vpd VP VNW VNW VSS csw_dlp
+.subckt csw_bv3_7 VR VD VNW VSS PDI E_L VPROC VL VP BV
+xdl ld VL VD VNW VSS csw_dlp
+xdp vpd VP VD VNW VSS csw_dlp
 xsl sel ld vpd VR VNW VSS csw_nor2
 xge gEp ld nS nP VR VNW VSS csw_nand3
 xgp gPp vpd nS nE VR VNW VSS csw_nand3
@@ -296,10 +298,10 @@ xns BV gSn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xcl BV PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends csw_bv3_7
 
-.subckt csw_bv3_min VR VNW VSS PDI E_L VPROC VL VP BV
+.subckt csw_bv3_min VR VD VNW VSS PDI E_L VPROC VL VP BV
 * bits 6..4 (8..2 units)
-xdl ld VL VNW VNW VSS csw_dlp
-xdp vpd VP VNW VNW VSS csw_dlp
+xdl ld VL VD VNW VSS csw_dlp
+xdp vpd VP VD VNW VSS csw_dlp
 xsl sel ld vpd VR VNW VSS csw_nor2
 xge gEp ld nS nP VR VNW VSS csw_nand3
 xgp gPp vpd nS nE VR VNW VSS csw_nand3
@@ -321,8 +323,8 @@ xcl BV PDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 * csw_bv2: one VBE-bank bit 0..3 (8..1 units on S): E_L or VSS, as csw_bv3
 * without the VPROC path. Minimum switches (8 units = 0.13 pF).
 * VL -> csw_dlp -> ld; ldb = ~ld; gEp = NAND(ld, nS), gSb = NAND(ldb, nE).
-.subckt csw_bv2 VR VNW VSS PDI E_L VL BV
-xdl ld VL VNW VNW VSS csw_dlp
+.subckt csw_bv2 VR VD VNW VSS PDI E_L VL BV
+xdl ld VL VD VNW VSS csw_dlp
 xil ldb ld VR VNW VSS csw_inv
 xge gEp ld nS VR VNW VSS csw_nand2
 xgs gSb ldb nE VR VNW VSS csw_nand2
@@ -372,6 +374,11 @@ xdaz sgbd sgb VR VDDA VSS csw_dla
 xhdr VR PDI VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * rail decoupling: MIM 30 x 30 um, ~1.9 pF, holds the rail while many lines switch at once
 xcr VR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* delay-pair rail VD: hvt pfet 20/0.5 (0.13 nA off at ff 110 C), on, it refills
+* VD within a few ns after PD falls; MIM 20 x 20 um (~0.8 pF) takes the pairs'
+* input kick (~0.1 pC) at each clock edge, long before their outputs move.
+xhdd VD PDI VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcd VD VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * TP / TN / S resets to VSS (identical TP and TN: common-mode injection
 * and leakage). nfet L = 0.5; W = 2 -> ~1.6 kOhm at ss_cold, tau 24 ns on 15 pF.
@@ -380,26 +387,26 @@ xrtn TN RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps
 xrs S RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * delta-VBE bank
-xbh9 VR VDDA VSS PDI E_L E_H H9 BH9 csw_bh_9
-xbh8 VR VDDA VSS PDI E_L E_H H8 BH8 csw_bh_8
-xbh7 VR VDDA VSS PDI E_L E_H H7 BH7 csw_bh_7
-xbh6 VR VDDA VSS PDI E_L E_H H6 BH6 csw_bh_6
-xbh5 VR VDDA VSS PDI E_L E_H H5 BH5 csw_bh_5
-xbh4 VR VDDA VSS PDI E_L E_H H4 BH4 csw_bh_min
-xbh3 VR VDDA VSS PDI E_L E_H H3 BH3 csw_bh_min
-xbh2 VR VDDA VSS PDI E_L E_H H2 BH2 csw_bh_min
-xbh1 VR VDDA VSS PDI E_L E_H H1 BH1 csw_bh_min
-xbh0 VR VDDA VSS PDI E_L E_H H0 BH0 csw_bh_min
+xbh9 VR VD VDDA VSS PDI E_L E_H H9 BH9 csw_bh_9
+xbh8 VR VD VDDA VSS PDI E_L E_H H8 BH8 csw_bh_8
+xbh7 VR VD VDDA VSS PDI E_L E_H H7 BH7 csw_bh_7
+xbh6 VR VD VDDA VSS PDI E_L E_H H6 BH6 csw_bh_6
+xbh5 VR VD VDDA VSS PDI E_L E_H H5 BH5 csw_bh_5
+xbh4 VR VD VDDA VSS PDI E_L E_H H4 BH4 csw_bh_min
+xbh3 VR VD VDDA VSS PDI E_L E_H H3 BH3 csw_bh_min
+xbh2 VR VD VDDA VSS PDI E_L E_H H2 BH2 csw_bh_min
+xbh1 VR VD VDDA VSS PDI E_L E_H H1 BH1 csw_bh_min
+xbh0 VR VD VDDA VSS PDI E_L E_H H0 BH0 csw_bh_min
 
 * VBE bank
-xbv9 VR VDDA VSS PDI E_L VPROC VL9 VP9 BV9 csw_bv3_9
-xbv8 VR VDDA VSS PDI E_L VPROC VL8 VP8 BV8 csw_bv3_8
-xbv7 VR VDDA VSS PDI E_L VPROC VL7 VP7 BV7 csw_bv3_7
-xbv6 VR VDDA VSS PDI E_L VPROC VL6 VP6 BV6 csw_bv3_min
-xbv5 VR VDDA VSS PDI E_L VPROC VL5 VP5 BV5 csw_bv3_min
-xbv4 VR VDDA VSS PDI E_L VPROC VL4 VP4 BV4 csw_bv3_min
-xbv3 VR VDDA VSS PDI E_L VL3 BV3 csw_bv2
-xbv2 VR VDDA VSS PDI E_L VL2 BV2 csw_bv2
-xbv1 VR VDDA VSS PDI E_L VL1 BV1 csw_bv2
-xbv0 VR VDDA VSS PDI E_L VL0 BV0 csw_bv2
+xbv9 VR VD VDDA VSS PDI E_L VPROC VL9 VP9 BV9 csw_bv3_9
+xbv8 VR VD VDDA VSS PDI E_L VPROC VL8 VP8 BV8 csw_bv3_8
+xbv7 VR VD VDDA VSS PDI E_L VPROC VL7 VP7 BV7 csw_bv3_7
+xbv6 VR VD VDDA VSS PDI E_L VPROC VL6 VP6 BV6 csw_bv3_min
+xbv5 VR VD VDDA VSS PDI E_L VPROC VL5 VP5 BV5 csw_bv3_min
+xbv4 VR VD VDDA VSS PDI E_L VPROC VL4 VP4 BV4 csw_bv3_min
+xbv3 VR VD VDDA VSS PDI E_L VL3 BV3 csw_bv2
+xbv2 VR VD VDDA VSS PDI E_L VL2 BV2 csw_bv2
+xbv1 VR VD VDDA VSS PDI E_L VL1 BV1 csw_bv2
+xbv0 VR VD VDDA VSS PDI E_L VL0 BV0 csw_bv2
 .ends cdac_switches

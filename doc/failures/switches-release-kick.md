@@ -31,11 +31,14 @@ flops; at each clock edge the switching gates moved ~0.1 pC of channel and
 overlap charge into VR, whose only reservoir is its 1.9 pF MIM behind the
 PD header.
 
-**Fix.** The delay pairs run on VDDA (the cells' n-well port), so nothing
-that switches at the edge loads the rail that holds the switch gates. Same
-scratch deck, tt, with the extracted array: the kick fell to E_H -0.85 mV and
-E_L -1.4 mV, TP - TN to -1.5 mV at most, the stored error to 12 and 17 uV
-at the preamp input, and the codes to 501 against 501 and 639 against 639.
-Cost: in power-down the delay pairs leak from VDDA: `powerdown` at ff_hot
-(schematic) went from 5.1 nA to 28 nA against the 1 uA limit (the switch
-block's share from 3.6 to 26.5 nA).
+**Fix.** The delay pairs moved off VR, so nothing that switches at the edge
+loads the rail that holds the switch gates. First on VDDA: same scratch deck,
+tt, with the extracted array, the kick fell to E_H -0.85 mV and E_L -1.4 mV,
+TP - TN to -1.5 mV at most, the stored error to 12 and 17 uV at the preamp
+input, and the codes to 501 against 501 and 639 against 639. On VDDA they
+leaked in power-down with VDDD below VDDA (failure note on the split-supply
+leak), so they now have their own PD-switched rail VD; `conversion` at tt
+(`signoff sim signoff/melsense.toml conversion --corner tt`, extracted array)
+then gave 501 against 501 and 638 against 639; that process ratio sits
+0.07 LSB above the 638/639 step (1023 µ = 639.07), so ~6 uV of residual
+offset decides it. At 110 C (same run) 621 against 621 and 590 against 590.
