@@ -25,7 +25,8 @@ clone of the commit named in the README's results. Open items stand in
      - high
      - Low-Vt TGs sized for R_on <= 4 kOhm at 0.9 V; small VBE-bank and VPROC
        switches.
-     - ``switch_ron`` at the three corners and with mismatch (doc/mismatch.md);
+     - ``switch_ron`` at the three corners, and with mismatch at ss_cold
+       (doc/mismatch.md: MSB 1.30-1.40 kOhm at 0.9 V, settling <= 194 ns);
        ``conversion`` and ``wakeup`` at ss_cold (CI run).
    * - R2
      - An undriven VCM; S swinging over its reset turned that reset on.
@@ -39,8 +40,10 @@ clone of the commit named in the README's results. Open items stand in
      - high
      - Two preamp stages with cascaded output offset storage (~330 V/V) ahead
        of a small latch.
-     - ``comparator_offset`` over 20 seeds at tt, ss_cold, ff_hot
-       (doc/mismatch.md); ``conversion_mismatch`` (CI run).
+     - ``comparator_offset`` over 20 seeds: ss_cold sigma 10.0 uV, ff_hot
+       sigma 15.8 uV, worst -40.0 uV (doc/mismatch.md); tt -20.7 to +12.7 uV,
+       sigma 9.4 uV (an earlier 20-seed run, commit bf05755, schematic);
+       ``conversion_mismatch`` (CI run).
    * - R4
      - Couplings of the bit lines and of S to TP in the drawn array.
      - high
