@@ -38,7 +38,8 @@ near-minimum nfet diode (VPROC) is converted against the same reference.
 
 Every figure below comes from the whole `signoff run` of both
 configurations that CI (`.ci/run`, through `make test`) ran on a clean clone
-of commit 8e83707, except where the text says otherwise. The blocks are
+of commit f4cfbb3 (the run on commit 8e83707, which differs only in
+documents, gave the same table), except where the text says otherwise. The blocks are
 simulated as transistors from their schematics (the SAR logic as the kit's
 sc_hd cell transistors), with the capacitor array **as drawn and extracted**
 (capacitance only, `tools/draw_cdac_array.py`); no other block is drawn yet.
@@ -83,29 +84,24 @@ down the gaps under TP) are each caught. The crossings and the mismatch runs
 of the block benches are in `doc/crossings.md` and `doc/mismatch.md`.
 Every open item, with its reason, is in `signoff/pending`.
 
-CPU count. The whole of `.ci/run` on a clean clone of commit 8e83707 used
-96.3 CPU-minutes (user and system time of the command, pip, synthesis, unit
-tests and both `signoff run`s included) and took 28.7 minutes on this 8-core
-machine. Every ngspice run is one thread; the time of each run, by bench, from
-its run folder in that CI run (wall time of a one-thread run; for its first
-17 minutes the machine also ran three other simulations, so these sum to more
-than the CPU count):
+CPU count. The whole of `.ci/run` on a clean clone of commit f4cfbb3 used
+97.3 CPU-minutes (user and system time of the command: pip, synthesis, unit
+tests and both `signoff run`s) and took 26.8 minutes on this 8-core machine,
+with nothing else running. Every ngspice run is one thread; the time of each
+run, by bench, from its run folder in that CI run:
 
-| bench | runs | minutes, all runs | longest run |
+| bench | runs | CPU-minutes, all runs | each run |
 |---|---|---|---|
-| conversion (tt, ss_cold, ff_hot at 27 °C, ff_hot at 110 °C, 5 samples at tt) | 9 | 93.9 | 11.3 |
-| wakeup (ss_cold, 53 µs of transient) | 1 | 17.3 | 17.3 |
-| powerdown (ff_hot; ff_hot with VDDD 1.62 V) | 2 | 5.1 | 2.7 |
-| temperature (31 command runs) | 31 | 3.1 | 0.2 |
-| release (3 corners) | 3 | 2.0 | 0.7 |
-| process (11 command runs) | 11 | 1.3 | 0.2 |
+| conversion (tt, ss_cold, ff_hot at 27 °C, ff_hot at 110 °C, 5 samples at tt) | 9 | 68.8 | 7.4 – 8.1 |
+| wakeup (ss_cold, 53 µs of transient) | 1 | 18.5 | 18.5 |
+| powerdown (ff_hot; ff_hot with VDDD 1.62 V) | 2 | 4.4 | 2.2 |
+| temperature (31 command runs) | 31 | 2.3 | ≤ 0.1 |
+| release (3 corners) | 3 | 1.3 | ≤ 0.5 |
+| process (11 command runs) | 11 | 1.0 | ≤ 0.1 |
 | comparator, array (3 corners each) | 6 | 0.1 | |
-| faults (release_delay reruns release at 3 corners; output_clear_async) | | 0.3 (wall) | |
+| faults (release_delay reruns release at 3 corners; output_clear_async) | | 0.4 (wall) | |
 | `signoff run signoff/cdac_array.toml` (DRC, LVS, extraction, array, its fault) | | 0.2 | |
-
-An uncontended run of `signoff run signoff/melsense.toml -j 6` (one commit
-earlier, the same benches) took 91.6 CPU-minutes, 67.1 of them in the nine
-conversion runs (7.0 to 7.9 minutes each) and 17.9 in the wake-up run.
+| all runs of `signoff run signoff/melsense.toml` | 66 | 96.4 | longest 18.5 |
 
 Only `SIGNOFF PASS` from `signoff run` is signed off; the run ends
 `SIGNOFF OPEN` while any row stands in `signoff/pending`, and each open row is
