@@ -41,7 +41,7 @@ layout-png: build/gds/cdac_array.gds tools/plot_cdac_array.py
 # process) on the extracted array, then its summary
 convert: build
 	signoff sim $(CONFIG) temperature --corner tt --samples 0 --out build/convert/temperature > build/temperature_tt.log
-	signoff sim $(CONFIG) conversion --corner tt --samples 0 --out build/convert/conversion | tee build/conversion_tt.log
+	signoff sim $(CONFIG) conversion --corner tt --at temp=27 --samples 0 --out build/convert/conversion | tee build/conversion_tt.log
 	$(PYTHON) tools/convert_summary.py build/convert/conversion build/convert/temperature
 
 pytest:

@@ -45,7 +45,7 @@ def main(conversion_out, temperature_out):
     for key, where in (("trim_a", temp), ("trim_b", temp), ("code_err_lsb", conv), ("power_uw", conv)):
         if key not in where:
             raise SystemExit(f"no {key} in the run folders")
-    print(f"melsense at tt (schematic, benches conversion and temperature, {conv_dir.name}):")
+    print(f"melsense at tt (blocks from their schematics, the capacitor array as extracted; benches conversion and temperature, {conv_dir.name}):")
     k = 0
     while f"code_{k}" in conv:
         mode = int(conv[f"mode_{k}"])
