@@ -1,0 +1,212 @@
+"""The real-number model's parameters, its output, and its trimmed error.
+
+The model (model/, SystemVerilog, run in Icarus) takes a parameter file of
+`key value` lines in SI units (model/README.md lists the keys). This module:
+
+- fits the front end's node voltages against temperature with a cubic,
+      V(T) = p0 + p1*T + p2*T^2 + p3*T^3      (T in C),
+  from operating points at the same corner (benches/model.py);
+- turns the array's short-circuit capacitances into the charge equation's
+  capacitors (c_h_i, c_v_i, c_s_i, c_b, c_sg, c_tg);
+- writes the parameter file and reads the sweep bench's lines
+      point t_c=<T> mode=<m> code=<D> ideal=<D>
+      sweep done points=<N>
+  refusing a record that is garbled, cut short or holds a count it did not print;
+- trims the model's codes with two points, as a user of the macro does:
+      T = A*D/1023 + B through the codes at 1.67 and 88.33 C (melsense.trim),
+  and gives the error at every temperature of the sweep, quantisation included.
+"""
+
+from __future__ import annotations
+
+import math
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Iterable, Mapping, Sequence
+
+import numpy as np
+
+from melsense import trim
+
+ROOT = Path(__file__).resolve().parent.parent
+FILES = ROOT / "model" / "sweep.f"           # the sweep bench, the model and rtl/sar_logic.sv
+BITS = 10
+FULL = 1023
+POINT = re.compile(r"^point t_c=(\S+) mode=(\S+) code=(\S+) ideal=(\S+)\s*$")
+DONE = re.compile(r"^sweep done points=(\d+)\s*$")
+KEYS = ([f"{n}_{k}" for n in ("vbe", "dvbe", "vproc") for k in range(4)]
+        + [f"c_h_{i}" for i in range(BITS)] + [f"c_v_{i}" for i in range(BITS)]
+        + [f"c_s_{i}" for i in range(4)] + ["c_b", "c_sg", "c_tg", "vos", "vn_rms"])
+
+
+class ModelError(ValueError):
+    """Parameters or model output that can't be used."""
+
+
+@dataclass(frozen=True)
+class Point:
+    t_c: float
+    mode: int
+    code: int
+    ideal: int
+
+
+def _finite(value: float, what: str) -> float:
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise ModelError(f"{what} = {value!r} is not a finite number")
+    return float(value)
+
+
+def cubic(temps: Sequence[float], values: Sequence[float]) -> tuple[list[float], float]:
+    """Least-squares cubic V(T) = p0 + p1*T + p2*T^2 + p3*T^3; (p0..p3, largest |residual|)."""
+    if len(temps) != len(values) or len(temps) < 6:
+        raise ModelError(f"a cubic fit needs at least 6 points, got {len(temps)} temperatures, {len(values)} values")
+    t = np.array([_finite(x, "temperature") for x in temps])
+    v = np.array([_finite(x, "voltage") for x in values])
+    if np.ptp(t) <= 0:
+        raise ModelError("the temperatures of a fit must differ")
+    p = np.polynomial.polynomial.polyfit(t, v, 3)
+    residual = float(np.max(np.abs(np.polynomial.polynomial.polyval(t, p) - v)))
+    return [float(x) for x in p], residual
+
+
+def capacitors(tp: Mapping[str, float], s: Mapping[str, float], extra_tg: float) -> dict[str, float]:
+    """The charge equation's capacitors from two short-circuit runs of the array.
+
+    tp, s: with TP (or S) driven and every other port held, {port: capacitance to
+    it} and {"self": the driven node's whole capacitance}. Lines that move are
+    BH0..9 and BV0..9; TP's and S's capacitance to anything else (BD, TN, and
+    for S the delta-VBE lines, which it barely sees) counts as held: c_tg and
+    c_sg. extra_tg adds what lies outside the array on TP (wiring, preamp input).
+    """
+    def get(run: Mapping[str, float], key: str, what: str) -> float:
+        if key not in run:
+            raise ModelError(f"{what}: no capacitance to {key}")
+        return _finite(run[key], f"{what} to {key}")
+
+    c = {f"c_h_{i}": get(tp, f"BH{i}", "TP") for i in range(BITS)}
+    c.update({f"c_v_{i}": get(tp, f"BV{i}", "TP") for i in range(BITS)})
+    c.update({f"c_s_{i}": get(s, f"BV{i}", "S") for i in range(4)})
+    c["c_b"] = get(tp, "S", "TP")
+    c_b_s = get(s, "TP", "S")
+    if abs(c["c_b"] - c_b_s) > 1e-3 * abs(c["c_b"]) + 1e-18:
+        raise ModelError(f"TP->S {c['c_b']:.6g} F and S->TP {c_b_s:.6g} F differ: the two runs disagree")
+    c["c_sg"] = get(s, "self", "S") - c["c_b"] - sum(c[f"c_s_{i}"] for i in range(4))
+    c["c_tg"] = (get(tp, "self", "TP") - sum(c[f"c_h_{i}"] + c[f"c_v_{i}"] for i in range(BITS))
+                 - c["c_b"] + _finite(extra_tg, "extra_tg"))
+    for key, value in c.items():
+        if value < 0:
+            raise ModelError(f"{key} = {value:.6g} F is negative")
+    return c
+
+
+def write_params(path: Path, params: Mapping[str, float], header: Iterable[str]) -> None:
+    """The parameter file: a comment header, then every key of KEYS once."""
+    missing = [k for k in KEYS if k not in params]
+    if missing:
+        raise ModelError(f"parameters missing: {', '.join(missing)}")
+    lines = [f"# {line}" for line in header]
+    lines += [f"{k} {_finite(params[k], k):.10e}" for k in KEYS]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def read_params(path: Path) -> dict[str, float]:
+    """Read a parameter file back; every key of KEYS, once, as a finite number."""
+    found: dict[str, float] = {}
+    for n, line in enumerate(Path(path).read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        parts = text.split()
+        if len(parts) != 2 or parts[0] not in KEYS or parts[0] in found:
+            raise ModelError(f"{path}:{n}: can't read {line!r}")
+        try:
+            found[parts[0]] = _finite(float(parts[1]), parts[0])
+        except ValueError as error:
+            raise ModelError(f"{path}:{n}: {error}") from error
+    missing = [k for k in KEYS if k not in found]
+    if missing:
+        raise ModelError(f"{path}: parameters missing: {', '.join(missing)}")
+    return found
+
+
+def points(text: str) -> list[Point]:
+    """The sweep bench's points; the record must end with its own count."""
+    found, done = [], None
+    for line in text.splitlines():
+        if line.startswith("point"):
+            m = POINT.match(line)
+            if not m:
+                raise ModelError(f"garbled point line: {line!r}")
+            try:
+                p = Point(float(m[1]), int(m[2]), int(m[3]), int(m[4]))
+            except ValueError as error:
+                raise ModelError(f"garbled point line: {line!r}") from error
+            if not math.isfinite(p.t_c) or p.mode not in (0, 1) or not (0 <= p.code <= FULL and 0 <= p.ideal <= FULL):
+                raise ModelError(f"point out of range: {line!r}")
+            found.append(p)
+        elif line.startswith("sweep done"):
+            m = DONE.match(line)
+            if not m:
+                raise ModelError(f"garbled end line: {line!r}")
+            done = int(m[1])
+    if done is None:
+        raise ModelError("the sweep never printed its end line: cut short")
+    if done != len(found) or not found:
+        raise ModelError(f"the sweep printed {len(found)} points but says {done}")
+    return found
+
+
+def codes(found: Sequence[Point], mode: int = 0) -> dict[float, int]:
+    """{T: code} of one mode; a temperature twice is an error."""
+    out: dict[float, int] = {}
+    for p in found:
+        if p.mode == mode:
+            if p.t_c in out:
+                raise ModelError(f"two points at {p.t_c} C in mode {mode}")
+            out[p.t_c] = p.code
+    if not out:
+        raise ModelError(f"no point in mode {mode}")
+    return out
+
+
+def trimmed_errors(sweep: Mapping[float, int], at: Mapping[float, float]) -> tuple[trim.Line, dict[float, float]]:
+    """Two-point trim through the codes at the trim temperatures (`at`: {T: code}),
+    and the error (A*D/1023 + B) - T at every temperature of `sweep`."""
+    line = trim.two_point({t: c / FULL for t, c in at.items()})
+    mus = {t: c / FULL for t, c in sweep.items()}
+    return line, trim.errors(mus, line, tuple(sweep))
+
+
+def worst_diff(pairs: Mapping[float, tuple[int, int]]) -> int:
+    """The largest |model - transistor| code over {T: (model, transistor)}."""
+    if not pairs:
+        raise ModelError("no pair of codes to compare")
+    return max(abs(m - t) for m, t in pairs.values())
+
+
+def compile_sweep(out: Path) -> Path:
+    """The sweep bench compiled by Icarus (iverilog -g2012 -f model/sweep.f) into `out`."""
+    if not FILES.is_file():
+        raise ModelError(f"no file list at {FILES}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(out), "-f", str(FILES)], cwd=ROOT,
+                          capture_output=True, text=True)
+    out.with_suffix(".log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not out.is_file():
+        raise ModelError(f"iverilog failed on the model: {(done.stdout + done.stderr).strip()[:300]}")
+    return out
+
+
+def run_sweep(vvp: Path, params: Path, log: Path, tmin: float, tmax: float, tstep: float,
+              noise: int = 0, seed: int = 1, modes: str = "01") -> list[Point]:
+    """One run of the sweep bench; its points (the whole record is kept in `log`)."""
+    args = ["vvp", "-n", str(Path(vvp).resolve()), f"+params={Path(params).resolve()}", f"+tmin={tmin:.10g}",
+            f"+tmax={tmax:.10g}", f"+tstep={tstep:.10g}", f"+modes={modes}", f"+seed={seed}", f"+noise={noise}"]
+    done = subprocess.run(args, cwd=log.parent, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"FATAL|ERROR", done.stdout + done.stderr):
+        raise ModelError(f"the model's sweep failed (see {log})")
+    return points(done.stdout)

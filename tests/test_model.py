@@ -1,0 +1,149 @@
+"""melsense.model: cubic fits, the charge equation's capacitors, the parameter
+file, the sweep bench's output and the two-point trim of codes."""
+
+import math
+
+import pytest
+
+from melsense import model, trim
+
+
+def test_cubic_recovers_known_coefficients():
+    temps = [-20.0 + 10 * k for k in range(14)]
+    p = [0.7439, -1.92e-3, 1.5e-7, -2.0e-10]
+    values = [p[0] + p[1] * t + p[2] * t * t + p[3] * t ** 3 for t in temps]
+    got, residual = model.cubic(temps, values)
+    assert got == pytest.approx(p, rel=1e-6, abs=1e-12)
+    assert residual < 1e-12
+
+
+def test_cubic_refuses_too_few_or_bad_points():
+    with pytest.raises(model.ModelError):
+        model.cubic([0, 1, 2], [0.1, 0.2, 0.3])
+    with pytest.raises(model.ModelError):
+        model.cubic([0, 10, 20, 30, 40, 50], [0.1, 0.2, float("nan"), 0.3, 0.4, 0.5])
+
+
+def runs(c_b=12e-15):
+    """Short-circuit capacitances of an ideal array (unit 10 fF) with known extras."""
+    u = 10e-15
+    tp = {f"BH{i}": u * 2 ** i for i in range(10)}
+    tp |= {f"BV{i}": (u * 2 ** (i - 4) if i >= 4 else 0.01e-15) for i in range(10)}
+    tp |= {"S": c_b, "TN": 1e-15}
+    tp["self"] = sum(tp.values()) + 30e-15                   # 30 fF to BD
+    s = {f"BV{i}": u * 2 ** i for i in range(4)} | {"TP": c_b, "BH0": 0.1e-15}
+    s["self"] = sum(s.values()) + 4e-15                      # 4 fF to BD
+    return tp, s
+
+
+def test_capacitors_from_known_runs():
+    tp, s = runs()
+    c = model.capacitors(tp, s, extra_tg=100e-15)
+    assert c["c_h_9"] == pytest.approx(5120e-15)
+    assert c["c_v_9"] == pytest.approx(320e-15)
+    assert c["c_v_0"] == pytest.approx(0.01e-15)
+    assert c["c_s_3"] == pytest.approx(80e-15)
+    assert c["c_b"] == pytest.approx(12e-15)
+    assert c["c_sg"] == pytest.approx(4.1e-15)               # BD, and the BH0 line S barely sees
+    assert c["c_tg"] == pytest.approx(131e-15)               # 30 to BD, 1 to TN, 100 outside
+
+
+def test_capacitors_refuse_disagreeing_or_missing_runs():
+    tp, s = runs()
+    s["TP"] = 2 * s["TP"]
+    with pytest.raises(model.ModelError, match="disagree"):
+        model.capacitors(tp, s, 0.0)
+    tp, s = runs()
+    del tp["BH3"]
+    with pytest.raises(model.ModelError, match="BH3"):
+        model.capacitors(tp, s, 0.0)
+
+
+def params():
+    tp, s = runs()
+    p = model.capacitors(tp, s, 0.0)
+    p |= {f"{n}_{k}": 0.1 * (k + 1) for n in ("vbe", "dvbe", "vproc") for k in range(4)}
+    p |= {"vos": 1e-6, "vn_rms": 43e-6}
+    return p
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "p.txt"
+    model.write_params(path, params(), ["a header"])
+    assert model.read_params(path) == pytest.approx(params(), rel=1e-9)
+    assert path.read_text().startswith("# a header\n")
+
+
+def test_parameter_file_missing_or_garbled(tmp_path):
+    p = params()
+    del p["c_b"]
+    with pytest.raises(model.ModelError, match="c_b"):
+        model.write_params(tmp_path / "x.txt", p, [])
+    path = tmp_path / "p.txt"
+    model.write_params(path, params(), [])
+    text = path.read_text()
+    (tmp_path / "g.txt").write_text(text.replace("c_tg", "c_tg oops", 1))
+    with pytest.raises(model.ModelError):
+        model.read_params(tmp_path / "g.txt")
+    (tmp_path / "m.txt").write_text("\n".join(line for line in text.splitlines() if not line.startswith("vos")))
+    with pytest.raises(model.ModelError, match="vos"):
+        model.read_params(tmp_path / "m.txt")
+
+
+SWEEP_TEXT = """VCD info: whatever
+point t_c=-20 mode=0 code=430 ideal=430
+point t_c=-20 mode=1 code=441 ideal=441
+point t_c=110 mode=0 code=621 ideal=620
+point t_c=110 mode=1 code=377 ideal=377
+sweep done points=4
+"""
+
+
+def test_points_read_known_record():
+    found = model.points(SWEEP_TEXT)
+    assert [p.code for p in found] == [430, 441, 621, 377]
+    assert model.codes(found, 0) == {-20.0: 430, 110.0: 621}
+    assert model.codes(found, 1) == {-20.0: 441, 110.0: 377}
+    assert sum(p.code != p.ideal for p in found) == 1
+
+
+@pytest.mark.parametrize("text", [
+    SWEEP_TEXT.replace("sweep done points=4\n", ""),                 # cut short
+    SWEEP_TEXT.replace("points=4", "points=5"),                      # count disagrees
+    SWEEP_TEXT.replace("code=621", "code=6x1"),                      # garbled
+    SWEEP_TEXT.replace("code=621", "code=1024"),                     # out of range
+    "",
+])
+def test_points_refuse_bad_records(text):
+    with pytest.raises(model.ModelError):
+        model.points(text)
+
+
+def test_trim_of_codes_known_line():
+    # codes on an exact line T = 0.5*D - 200 (D = 2T + 400), trimmed at the two points
+    t1, t2 = trim.TRIM_AT
+    at = {t1: round(2 * t1 + 400), t2: round(2 * t2 + 400)}
+    sweep = {float(t): 2 * t + 400 for t in range(-20, 111)}
+    line, errs = model.trimmed_errors(sweep, at)
+    # quantised trim codes: the line is the one through (code/1023, T) at the trim points
+    a = (t2 - t1) / ((at[t2] - at[t1]) / 1023)
+    assert line.a == pytest.approx(a)
+    assert max(abs(e) for e in errs.values()) < 1.0
+    assert len(errs) == 131
+
+
+def test_trim_of_codes_finds_a_kink():
+    t1, t2 = trim.TRIM_AT
+    at = {t1: 403, t2: 577}
+    sweep = {float(t): round(2 * t + 400) for t in range(-20, 111)}
+    sweep[60.0] += 10                                               # 10 codes off at 60 C
+    _, errs = model.trimmed_errors(sweep, at)
+    worst = max(errs, key=lambda t: abs(errs[t]))
+    assert worst == 60.0 and errs[60.0] > 4.0
+
+
+def test_worst_diff_both_orders():
+    assert model.worst_diff({-20.0: (430, 431), 45.0: (500, 503), 110.0: (620, 620)}) == 3
+    assert model.worst_diff({-20.0: (433, 430), 45.0: (500, 501)}) == 3
+    with pytest.raises(model.ModelError):
+        model.worst_diff({})
