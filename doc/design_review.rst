@@ -87,13 +87,19 @@ clone of the commit named in the README's results. Open items stand in
      - A wake-up figure blind to settling.
      - medium
      - Valid = within 3 LSB of the settled code and of its own ratio.
-     - ``tests/test_wakeup.py``; ``wakeup`` at ss_cold (CI run). Open: the
-       planted slow-settling record.
+     - ``tests/test_wakeup.py``; ``wakeup`` at ss_cold (CI run); the planted
+       slow-settling record ``tests/cases/wakeup_slow_settling.txt`` (a
+       wake-up run at ss_cold with ``tests/faults/wakeup_slow_settling.patch``:
+       E_H behind a 1.8 µs RC) moves wake_us from 10.25 to 20.25 µs, where
+       the own-ratio rule alone would say 10.25 (``tests/test_wakeup_case.py``).
    * - R11
      - A model on the ideal ΔVBE sits 17-19 codes low.
      - medium
      - The model takes VBE(T), ΔVBE(T) from front-end runs at its corner.
-     - ``temperature`` prints ΔVBE/((kT/q) ln 5). Open: the model.
+     - ``temperature`` prints ΔVBE/((kT/q) ln 5); the ``model`` bench fits
+       VBE(T), ΔVBE(T) and VPROC(T) from front-end operating points at its
+       own corner, and row ``model`` holds its codes within 2 LSB of three
+       transistor conversions (CI run).
    * - R12
      - Bit lines under gaps couple to TP: DNL ~1.1 LSB, α off by ~1 %.
      - high
@@ -113,13 +119,17 @@ clone of the commit named in the README's results. Open items stand in
    * - R14
      - CI over 180 CPU-minutes.
      - high
-     - Two conversions a conversion run; short benches for faults.
+     - Two conversions a conversion run; short benches for faults; the
+       model's three transistor runs are short (PD release and one
+       conversion, 12.3 µs) and run side by side.
      - CPU count by bench in the README (CI run).
    * - R15
      - No static slip can move the model's figure.
      - medium
      - The model's fault is a dynamic one.
-     - Open: the model and its fault.
+     - Planted fault ``preamp_tail_starved`` (stage 1's tail at 4 µA instead
+       of 28 µA: the slow-ramp offset that the model takes hardly moves, the
+       transistor codes leave the model's) fails row ``model`` (CI run).
    * - R16
      - Dummies on an unlabelled VSS float or fail LVS.
      - high

@@ -69,11 +69,11 @@ def need(found: dict[str, float], key: str, where: Path) -> float:
 def runs(spec: Path, bench: str, corner: str) -> list[Path]:
     """The run folders of a bench at a corner: the nominal one first, then the mismatch samples."""
     folder = spec / bench
-    found = sorted(p for p in folder.glob(f"{corner}*") if p.is_dir()
-                   and (p.name == corner or re.fullmatch(rf"{corner}[_-](s|sample)?\d+", p.name)))
+    found = [p for p in folder.glob(f"{corner}*") if p.is_dir()
+             and (p.name == corner or re.fullmatch(rf"{corner}_sample_\d+", p.name))]
     if not found:
         raise PlotError(f"no run of {bench} at {corner} under {folder}")
-    return sorted(found, key=lambda p: (p.name != corner, p.name))
+    return sorted(found, key=lambda p: (p.name != corner, int(p.name.rsplit("_", 1)[1]) if p.name != corner else 0))
 
 
 def transfer(spec: Path, out: Path) -> None:
@@ -104,9 +104,8 @@ def trim_error(spec: Path, out: Path) -> None:
         for k, run in enumerate(runs(spec, "temperature", corner)):
             got = figures(run / "command.log")
             errs = [need(got, f"err_c_{trim.tag(t)}", run / "command.log") for t in temps]
-            ax.plot(temps, errs, "-o" if k == 0 else "-", color=COLOURS[corner], lw=1.4 if k == 0 else 0.5,
-                    ms=3, alpha=1 if k == 0 else 0.4,
-                    label=f"{corner}, front end on transistors (nominal; thin: mismatch)" if k == 0 else None)
+            ax.plot(temps, errs, "-", marker="o", color=COLOURS[corner], lw=0.7, ms=2, alpha=0.6,
+                    label=f"{corner}, front end on transistors, mismatch samples" if k == 0 else None)
     run = spec / "model" / "tt" / "model"
     sweep = model.codes(model.points((run / "sweep.log").read_text()), 0)
     at = model.codes(model.points((run / "trim.log").read_text()), 0)
@@ -162,7 +161,7 @@ def process(spec: Path, out: Path) -> None:
         codes = [need(got, f"code_{p}", run / "command.log") for p in ("ss", "tt", "ff")]
         ax.plot([0, 1, 2], codes, "-o" if k == 0 else ".", color="tab:blue" if k == 0 else "tab:grey",
                 ms=5 if k == 0 else 3, lw=1.2 if k == 0 else 0,
-                label="nominal" if k == 0 else ("mismatch samples" if k == 1 else None))
+                label=("nominal" if run.name == "tt" else "mismatch samples") if k < 2 else None)
     ax.set_xticks([0, 1, 2], ["slow", "typical", "fast"])
     ax.set_ylabel("process code at 27 C")
     ax.set_title("Process codes (process bench, transistors)", fontsize=9)

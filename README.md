@@ -36,21 +36,27 @@ near-minimum nfet diode (VPROC) is converted against the same reference.
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of both
-configurations that CI (`.ci/run`, through `make test`) ran on a clean clone
-of commit f4cfbb3 (the run on commit 8e83707, which differs only in
-documents, gave the same table), except where the text says otherwise. The blocks are
-simulated as transistors from their schematics (the SAR logic as the kit's
-sc_hd cell transistors), with the capacitor array **as drawn and extracted**
-(capacitance only, `tools/draw_cdac_array.py`); no other block is drawn yet.
-Conversions run at 27 °C at each corner (tt 1.8 V; ss_cold ss 1.62 V;
+The reference manual, with pins, timing, operating conditions, the
+electrical characteristics at min / typ / max and the main curves, is
+[doc/datasheet.md](doc/datasheet.md).
+
+Every figure below comes from one whole `make signoff` run (both
+configurations, every bench, corner, mismatch sample and planted fault) on
+the tree of commit 08486e7; it ended SIGNOFF PASS for `cdac_array` and
+SIGNOFF PASS for `melsense`. The blocks are simulated as transistors from
+their schematics (the SAR logic as the kit's sc_hd cell transistors), with
+the capacitor array **as drawn and extracted** (capacitance only,
+`tools/draw_cdac_array.py`); no other block is drawn yet. Figures marked
+*model* come from the real-number model (`model/`, with `rtl/sar_logic.sv` in
+Icarus), whose parameters the `model` bench takes from block runs at the same
+corner. Conversions run at 27 °C at each corner (tt 1.8 V; ss_cold ss 1.62 V;
 ff_hot ff 1.98 V) and once more hot (ff_hot at 110 °C); wake-up runs at
 ss_cold at −20 °C; mismatch rows use the kit's fixed-seed local mismatch.
 
 | figure | limit | tt | ss_cold | ff_hot | mismatch | status |
 |---|---|---|---|---|---|---|
 | conversion.code_err_lsb, each code against its own sampled ratio | ≤ 3 LSB | 1 | 0 | 1 (1 at 110 °C) | 0 – 1 in 5 samples (tt) | met |
-| conversion.power_uw, active power at 100 kS/s | ≤ 400 µW | 234.7 | (207.2) | (263.5) | 231.6 – 238.6 | met at tt |
+| conversion.power_uw, active power at 100 kS/s | ≤ 400 µW | 234.7 | (207.2) | (263.5) | | met at tt |
 | temperature.err_trim_c, after two-point trim, −20 to 110 °C | ≤ 2 °C (stretch 1) | | | | 0.43 – 0.54, 10 samples a corner | met, stretch met |
 | temperature.err_raw_c, before trim | printed | | | | 0.63 – 3.70 | printed |
 | wakeup.wake_us, PD release to first valid code | ≤ 20 µs (stretch 13) | | 10.25 | | | met, stretch met |
@@ -58,50 +64,56 @@ ss_cold at −20 °C; mismatch rows use the kit's fixed-seed local mismatch.
 | process.gap_codes, smallest gap slow/typical/fast at 27 °C | ≥ 20 codes | 43 | | | 29 – 60 in 10 samples | met |
 | array.dnl_lsb, DNL from the extracted array | ≤ 0.5 LSB | 0.119 | 0.100 | 0.142 | | met |
 | cdac_array.area_um2 | printed | 35 324 µm² (227.1 × 155.6 µm) | | | | printed |
+| model.code_diff_lsb, model against whole-circuit transistor codes at −20 / 45 / 110 °C | ≤ 2 LSB | 0 (codes 432 / 528 / 621 on both) | | | | met |
+| model: error after two-point trim of its codes, −20 to 110 °C in 1 °C steps, quantisation included (*model*) | printed | 0.76 °C (1.43 °C with the comparator noise estimate drawn) | | | | printed |
+| logic.failures, logic.reset_unknowns (Icarus, around the model) | 0; 0 | 0; 0 | | | | met |
+| flow: slack at the slow / fast corner (5 % derate), routing DRC, antenna | ≥ 0 ns; 0; 0 | +0.424 / +0.145 ns; 0; 0 | | | | met |
 | temperature.el_leak_na, E_L lost into the switches at 110 °C (own row) | ≤ 10 nA | | | 0.146 | | met |
 | release gaps RST→AZ / AZ→first plate (own rows) | ≥ 1 / ≥ 3 ns | 2.66 / 5.66 | 3.14 / 6.30 | 2.55 / 5.59 | 10 samples a corner: ≥ 2.54 / ≥ 5.49 (doc/mismatch.md) | met |
 | comparator.noise_uvrms, a .noise estimate | printed (budget 35 µV) | 42.9 | 40.3 | 49.4 | | printed; over the budget |
-| model.code_diff_lsb | ≤ 2 LSB | | | | | not built: no model yet |
-| logic.failures, logic.reset_unknowns | 0; 0 | | | | | not built |
-| flow slack (slow, fast), DRC, antenna | ≥ 0 ns; 0; 0 | | | | | not built |
 
 Power at ss_cold and ff_hot is shown for reference only; its row is set at
-tt. The drawn array (`doc/cdac_array.png`, drawn by `tools/draw_cdac_array.py`,
-picture by `tools/plot_cdac_array.py`) passes the kit's KLayout DRC, Magic's
-full rules and LVS (1293 devices, 24 ports); from its extraction the `array`
-bench gives α = 16.0018 (+0.011 %) at tt, each BV line's coupling to TP
-≤ 0.058 fF (BV0–BV3 directly ≤ 0.040 fF; sum −0.10 fF), each BH line's
-≤ 0.22 fF, S→TP besides the bridge 0.013 fF and S to ground 3.73 fF.
-A code differs from the code of its own ratio only where that ratio sits near
-a step: at tt the codes one low sat 0.07 to 0.19 LSB above their step, at
-ff_hot the two one high sat 0.58 and 0.80 into theirs, a residual comparator
-offset of about −0.1 to −0.2 LSB at tt and +0.2 to +0.4 LSB at ff_hot. The
-codes of earlier runs sat 0 to 2 LSB low in every run; the cause was a kick
-on the sampled nodes at the sampling edge, now mended (doc/failures, the
-release kick). The planted faults (the logic's output
-cleared at once by PD; the ordered-release delay removed; BV9's line routed
-down the gaps under TP) are each caught. The crossings and the mismatch runs
-of the block benches are in `doc/crossings.md` and `doc/mismatch.md`.
-Every open item, with its reason, is in `signoff/pending`.
+tt. The drawn array (`doc/cdac_array.png`) passes the kit's KLayout DRC,
+Magic's full rules and LVS (1293 devices, 24 ports); from its extraction the
+`array` bench gives α = 16.0018 (+0.011 %) at tt. The SAR logic goes through
+the kit's stock OpenROAD flow (sky130hd; `flow/`, run by `benches/flow.py`):
+235 cells, slow and fast corners, an SDC with a 5 % derate that holds the
+comparator input to its window after the strobe and the controls to the
+analog blocks. Planted faults, each caught: the preamp's stage-1 tail drawn
+with two units instead of fourteen (row `model`: the transistor codes leave
+the model's by 4 LSB, as the model takes only the comparator's slow-ramp
+offset, design review R15); the ordered-release delay removed (row
+`release_az_plate`); the logic's output register cleared at once by PD (the
+RTL bench); BV9's line routed down the gaps under TP (row `array_dnl`, in
+`cdac_array.toml`); and a planted slow-settling wake-up record (E_H
+behind a 1.8 µs RC, one run at ss_cold) moves `wake_us` by one conversion,
+10.25 to 20.25 µs, where a code's own ratio alone would call the first code
+valid (`tests/test_wakeup_case.py`, design review R10). The crossings and the mismatch runs of the block benches
+are in `doc/crossings.md` and `doc/mismatch.md`. Every open item, with its
+reason, is in `signoff/pending`.
 
-CPU count. The whole of `.ci/run` on a clean clone of commit f4cfbb3 used
-97.3 CPU-minutes (user and system time of the command: pip, synthesis, unit
-tests and both `signoff run`s) and took 26.8 minutes on this 8-core machine,
-with nothing else running. Every ngspice run is one thread; the time of each
-run, by bench, from its run folder in that CI run:
+CPU count. The whole `make signoff` (both configurations, with every
+planted fault) on the tree of 08486e7 used 126 CPU-minutes (user and system
+time of the command, 7 558 s) and took 33.8 minutes on this 8-core machine
+while two other one-thread simulations ran beside it; the architecture's
+budget is 180 CPU-minutes with no run over 30 minutes. Every ngspice run is
+one thread. By bench, from the run folders of that run (wall time of each
+run, which reads high beside the other simulations; the model bench's and the
+flow's CPU time measured alone by `/usr/bin/time` on `signoff sim`):
 
-| bench | runs | CPU-minutes, all runs | each run |
+| bench | runs | minutes, all runs | each run |
 |---|---|---|---|
-| conversion (tt, ss_cold, ff_hot at 27 °C, ff_hot at 110 °C, 5 samples at tt) | 9 | 68.8 | 7.4 – 8.1 |
-| wakeup (ss_cold, 53 µs of transient) | 1 | 18.5 | 18.5 |
-| powerdown (ff_hot; ff_hot with VDDD 1.62 V) | 2 | 4.4 | 2.2 |
-| temperature (31 command runs) | 31 | 2.3 | ≤ 0.1 |
-| release (3 corners) | 3 | 1.3 | ≤ 0.5 |
-| process (11 command runs) | 11 | 1.0 | ≤ 0.1 |
-| comparator, array (3 corners each) | 6 | 0.1 | |
-| faults (release_delay reruns release at 3 corners; output_clear_async) | | 0.4 (wall) | |
+| conversion (tt, ss_cold, ff_hot at 27 °C, ff_hot at 110 °C, 5 samples at tt) | 9 | 93.1 (68.8 alone in the CI run of f4cfbb3) | 8.7 – 11.5 |
+| wakeup (ss_cold, 53 µs of transient) | 1 | 18.8 | 18.8 |
+| model (three 12.3 µs whole-circuit runs side by side, block runs, the model in Icarus) | 1 | 5.6 wall; 13.1 CPU-minutes alone | 5.6 |
+| faults (preamp_tail_starved reruns the model bench; release_delay reruns release at 3 corners; output_clear_async) | | 4.5 wall; about 14 CPU-minutes | |
+| powerdown (ff_hot; ff_hot with VDDD 1.62 V) | 2 | 6.2 | ≤ 3.5 |
+| flow (ORFS, one thread, and the timing at both corners) | 1 | 3.0 wall; 1.6 CPU-minutes alone | 3.0 |
+| release (3 corners) | 3 | 3.0 | ≤ 1.1 |
+| temperature (31 command runs) | 31 | 2.5 | ≤ 0.12 |
+| process (11 command runs) | 11 | 1.8 | ≤ 0.2 |
+| comparator, array (3 corners each), logic | 7 | 0.1 | |
 | `signoff run signoff/cdac_array.toml` (DRC, LVS, extraction, array, its fault) | | 0.2 | |
-| all runs of `signoff run signoff/melsense.toml` | 66 | 96.4 | longest 18.5 |
 
 Only `SIGNOFF PASS` from `signoff run` is signed off; the run ends
 `SIGNOFF OPEN` while any row stands in `signoff/pending`, and each open row is
@@ -110,31 +122,43 @@ listed there with its reason and, where measured, its figure.
 ## Set-up and use
 
 The project needs, on the machine: ngspice, Yosys (with read_slang), Icarus
-Verilog, Magic, Netgen, KLayout, Python 3 with pip, the SKY130 kit under
-`$PDK_ROOT` (sky130A), and
-`signoff`, the project's sign-off tool (installed separately; it judges the
-benches' figures against the specification's limits, see `signoff help`).
-Python packages are in `requirements.txt`.
+Verilog, Magic, Netgen, KLayout, OpenROAD with the OpenROAD flow scripts
+(ORFS, sky130hd platform) at `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3
+with pip, the SKY130 kit under `$PDK_ROOT` (sky130A), and `signoff`, the
+project's sign-off tool (installed separately; it judges the benches' figures
+against the specification's limits, see `signoff help`). Python packages are
+in `requirements.txt`.
 
 The main job, one whole-circuit conversion run at the typical corner on the
 extracted array (two conversions: temperature, then process), printing each
-code, its sampled µ and the estimated temperature:
+code, its sampled µ and the estimated temperature; while ngspice runs it
+prints the run's CPU time against the recorded run's every 20 s:
 
     python3 -m pip install -r requirements.txt && make convert
 
-The tests (unit tests of the measurement code and of the array bench's
-arithmetic, the RTL bench, and `signoff run` on `signoff/cdac_array.toml` and
-`signoff/melsense.toml`, whole); CI runs this command through `.ci/run`:
+The tests (unit tests of the measurement code, the model's tools and the
+flow's report reading, the RTL bench, and `signoff run` on
+`signoff/cdac_array.toml` and `signoff/melsense.toml`, whole); CI runs this
+command through `.ci/run`:
 
     python3 -m pip install -r requirements.txt && make test
+
+A full temperature sweep of the whole conversion on the model (−20 to 110 °C
+in 1 °C steps, both modes, a two-point trim and its error; seconds):
+
+    make model-sweep
 
 Other targets: `make build` (the generated netlists and layout: the
 capacitor array's schematic from `tools/gen_cdac_array.py` and its GDS from
 `tools/draw_cdac_array.py`, the SAR logic through Yosys and
-`tools/sar_netlist.py`), `make tables` (gm/ID and delay tables from ngspice
-sweeps), `make layout-png` (the array's picture), `make crossings` (the
-crossing corners, outside CI, 59 simulations, about 60 CPU-minutes; writes
-`doc/crossings.md`). One bench at one corner, while designing:
+`tools/sar_netlist.py`), `make model-params` (regenerates
+`model/params_tt.txt` from the model bench's run at tt), `make flow` (the SAR
+logic through the stock flow alone, in build/flow), `make datasheet` (the
+datasheet's plots from the run folders of the last `make signoff`),
+`make tables` (gm/ID and delay tables from ngspice sweeps), `make layout-png`
+(the array's picture), `make crossings` (the crossing corners, outside CI,
+59 simulations, about 60 CPU-minutes; writes `doc/crossings.md`). One bench
+at one corner, while designing:
 `signoff sim signoff/melsense.toml BENCH --corner tt --out build/sim/BENCH`.
 
 ## Layout of the repository
@@ -143,9 +167,11 @@ crossing corners, outside CI, 59 simulations, about 60 CPU-minutes; writes
 |---|---|
 | spice/ | hand-written blocks, one a file, and the top level `melsense.spice` |
 | rtl/, tb/ | SAR logic in SystemVerilog and its self-checking Icarus bench |
+| model/ | the real-number model (SystemVerilog, with rtl/sar_logic.sv), its sweep and logic benches, the typical corner's parameters |
+| flow/ | the SAR logic's stock OpenROAD flow: configuration, SDC, timing script |
 | benches/ | ngspice decks and command benches named in the configurations |
 | melsense/ | measurement code (ratio, codes from waveforms, trim, wake-up, the array's weights and DNL) |
 | tests/ | pytest tests of the measurement code; planted faults (`tests/faults/`) |
 | tools/ | generators (array netlist and layout, logic netlist), sizing tables, summaries, the crossings runner |
 | signoff/ | sign-off configurations (`melsense.toml`, `cdac_array.toml`), the locked limits (copies), the pending list |
-| doc/ | design review table (`design_review.rst`), crossings and mismatch runs, the array's picture, design failures (`failures/`) |
+| doc/ | the datasheet and its plots, design review table (`design_review.rst`), crossings and mismatch runs, the array's picture, design failures (`failures/`) |

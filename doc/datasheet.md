@@ -1,0 +1,252 @@
+# melsense — on-die temperature and process monitor, SKY130
+
+Reference manual of the hard macro. Every figure names the run that made it
+and says whether it comes from the **schematic** (blocks simulated as
+transistors from their hand-written netlists), the **extracted array** (the
+capacitor array as drawn by `tools/draw_cdac_array.py` and extracted,
+capacitance only) or the **model** (the real-number SystemVerilog model in
+`model/` with the real SAR logic). Unless a row says otherwise, the figures
+come from one whole `make signoff` run (both configurations, every bench,
+corner and mismatch sample, every planted fault) on the tree of commit
+08486e7, in which every block but the array is a schematic and the array is
+the extracted one (RUN below). Plots are made from that run's folders by
+`tools/plot_datasheet.py` (`make datasheet`).
+
+Only the capacitor array is drawn. The other blocks have no layout yet: their
+figures carry estimated wire loads, and the macro's area is not known.
+
+## 1. What it is
+
+melsense converts the die temperature, or a process-sensitive voltage, to a
+10-bit code at 100 kS/s. It sits beside the cell rows of an analog array
+processor whose row currents drift with die temperature and global process.
+
+- Temperature mode: a pnp pair at 10 µA (E_L = VBE) and 50 µA (E_H − E_L =
+  ΔVBE) is switched straight onto the bottom plates of a charge-redistribution
+  SAR, which finds µ = α·ΔVBE / (VBE + α·ΔVBE), α = 16 by unit counts;
+  D = ⌊1023·µ⌋. Codes run from about 432 at −20 °C to 621 at 110 °C,
+  about 0.69 °C a code. A two-point trim T = A·D/1023 + B gives the
+  temperature.
+- Process mode: a near-minimum nfet diode on a copy of the bias current
+  (VPROC) is converted against the same reference:
+  D = ⌊1023·(63/63.9375)·VPROC / (VBE + α·ΔVBE)⌋. A slow die reads higher,
+  a fast die lower.
+
+## 2. Block diagram
+
+```
+            IBIAS 10 uA                          VDDA   VDDD
+               |                                   |      |
+        +------v-------+  E_L (10 uA pnp)   +------------------+          +-----------+
+ PD --->|   frontend   |------------------->|  cdac_switches   |  BH0..9  |           |
+        | mirror x1/x5 |  E_H (50 uA pnp)   |  TGs, BBM a bit, |--------->| cdac_array|
+        | pnp pair     |------------------->|  ordered release,|  BV0..9  | 1023 u dVBE|
+        | sense diode  |  VPROC             |  TP/TN/S resets, |--------->| 63+15/16 u |
+        |              |------------------->|  PD header       |          |  VBE, TN  |
+        +------+-------+                    +--^-------^-------+          +--+-----+--+
+               | IBP (preamp bias)             |       | AZ                  TP|     |TN
+               |                      H,VL,VP  |       +---------------+       |     |
+               |                      SAMP     |                       v       v     v
+               |                    +----------+---+  CLKC    +----------+  +---------+
+               +------------------->|   sar_logic  |--------->| strongarm|<-|  preamp  |
+   CLK, PD, MODE ------------------>|  (sc_hd cells)|<---------|  + SR    |  | 2 stages,|
+   DOUT0..9, DVALID, DMODE <--------|              |   CMP    +----------+  | OOS      |
+                                    +--------------+                        +---------+
+```
+
+| block | file | what it is |
+|---|---|---|
+| frontend | spice/frontend.spice | cascoded PMOS mirror ×1/×5 from IBIAS, two `pnp_05v5_W3p40L3p40`, process sense diode (64 near-minimum nfets), preamp bias |
+| cdac_switches | spice/cdac_switches.spice | a transmission gate and break-before-make generator a bottom plate, ordered release (resets, then auto-zero, then plates), TP/TN/S resets, PD header |
+| cdac_array | build from tools/draw_cdac_array.py | 1023-unit ΔVBE bank and 63 + 15/16-unit VBE bank on one top plate TP, square 2.5 µm `cap_mim_m3_1` units, common centroid, TN dummy |
+| preamp | spice/preamp.spice | two stages with cascaded output offset storage (auto-zero while sampling) |
+| strongarm | spice/strongarm.spice | StrongARM latch with an SR latch that holds CMP |
+| sar_logic | rtl/sar_logic.sv | sequencer, SAR register, per-bit decoder, PD synchroniser, output register (sky130_fd_sc_hd cells) |
+
+## 3. Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDDA | supply | 1.62–1.98 V | analog supply: front end, switch drivers, preamp, latch |
+| VDDD | supply | 1.62–1.98 V, ≤ VDDA | logic supply (sar_logic) |
+| VSS | ground | 0 V | common ground, array shield (BD) |
+| IBIAS | input, current | 10 µA into the pin | bias current from outside; sets E_L, E_H, VPROC and the preamp |
+| CLK | input | VDDD CMOS | 1.2 MHz clock, 50 % duty |
+| PD | input | VDDD CMOS | 1 = power-down, asynchronous |
+| MODE | input | VDDD CMOS | 0 = temperature, 1 = process; taken at the start of each conversion |
+| DOUT0..9 | output | VDDD CMOS | code, valid while DVALID is high |
+| DVALID | output | VDDD CMOS | one clock high when a new code stands on DOUT |
+| DMODE | output | VDDD CMOS | the mode of the code on DOUT |
+
+## 4. Timing
+
+One conversion is 12 clocks (10 µs at 1.2 MHz); conversions run back to back.
+
+| clock | what happens |
+|---|---|
+| 0 | sampling: TP, TN, S reset to VSS, preamp auto-zero, bottom plates in the sampling state of the mode taken at this clock's start |
+| at the end of clock 0 | ordered release: TP/TN/S resets open, auto-zero opens ≥ 1 ns later, the plates move ≥ 3 ns after that (release bench, own rows) |
+| 1 … 10 | bit trials 9 … 0: plates move at the rising CLK edge; the latch decides at the falling edge (CLKC = ¬CLK while a trial runs); the logic reads CMP at the next rising edge |
+| 11 | DOUT, DMODE change and DVALID is high for this one clock; clock 0 of the next conversion follows |
+
+- **PD** (1 = down) resets the sequencer, the SAR register and every control
+  to the analog blocks at once (asynchronously), and turns the bias, the
+  preamp and the switch-driver rails off. DOUT, DMODE and DVALID clear at the
+  next rising CLK edge through the two-flop synchroniser, so DVALID is either
+  a whole clock or absent, also when PD rises inside the DVALID clock. After
+  PD falls, the synchroniser holds the sampling state for two more clocks;
+  then conversions run. Keep CLK running while PD is high, so that the outputs
+  clear.
+- **Wake-up**: the first valid code comes 10.25 µs after PD falls at
+  ss_cold, −20 °C, 1.62 V (limit 20 µs, stretch 13 µs): the second DVALID
+  after release. "Valid" means within 3 LSB of the settled code (the mean of
+  the third to fifth conversions) and of the code of its own sampled ratio
+  (design review R10). The first code after release is already valid at every
+  corner simulated. Figure 3 shows the run.
+- **MODE** is taken at the start of each conversion; DMODE tells the mode of
+  the code on DOUT.
+- Logic timing (stock OpenROAD flow, sky130hd, SDC with a 5 % derate, the
+  comparator's input window and the control outputs constrained; `flow`
+  bench): worst slack +0.424 ns at the slow corner (ss, 1.60 V,
+  −40 °C Liberty) and +0.145 ns at the fast corner (ff, 1.95 V, 100 °C);
+  0 routing DRC and 0 antenna violations; 235 cells.
+
+## 5. Operating conditions
+
+| parameter | min | typ | max | note |
+|---|---|---|---|---|
+| VDDA | 1.62 | 1.8 | 1.98 V | |
+| VDDD | 1.62 | 1.8 | 1.98 V | VDDD ≤ VDDA; 1.62 V with VDDA at 1.98 V is a row (powerdown_split) |
+| die temperature | −20 | | 110 °C | |
+| CLK | | 1.2 | | MHz (12 clocks a conversion, 100 kS/s) |
+| IBIAS | | 10 | | µA, from a source of ≥ 100 MΩ output resistance (benches) |
+
+Corners of the sign-off: tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, −20 °C,
+R and C high), ff_hot (ff, 1.98 V, 110 °C, R and C low), each with the
+kit's models; mismatch samples use the kit's fixed-seed local mismatch.
+
+## 6. Electrical characteristics
+
+RUN = `make signoff` on the tree of commit 08486e7 (both configurations,
+whole: SIGNOFF PASS for each). Min / typ / max are over the three corners
+(typ = tt) and, where a row has them, the mismatch samples; "samples" gives
+the spread of the fixed-seed mismatch runs.
+
+| parameter | conditions | min | typ | max | limit | bench (RUN) | source |
+|---|---|---|---|---|---|---|---|
+| resolution | | | 10 | | | | |
+| conversion rate | CLK 1.2 MHz, 12 clocks | | 100 | | kS/s | | |
+| code error, each code against the code of its own sampled ratio | 27 °C, three corners | 0 | 1 | 1 | ≤ 3 LSB | conversion | schematic + extracted array |
+| the same, mismatch | tt, 27 °C, 5 samples | 0 | | 1 | ≤ 3 LSB | conversion | schematic + extracted array |
+| the same, hot | ff_hot at 110 °C | | 1 | | ≤ 3 LSB | conversion (row conversion_hot) | schematic + extracted array |
+| temperature codes | tt, −20 / 45 / 110 °C | 432 | 528 | 621 | | model (transistor runs) | schematic + extracted array |
+| temperature error after two-point trim (front-end ratio, 7 temperatures) | 10 samples at each corner | 0.43 | 0.49 | 0.54 | ≤ 2 °C (stretch 1) | temperature | schematic |
+| temperature error before trim (one fixed line for every die) | 10 samples at each corner | 0.63 | | 3.70 | printed | temperature | schematic |
+| error after two-point trim of the codes, −20 to 110 °C in 1 °C steps, quantisation included | tt | | 0.76 | | | model | model |
+| the same, with the comparator noise estimate drawn (seed 1, one conversion a temperature) | tt | | 1.43 | | | model | model |
+| model code against transistor code | tt, −20 / 45 / 110 °C | | 0 | 0 | ≤ 2 LSB | model | model against schematic + extracted array |
+| trim line of the nominal die | tt | | T = 703.65·D/1023 − 317.49 °C | | | model | model |
+| process codes at 27 °C | slow / typical / fast die, each at its supply | 596 (fast) | 639 | 698 (slow) | | process | schematic |
+| process gap, smallest between neighbours | 27 °C | 29 (samples) | 43 | 60 (samples) | ≥ 20 codes | process | schematic |
+| active power (VDDA + VDDD) | tt, 27 °C, converting | | 234.7 | | ≤ 400 µW | conversion | schematic + extracted array |
+| the same at the other corners, for reference | ss_cold / ff_hot, 27 °C | 207.2 | | 263.5 | | conversion | schematic + extracted array |
+| power by block over a conversion: front end / preamp / switches / latch / logic | tt, 45 °C | | 147.4 / 84.7 / 1.0 / 0.3 / 1.9 | | µW | model (transistor runs) | schematic + extracted array |
+| bias source (10 µA at 1.8 V) | tt | | 18.0 | | µW | model (transistor runs) | schematic |
+| analog supply current, PD high, clock running | ff_hot, 110 °C | | 0.0051 | | ≤ 1 µA | powerdown | schematic + extracted array |
+| the same with VDDD at 1.62 V | ff_hot, VDDA 1.98 V | | 0.0053 | | ≤ 1 µA | powerdown (row powerdown_split) | schematic + extracted array |
+| wake-up, PD release to the first valid code | ss_cold, −20 °C, 1.62 V | | 10.25 | | ≤ 20 µs (stretch 13) | wakeup | schematic + extracted array |
+| E_L current lost into the switches | ff_hot, 110 °C | | 0.146 | | ≤ 10 nA | temperature (row el_leakage) | schematic |
+| release: resets off to auto-zero off | three corners | 2.55 | 2.66 | 3.14 | ≥ 1 ns | release | schematic |
+| release: auto-zero off to the first plate switch | three corners | 5.59 | 5.66 | 6.30 | ≥ 3 ns | release | schematic |
+| comparator noise, input-referred (**estimate**, .noise) | three corners | 40.3 | 42.9 | 49.4 | printed | comparator | schematic |
+| comparator trip point after auto-zero | tt, nominal | | 0.36 | | µV | model (block run) | schematic |
+| DAC DNL from the array's capacitances | three corners | 0.100 | 0.119 | 0.142 | ≤ 0.5 LSB | array | extracted array |
+| α, ΔVBE bank over VBE bank | three corners | 16.0015 | 16.0018 | 16.0021 | | array | extracted array |
+| array area | | | 35 324 µm² (227.1 × 155.6 µm) | | printed | array_area | drawn layout |
+| SAR logic: worst slack, slow / fast corner | 5 % derate | | 0.424 / 0.145 | | ≥ 0 ns | flow | routed by the stock flow |
+| SAR logic: routing DRC / antenna violations | | | 0 / 0 | | 0 | flow | routed by the stock flow |
+| SAR logic: cells, cell area, die of the flow's own floorplan | | | 235, 2606 µm², 86.5 × 86.5 µm | | | flow | routed by the stock flow |
+| logic bench failures / reset unknowns | Icarus, around the model | | 0 / 0 | | 0 | logic | RTL with the model |
+
+Planted faults, each caught in RUN: `preamp_tail_starved` (the preamp's
+stage-1 tail at 4 µA: model row 4 LSB, limit 2), `release_delay` (the
+ordered-release delay removed: release_az_plate −2.5 to −4.1 ns),
+`output_clear_async` (the output register cleared at once by PD: the RTL
+bench sees a short DVALID) in `signoff/melsense.toml`, and `bv9_line_in_gap`
+(BV9's line routed under TP's gaps: array DNL 0.60 to 0.85 LSB) in
+`signoff/cdac_array.toml`. The wake-up rule is held by a planted record
+(`tests/cases/wakeup_slow_settling.txt`, from one wake-up run at ss_cold with
+`tests/faults/wakeup_slow_settling.patch`, E_H behind a 1.8 µs RC): its first
+code sits 2 LSB from its own ratio's code but 6 LSB below the settled code,
+and the wake-up figure moves from 10.25 to 20.25 µs (`tests/test_wakeup_case.py`).
+
+## 7. Curves
+
+**Figure 1 — transfer.** Code against temperature: the model's sweep at tt
+(1 °C steps, both modes) with the three whole-circuit transistor codes of the
+model bench (RUN, model bench at tt; transistors: schematic blocks with the
+extracted array).
+
+![transfer](transfer.png)
+
+**Figure 2 — error after trim.** The front end's ratio on transistors at each
+corner, nominal and 10 mismatch samples, trimmed at 1.67 and 88.33 °C
+(temperature bench, schematic; seven temperatures), and the model's codes at
+tt over the full sweep in 1 °C steps trimmed the same way, quantisation
+included (model bench).
+
+![error after trim](trim_error.png)
+
+**Figure 3 — wake-up.** PD release at ss_cold: E_L and E_H, and each code
+with the code of its own sampled ratio and the settled code (wakeup bench,
+schematic blocks, extracted array). The short dips of E_L at the plates' clock
+edges come while the ΔVBE bank's plates stand between their two switches
+(break-before-make) and a VBE-bank plate charges from E_L alone; E_L is back
+within about 2 ns, hundreds of ns before the next decision.
+
+![wake-up](wakeup.png)
+
+**Figure 4 — process codes.** The slow, typical and fast dies at 27 °C, each
+at its own supply, nominal and 10 mismatch samples (process bench, schematic).
+
+![process codes](process.png)
+
+**Figure 5 — power by block.** Over one conversion at tt at three
+temperatures (model bench's transistor runs: each block's supply on its own
+source; schematic blocks, extracted array).
+
+![power by block](power.png)
+
+## 8. Noise
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient: the comparator's noise is an **estimate** from `.noise` on the
+preamp in its trial state (comparator bench, schematic): 42.9 µV rms at tt, 40.3 µV at ss_cold, 49.4 µV at ff_hot, over the 35 µV that the architecture budgets (signoff/pending); the latch's own noise, divided by the preamp's gain of ~330, is left out. One code at
+TP is about 80–87 µV. The model draws the comparator noise as a seeded normal
+variable of the tt estimate; its trimmed error with the noise on is printed
+beside the noise-free one (section 6). kT/C on TP is ≈ 0.36 LSB rms at
+ff_hot (hand estimate, design review).
+
+## 9. Layout of the capacitor array
+
+![cdac_array](cdac_array.png)
+
+Drawn by `tools/draw_cdac_array.py` (gdstk), pictured by
+`tools/plot_cdac_array.py`: 227.1 × 155.6 µm, a 31 × 37 matrix of 2.5 µm
+square `cap_mim_m3_1` units: 1086 on TP, 15 on S and the bridge, 8 large TN
+squares, 183 dummies, common centroid; the S cluster at the top edge of the
+matrix. KLayout and Magic DRC clean, LVS matched (1293 devices, 24 ports;
+`signoff run signoff/cdac_array.toml`, RUN). From its extraction (array bench,
+tt): one unit 14.47 fF as extracted, each BV line's coupling to TP ≤ 0.058 fF,
+each BH line's ≤ 0.22 fF, S to TP besides the bridge 0.013 fF, S to ground
+3.73 fF; crossings of bit lines under TP: none.
+
+## 10. What is not covered
+
+- Only the capacitor array is drawn; the macro has no layout, so its area, the
+  wiring between blocks (estimated loads in spice/melsense.spice) and the
+  routed SAR logic's place in it are open.
+- The comparator's noise is an estimate; it stands over the architecture's
+  35 µV budget (signoff/pending), and the preamp draws more than its 30 µA
+  budget (signoff/pending); both are within the specification's rows.
+- Dynamic element matching of the bipolar current ratio is later work.
