@@ -92,26 +92,28 @@ valid (`tests/test_wakeup_case.py`, design review R10). The crossings and the mi
 are in `doc/crossings.md` and `doc/mismatch.md`. Every open item, with its
 reason, is in `signoff/pending`.
 
-CPU count. The whole `make signoff` (both configurations, with every
-planted fault) on the tree of 08486e7 used 126 CPU-minutes (user and system
-time of the command, 7 558 s) and took 33.8 minutes on this 8-core machine
-while two other one-thread simulations ran beside it; the architecture's
-budget is 180 CPU-minutes with no run over 30 minutes. Every ngspice run is
-one thread. By bench, from the run folders of that run (wall time of each
-run, which reads high beside the other simulations; the model bench's and the
-flow's CPU time measured alone by `/usr/bin/time` on `signoff sim`):
+CPU count. The whole of `.ci/run` on a clean clone of commit 20197c3 (which
+holds the code of 08486e7; its sign-off table equals the one above, both
+configurations SIGNOFF PASS) used 125.9 CPU-minutes (user and system time of
+the command: pip, synthesis, unit tests and both `signoff run`s, every planted
+fault included) and took 30.1 minutes on this 8-core machine with nothing else
+running; the architecture's budget is 180 CPU-minutes with no run over 30
+minutes. Every ngspice run is one thread. By bench, from the run folders of
+that CI run (the time of each run; the model bench's three transistor runs go
+side by side, and its CPU time and the flow's were measured alone by
+`/usr/bin/time` on `signoff sim`):
 
 | bench | runs | minutes, all runs | each run |
 |---|---|---|---|
-| conversion (tt, ss_cold, ff_hot at 27 °C, ff_hot at 110 °C, 5 samples at tt) | 9 | 93.1 (68.8 alone in the CI run of f4cfbb3) | 8.7 – 11.5 |
-| wakeup (ss_cold, 53 µs of transient) | 1 | 18.8 | 18.8 |
-| model (three 12.3 µs whole-circuit runs side by side, block runs, the model in Icarus) | 1 | 5.6 wall; 13.1 CPU-minutes alone | 5.6 |
-| faults (preamp_tail_starved reruns the model bench; release_delay reruns release at 3 corners; output_clear_async) | | 4.5 wall; about 14 CPU-minutes | |
-| powerdown (ff_hot; ff_hot with VDDD 1.62 V) | 2 | 6.2 | ≤ 3.5 |
-| flow (ORFS, one thread, and the timing at both corners) | 1 | 3.0 wall; 1.6 CPU-minutes alone | 3.0 |
-| release (3 corners) | 3 | 3.0 | ≤ 1.1 |
-| temperature (31 command runs) | 31 | 2.5 | ≤ 0.12 |
-| process (11 command runs) | 11 | 1.8 | ≤ 0.2 |
+| conversion (tt, ss_cold, ff_hot at 27 °C, ff_hot at 110 °C, 5 samples at tt) | 9 | 69.8 | 7.4 – 8.2 |
+| wakeup (ss_cold, 53 µs of transient) | 1 | 17.8 | 17.8 |
+| model (three 12.3 µs whole-circuit runs side by side, block runs, the model in Icarus) | 1 | 5.4 wall; 13.1 CPU-minutes | 5.4 |
+| faults (preamp_tail_starved reruns the model bench; release_delay reruns release at 3 corners; output_clear_async) | | 4.3 wall; about 14 CPU-minutes | |
+| powerdown (ff_hot; ff_hot with VDDD 1.62 V) | 2 | 5.4 | ≤ 2.9 |
+| flow (ORFS on one thread, and the timing at both corners) | 1 | 2.3 wall; 1.6 CPU-minutes | 2.3 |
+| release (3 corners) | 3 | 2.3 | ≤ 0.8 |
+| temperature (31 command runs) | 31 | 2.2 | ≤ 0.1 |
+| process (11 command runs) | 11 | 2.0 | ≤ 0.2 |
 | comparator, array (3 corners each), logic | 7 | 0.1 | |
 | `signoff run signoff/cdac_array.toml` (DRC, LVS, extraction, array, its fault) | | 0.2 | |
 
