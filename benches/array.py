@@ -46,7 +46,6 @@ Exits non-zero when the netlist is refused, ngspice fails or a value is missing.
 from __future__ import annotations
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -58,26 +57,12 @@ HERE = Path(__file__).resolve().parent
 sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != HERE]
 sys.path.insert(0, str(HERE.parent))
 from melsense import array  # noqa: E402
+from melsense.bench import BenchError, env, failures  # noqa: E402
 
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                   r"interrupted due to error|Timestep too small|singular matrix|no such command|"
-                   r"Unable to open|^Undefined parameter|failed!|is not a valid .* line|"
-                   r"could not find|unknown subckt|unknown device", re.M | re.I)
 FREQ = 1e6
 COPIES = {"a": ("array_ext", False), "b": ("array_ext", True), "c": ("array_mim", False), "d": ("array_mim", True)}
 MARK = "@@ run"
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def env(name: str) -> str:
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"${name} is not set: run this bench through signoff")
-    return value
 
 
 def deck(netlist: array.Netlist, header: str) -> str:
@@ -126,7 +111,7 @@ def simulate(text: str, folder: Path) -> dict[str, dict[str, float]]:
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
     log = done.stdout + done.stderr
     (folder / "array.log").write_text(log)
-    bad = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    bad = failures(log)
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed on {path}: {bad[0] if bad else f'exit {done.returncode}'}")
     out = {}

@@ -56,8 +56,6 @@ from __future__ import annotations
 
 import importlib.util
 import math
-import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -65,6 +63,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from melsense import array, conversion, model, trim, waves  # noqa: E402
+from melsense.bench import BenchError, check, env, need, values  # noqa: E402
 
 FE_TEMPS = tuple(float(t) for t in range(-20, 111, 10))
 TR_TEMPS = (-20.0, 45.0, 110.0)
@@ -73,36 +72,12 @@ SEED = 1
 C_WIRE_TP = 25e-15                  # spice/melsense.spice, CwTP
 C_PREAMP_IN = 2 / 3 * 52 * 8.4e-15  # 4 x 13/1 um PMOS, Cox ~8.4 fF/um2 (tox ~4.1 nm): a hand estimate
 FREQ = 1e6
-VALUE = re.compile(r"^\s*([\w()]+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                   r"interrupted due to error|Timestep too small|singular matrix|no such command|"
-                   r"Unable to open|^Undefined parameter|failed!|is not a valid .* line|"
-                   r"could not find|unknown subckt|unknown device", re.M | re.I)
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def env(name: str) -> str:
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"${name} is not set: run this bench through signoff")
-    return value
-
-
 def load(name: str, path: Path):
     """A bench script as a module (benches/ stays off the module path)."""
     spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
-
-
-def check(log: str, code: int, what: str) -> None:
-    bad = [line.strip() for line in log.splitlines() if ERROR.search(line)]
-    if code != 0 or bad:
-        raise BenchError(f"{what} failed: {bad[0] if bad else f'exit {code}'}")
 
 
 def ngspice(text: str, folder: Path, name: str) -> str:
@@ -113,19 +88,6 @@ def ngspice(text: str, folder: Path, name: str) -> str:
     (folder / f"{name}.log").write_text(log)
     check(log, done.returncode, f"ngspice on {folder / name}.sp")
     return done.stdout
-
-
-def values(text: str) -> dict[str, float]:
-    out: dict[str, float] = {}
-    for key, value in VALUE.findall(text):
-        out.setdefault(key.lower(), float(value))
-    return out
-
-
-def need(found: dict[str, float], key: str, where: str) -> float:
-    if key not in found or not math.isfinite(found[key]):
-        raise BenchError(f"{key} missing from {where}")
-    return found[key]
 
 
 # ---- transistors: one conversion a temperature --------------------------------
@@ -203,9 +165,9 @@ def start_conversions(header: str, netlist: str, folder: Path) -> dict[float, tu
         where = folder / f"conversion_{trim.tag(temp)}"
         where.mkdir(parents=True, exist_ok=True)
         (where / "run.sp").write_text(conversion_deck(header, netlist, temp))
-        log = open(where / "run.log", "w")
-        runs[temp] = (where, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=where, stdout=log,
-                                              stderr=subprocess.STDOUT, text=True))
+        with open(where / "run.log", "w") as log:                 # the child keeps its own handle
+            runs[temp] = (where, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=where, stdout=log,
+                                                  stderr=subprocess.STDOUT, text=True))
     return runs
 
 

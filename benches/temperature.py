@@ -39,7 +39,6 @@ Exits non-zero when the simulation fails or a value is missing.
 from __future__ import annotations
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -47,26 +46,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from melsense import ratio, trim  # noqa: E402
+from melsense.bench import VALUE, BenchError, env, failures, need  # noqa: E402
 
 K_Q = 8.617333262e-5           # k/q, V/K
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                   r"interrupted due to error|Timestep too small|singular matrix|no such command|"
-                   r"Unable to open|^Undefined parameter|failed!|is not a valid .* line", re.M | re.I)
-VALUE = re.compile(r"^\s*([\w()]+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 MARK = "@@ point"
 TEMP = re.compile(r"^Doing analysis at TEMP = ([-+0-9.eE]+)", re.M)
 READS = ("v(e_l)", "v(e_h)", "v(vproc)", "i(vsel)", "i(vseh)", "i(vsvp)")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def env(name: str) -> str:
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"${name} is not set: run this bench through signoff")
-    return value
 
 
 def controls(samp: int, h: int, vl: int, vp: int) -> str:
@@ -124,7 +109,7 @@ def run(deck_text: str, name: str, folder: Path, temps: tuple[float, ...]) -> li
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    bad = failures(log)
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed on {deck}: {bad[0] if bad else f'exit {done.returncode}'}")
     ran = [float(t) for t in TEMP.findall(done.stdout)]
@@ -143,12 +128,6 @@ def run(deck_text: str, name: str, folder: Path, temps: tuple[float, ...]) -> li
             values.setdefault(key.lower(), float(value))      # first print after the mark only
         points.append({key: need(values, key, f"{name} point {k}") for key in READS})
     return points
-
-
-def need(values: dict[str, float], key: str, where: str) -> float:
-    if key not in values or not math.isfinite(values[key]):
-        raise BenchError(f"{key} missing from {where}")
-    return values[key]
 
 
 def main() -> int:

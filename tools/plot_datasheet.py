@@ -76,6 +76,24 @@ def runs(spec: Path, bench: str, corner: str) -> list[Path]:
     return sorted(found, key=lambda p: (p.name != corner, int(p.name.rsplit("_", 1)[1]) if p.name != corner else 0))
 
 
+def finish(fig, ax, path: Path, title: str, xlabel: str | None, ylabel: str, grid: str = "both",
+           **legend) -> None:
+    """Labels, grid and legend of a one-axis plot; write it and close it."""
+    if xlabel:
+        ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title, fontsize=9)
+    ax.grid(alpha=0.3, axis=grid)
+    ax.legend(**({"fontsize": 8} | legend))
+    save(fig, path)
+
+
+def save(fig, path: Path) -> None:
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
 def transfer(spec: Path, out: Path) -> None:
     run = spec / "model" / "tt"
     pts = model.points((run / "model" / "sweep.log").read_text())
@@ -87,14 +105,8 @@ def transfer(spec: Path, out: Path) -> None:
     for k, t in enumerate((-20.0, 45.0, 110.0)):
         code = need(got, f"code_tr_{trim.tag(t)}", run / "command.log")
         ax.plot([t], [code], "ko", ms=5, label="whole circuit on transistors" if k == 0 else None)
-    ax.set_xlabel("die temperature [C]")
-    ax.set_ylabel("code")
-    ax.set_title("Transfer at tt: model sweep and transistor codes (model bench)", fontsize=9)
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out / "transfer.png")
-    plt.close(fig)
+    finish(fig, ax, out / "transfer.png", "Transfer at tt: model sweep and transistor codes (model bench)",
+           "die temperature [C]", "code")
 
 
 def trim_error(spec: Path, out: Path) -> None:
@@ -114,14 +126,8 @@ def trim_error(spec: Path, out: Path) -> None:
             label="tt, model codes, 1 C steps (quantisation included)")
     ax.axhline(2, color="grey", ls="--", lw=0.8)
     ax.axhline(-2, color="grey", ls="--", lw=0.8)
-    ax.set_xlabel("die temperature [C]")
-    ax.set_ylabel("error after two-point trim [C]")
-    ax.set_title("Error after trim at 1.67 and 88.33 C (temperature and model benches)", fontsize=9)
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=7, loc="lower center")
-    fig.tight_layout()
-    fig.savefig(out / "trim_error.png")
-    plt.close(fig)
+    finish(fig, ax, out / "trim_error.png", "Error after trim at 1.67 and 88.33 C (temperature and model benches)",
+           "die temperature [C]", "error after two-point trim [C]", fontsize=7, loc="lower center")
 
 
 def wakeup(spec: Path, out: Path) -> None:
@@ -149,9 +155,7 @@ def wakeup(spec: Path, out: Path) -> None:
     a2.set_ylabel("code")
     a2.legend(fontsize=7)
     a2.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out / "wakeup.png")
-    plt.close(fig)
+    save(fig, out / "wakeup.png")
 
 
 def process(spec: Path, out: Path) -> None:
@@ -163,13 +167,8 @@ def process(spec: Path, out: Path) -> None:
                 ms=5 if k == 0 else 3, lw=1.2 if k == 0 else 0,
                 label=("nominal" if run.name == "tt" else "mismatch samples") if k < 2 else None)
     ax.set_xticks([0, 1, 2], ["slow", "typical", "fast"])
-    ax.set_ylabel("process code at 27 C")
-    ax.set_title("Process codes (process bench, transistors)", fontsize=9)
-    ax.grid(alpha=0.3)
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out / "process.png")
-    plt.close(fig)
+    finish(fig, ax, out / "process.png", "Process codes (process bench, transistors)", None,
+           "process code at 27 C")
 
 
 def power(spec: Path, out: Path) -> None:
@@ -182,13 +181,8 @@ def power(spec: Path, out: Path) -> None:
         vals = [need(got, f"p_{b}_uw_{trim.tag(t)}", run / "command.log") for b in blocks]
         ax.bar([i + (k - 1) * width for i in range(len(blocks))], vals, width, label=f"{t:g} C")
     ax.set_xticks(range(len(blocks)), blocks)
-    ax.set_ylabel("uW")
-    ax.set_title("Power by block over one conversion at tt (model bench, transistors)", fontsize=9)
-    ax.grid(alpha=0.3, axis="y")
-    ax.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(out / "power.png")
-    plt.close(fig)
+    finish(fig, ax, out / "power.png", "Power by block over one conversion at tt (model bench, transistors)",
+           None, "uW", grid="y")
 
 
 def main(argv=None) -> int:
