@@ -1,6 +1,7 @@
 frontend_dc: frontend operating point, power-down, wake-up and DAC-kick settling
 * Block bench of the frontend (no row of its own). One transient:
-*   0-3 us    PD = 1: VDDA current of the frontend (ipd_ua) and the IBIAS pin (ibias_pd_v)
+*   0-3 us    PD = 1: VDDA current of the frontend (ipd_ua), VDDD current of its SEL level
+*             shifters (ipd_vddd_na) and the IBIAS pin (ibias_pd_v)
 *   3 us      PD falls: wake settling time (wake_us) of E_L, E_H - E_L and VPROC
 *   9-10 us   operating point: e_l, e_h, dvbe_mv, vproc, ibias_v, ivdda_ua, mirror margins,
 *             branch currents at 10 us: pnp emitters i_el_ua, i_eh_ua (ratio i_ratio, 5 by
@@ -10,18 +11,35 @@ frontend_dc: frontend operating point, power-down, wake-up and DAC-kick settling
 * (sample state: 14.7 pF on E_H), 1 pF on E_L, a 0.45 pF VBE-bit-like MIM switched
 * between VSS and E_L; IBP loaded by a preamp-like PMOS diode on its own supply.
 * Bench switches are kit lvt transmission gates driven through 1 kOhm with 0.2 ns edges.
+* SEL[5:0] held in state 0 (000001, the plain state: unit 0 on E_L, units 1-5 on E_H),
+* at VDDD levels through 1 kOhm like the other controls. Mirror margins are printed for
+* every DEM unit (marg_u<k>_mir) and for each unit's conducting cascode (marg_u<k>_cas).
 
 .param tpd=3u tk1=10u tk2=12u tk3=14u tk4=16u tstop=18u
 
 Vdda VDDA 0 {vdd}
+Vddd VDDD 0 {vddd}
 Vp   VDDP 0 {vdd}
 * IBIAS: 10 uA into the macro from the bench's own source
 Ibias 0 IBIAS 10u
 * PD: full swing on VDDA, through 1 kOhm, 0.2 ns edges
 Vpd pd_src 0 PWL(0 {vdd} {tpd} {vdd} {tpd+0.2n} 0)
 Rpd pd_src PD 1k
+* SEL: state 0 (000001) at VDDD levels through 1 kOhm
+Vs0 s0_src 0 {vddd}
+Vs1 s1_src 0 0
+Vs2 s2_src 0 0
+Vs3 s3_src 0 0
+Vs4 s4_src 0 0
+Vs5 s5_src 0 0
+Rs0 s0_src SEL0 1k
+Rs1 s1_src SEL1 1k
+Rs2 s2_src SEL2 1k
+Rs3 s3_src SEL3 1k
+Rs4 s4_src SEL4 1k
+Rs5 s5_src SEL5 1k
 
-Xdut VDDA 0 IBIAS PD E_L E_H VPROC IBP frontend
+Xdut VDDA VDDD 0 IBIAS PD SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 E_L E_H VPROC IBP frontend
 
 * IBP load: the preamp's PMOS diode from its supply to IBP (10 uA)
 XMPIBP IBP IBP VDDP VDDP sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -61,10 +79,14 @@ Rvsb vsb_s vsb 1k
 XSVL BV9 E_L vl vlb bench_tg
 XSVS BV9 0 vs vsb bench_tg
 
-.save v(VDDA) v(E_L) v(E_H) v(VPROC) v(IBIAS) v(IBP) i(Vdda) i(Vp)
-+ v(xdut.vgp) v(xdut.vcp) v(xdut.nl) v(xdut.nh1) v(xdut.np) v(xdut.nr)
-+ @m.xdut.xmpl.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmplc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xdut.xmph1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmphc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save v(VDDA) v(E_L) v(E_H) v(VPROC) v(IBIAS) v(IBP) i(Vdda) i(Vddd) i(Vp)
++ v(xdut.vgp) v(xdut.vcp) v(xdut.np) v(xdut.nr)
++ v(xdut.nu0) @m.xdut.xmu0.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmul0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ v(xdut.nu1) @m.xdut.xmu1.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmuh1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ v(xdut.nu2) @m.xdut.xmu2.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmuh2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ v(xdut.nu3) @m.xdut.xmu3.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmuh3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ v(xdut.nu4) @m.xdut.xmu4.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmuh4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ v(xdut.nu5) @m.xdut.xmu5.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmuh5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xdut.xmpp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmppc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
 + @q.xdut.xql.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] @q.xdut.xqh.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie]
@@ -77,9 +99,11 @@ XSVS BV9 0 vs vsb bench_tg
 tran 1n 18u 0 5n
 * power-down
 meas tran ipd_a avg i(Vdda) from=2u to=3u
+meas tran ipdd_a avg i(Vddd) from=2u to=3u
 meas tran ibias_pd_v find v(IBIAS) at=3u
 let ipd_ua = -ipd_a*1e6
-print ipd_ua
+let ipd_vddd_na = -ipdd_a*1e9
+print ipd_ua ipd_vddd_na
 * operating point (end of the settled stretch)
 meas tran op_el find v(E_L) at=10u
 meas tran op_eh find v(E_H) at=10u
@@ -103,26 +127,55 @@ print i_el_ua i_eh_ua i_ratio i_vproc_ua
 * operating-point figures e_l, e_h, vproc are printed at the end
 * mirror margins: VSD - vdsat of the mirror device and of its cascode, per branch
 meas tran vdda_v find v(VDDA) at=10u
-meas tran nl_v find v(xdut.nl) at=10u
-meas tran nh_v find v(xdut.nh1) at=10u
+meas tran nu0_v find v(xdut.nu0) at=10u
+meas tran nu1_v find v(xdut.nu1) at=10u
+meas tran nu2_v find v(xdut.nu2) at=10u
+meas tran nu3_v find v(xdut.nu3) at=10u
+meas tran nu4_v find v(xdut.nu4) at=10u
+meas tran nu5_v find v(xdut.nu5) at=10u
 meas tran np_v find v(xdut.np) at=10u
 meas tran vgp_v find v(xdut.vgp) at=10u
 meas tran vcp_v find v(xdut.vcp) at=10u
-meas tran dsl find @m.xdut.xmpl.msky130_fd_pr__pfet_01v8[vdsat] at=10u
-meas tran dslc find @m.xdut.xmplc.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=10u
-meas tran dsh find @m.xdut.xmph1.msky130_fd_pr__pfet_01v8[vdsat] at=10u
-meas tran dshc find @m.xdut.xmphc1.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=10u
+meas tran dsu0 find @m.xdut.xmu0.msky130_fd_pr__pfet_01v8[vdsat] at=10u
+meas tran dsc0 find @m.xdut.xmul0.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=10u
+meas tran dsu1 find @m.xdut.xmu1.msky130_fd_pr__pfet_01v8[vdsat] at=10u
+meas tran dsc1 find @m.xdut.xmuh1.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=10u
+meas tran dsu2 find @m.xdut.xmu2.msky130_fd_pr__pfet_01v8[vdsat] at=10u
+meas tran dsc2 find @m.xdut.xmuh2.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=10u
+meas tran dsu3 find @m.xdut.xmu3.msky130_fd_pr__pfet_01v8[vdsat] at=10u
+meas tran dsc3 find @m.xdut.xmuh3.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=10u
+meas tran dsu4 find @m.xdut.xmu4.msky130_fd_pr__pfet_01v8[vdsat] at=10u
+meas tran dsc4 find @m.xdut.xmuh4.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=10u
+meas tran dsu5 find @m.xdut.xmu5.msky130_fd_pr__pfet_01v8[vdsat] at=10u
+meas tran dsc5 find @m.xdut.xmuh5.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=10u
 meas tran dsp find @m.xdut.xmpp.msky130_fd_pr__pfet_01v8[vdsat] at=10u
 meas tran dspc find @m.xdut.xmppc.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=10u
 meas tran dsn1 find @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[vdsat] at=10u
-let marg_el_mir = vdda_v - nl_v - abs(dsl)
-let marg_el_cas = nl_v - op_el - abs(dslc)
-let marg_eh_mir = vdda_v - nh_v - abs(dsh)
-let marg_eh_cas = nh_v - op_eh - abs(dshc)
+let marg_u0_mir = vdda_v - nu0_v - abs(dsu0)
+let marg_u0_cas = nu0_v - op_el - abs(dsc0)
+let marg_u1_mir = vdda_v - nu1_v - abs(dsu1)
+let marg_u1_cas = nu1_v - op_eh - abs(dsc1)
+let marg_u2_mir = vdda_v - nu2_v - abs(dsu2)
+let marg_u2_cas = nu2_v - op_eh - abs(dsc2)
+let marg_u3_mir = vdda_v - nu3_v - abs(dsu3)
+let marg_u3_cas = nu3_v - op_eh - abs(dsc3)
+let marg_u4_mir = vdda_v - nu4_v - abs(dsu4)
+let marg_u4_cas = nu4_v - op_eh - abs(dsc4)
+let marg_u5_mir = vdda_v - nu5_v - abs(dsu5)
+let marg_u5_cas = nu5_v - op_eh - abs(dsc5)
+* state 0: unit 0 is the E_L branch, unit 1 stands for the E_H branches
+let marg_el_mir = marg_u0_mir
+let marg_el_cas = marg_u0_cas
+let marg_eh_mir = min(min(min(marg_u1_mir, marg_u2_mir), min(marg_u3_mir, marg_u4_mir)), marg_u5_mir)
+let marg_eh_cas = min(min(min(marg_u1_cas, marg_u2_cas), min(marg_u3_cas, marg_u4_cas)), marg_u5_cas)
+let vsd_u0 = vdda_v - nu0_v
+let vsd_u1 = vdda_v - nu1_v
 let marg_vp_mir = vdda_v - np_v - abs(dsp)
 let marg_vp_cas = np_v - op_vp - abs(dspc)
 let marg_mn1 = vgp_v - abs(dsn1)
-print marg_el_mir marg_el_cas marg_eh_mir marg_eh_cas marg_vp_mir marg_vp_cas marg_mn1 vgp_v vcp_v
+print marg_u0_mir marg_u1_mir marg_u2_mir marg_u3_mir marg_u4_mir marg_u5_mir
+print marg_u0_cas marg_u1_cas marg_u2_cas marg_u3_cas marg_u4_cas marg_u5_cas
+print marg_el_mir marg_el_cas marg_eh_mir marg_eh_cas marg_vp_mir marg_vp_cas marg_mn1 vgp_v vcp_v vsd_u0 vsd_u1
 * wake-up: last time after PD falls that E_L is 0.2 mV, E_H - E_L 10 uV or VPROC 1 mV
 * away from its value at 9.9 us (6.9 us after release); errors masked to 3..9.9 us
 let dvv = v(E_H) - v(E_L)
