@@ -11,7 +11,9 @@ Load: the frontend drives cdac_switches (transistor level, the corner's models
 and mismatch) held in clock 0 of a temperature conversion, as the architecture
 sets the sample state: SAMP = 1 (TP/TN/S resets on, AZ high), delta-VBE bank
 H[9:0] = 1 (every BH on E_H), VBE bank VL = VP = 0 (every BV on VSS), PD = 0.
-The controls are DC levels (0 / vdd) through 1 kOhm. Off across E_L sit the
+The controls are DC levels (0 / vdd) through 1 kOhm. The front end's SEL[5:0] is held
+in DEM state 0 (000001 at VDDD levels through 1 kOhm: unit 0 on E_L), the state of
+every word without FINE. Off across E_L sit the
 BH paths to E_L (E_H - E_L across) and the BV paths to E_L (E_L across, to
 VSS): their hot leakage is what lowers E_L. The array's capacitors carry no
 DC current, so they are left out. IBP is loaded by a preamp-like PMOS diode.
@@ -54,15 +56,24 @@ TEMP = re.compile(r"^Doing analysis at TEMP = ([-+0-9.eE]+)", re.M)
 READS = ("v(e_l)", "v(e_h)", "v(vproc)", "i(vsel)", "i(vseh)", "i(vsvp)")
 
 
-def controls(samp: int, h: int, vl: int, vp: int) -> str:
-    """Bench sources for PD and the switch controls: static levels 0 / vdd through 1 kOhm."""
+STATES = 6                     # DEM states: SEL one-hot, state k = SEL[k] high
+
+
+def controls(samp: int, h: int, vl: int, vp: int, state: int = 0) -> str:
+    """Bench sources for PD, SEL and the switch controls: static levels through 1 kOhm,
+    0 / vdd for the switch controls and PD, 0 / vddd (logic levels) for SEL in DEM state
+    `state` (SEL[state] high, the others low). Source of SEL[k]: VSEL<k>."""
+    if not 0 <= state < STATES:
+        raise BenchError(f"DEM state {state} is not one of 0..{STATES - 1}")
     lines = []
 
-    def drive(node: str, level: int) -> None:
-        lines.append(f"V{node} {node}_s 0 {'{vdd}' if level else '0'}")
+    def drive(node: str, level: int, rail: str = "{vdd}") -> None:
+        lines.append(f"V{node} {node}_s 0 {rail if level else '0'}")
         lines.append(f"R{node} {node}_s {node} 1k")
 
     drive("PD", 0)
+    for k in range(STATES):
+        drive(f"SEL{k}", int(k == state), "{vddd}")
     drive("SAMP", samp)
     for i in range(10):
         drive(f"H{i}", h)
@@ -72,12 +83,10 @@ def controls(samp: int, h: int, vl: int, vp: int) -> str:
     return "\n".join(lines)
 
 
-def load_deck(title: str, header: str, netlist: str, temps: tuple[float, ...], samp: int, h: int, vl: int,
-              vp: int) -> str:
-    """Frontend loaded by cdac_switches in a clock-0 state; one operating point a temperature."""
+def circuit(title: str, header: str, netlist: str, samp: int, h: int, vl: int, vp: int, state: int = 0) -> str:
+    """The deck without its control block: frontend (SEL in DEM state `state`) loaded by
+    cdac_switches in a clock-0 state, E_L, E_H and VPROC through 0 V sense sources."""
     bits = lambda p, r: " ".join(f"{p}{i}" for i in r)   # noqa: E731
-    points = "\n".join(f"set temp = {t:.10g}\nop\necho \"{MARK} {k}\"\nprint {' '.join(READS)}"
-                       for k, t in enumerate(temps))
     return f"""{title}
 .include "{header}"
 .include "{netlist}"
@@ -85,15 +94,29 @@ def load_deck(title: str, header: str, netlist: str, temps: tuple[float, ...], s
 * the default sparse solver needed gmin stepping and minutes.
 .options klu reltol=1e-6 vntol=1e-9
 Vdda VDDA 0 {{vdd}}
+Vddd VDDD 0 {{vddd}}
 Ibias 0 IBIAS 10u
-Xfe VDDA 0 IBIAS PD E_L E_H VPROC IBP frontend
+Xfe VDDA VDDD 0 IBIAS PD {bits('SEL', range(STATES))} E_L E_H VPROC IBP frontend
 XMPIBP IBP IBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Vsel E_L ELS 0
 Vseh E_H EHS 0
 Vsvp VPROC VPS 0
 Xsw VDDA 0 PD ELS EHS VPS SAMP {bits('H', range(10))} {bits('VL', range(10))} {bits('VP', range(4, 10))} AZ {bits('BH', range(10))} {bits('BV', range(10))} TP TN S cdac_switches
-{controls(samp, h, vl, vp)}
-.control
+{controls(samp, h, vl, vp, state)}
+"""
+
+
+def point(index: int, temp: float) -> str:
+    """Control lines of one operating point at `temp`, marked with its index."""
+    return f"set temp = {temp:.10g}\nop\necho \"{MARK} {index}\"\nprint {' '.join(READS)}"
+
+
+def load_deck(title: str, header: str, netlist: str, temps: tuple[float, ...], samp: int, h: int, vl: int,
+              vp: int, state: int = 0) -> str:
+    """Frontend with SEL in DEM state `state` (default state 0, the plain state of a word
+    without FINE), loaded by cdac_switches in a clock-0 state; one operating point a temperature."""
+    points = "\n".join(point(k, t) for k, t in enumerate(temps))
+    return f"""{circuit(title, header, netlist, samp, h, vl, vp, state)}.control
 set numdgt = 12
 {points}
 .endc
@@ -102,7 +125,8 @@ set numdgt = 12
 
 
 def run(deck_text: str, name: str, folder: Path, temps: tuple[float, ...]) -> list[dict[str, float]]:
-    """Run one deck with ngspice -b in the bench's folder; the READS of its point at each of `temps`."""
+    """Run one deck with ngspice -b in the bench's folder; the READS of its point at each of `temps`,
+    in the order the deck takes them (point k at temps[k]; a temperature may come back)."""
     count = len(temps)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
