@@ -29,8 +29,11 @@ VPD pd0 0 pwl(0 {vdd} {1.2*tclk} {vdd} {1.2*tclk + 5n} 0)
 RPD pd0 pd 1k
 VMO mo0 0 pwl(0 0 {7.75*tclk} 0 {7.75*tclk + 5n} {vddd})
 RMO mo0 mode 1k
+* FINE low: plain words (unit 0 on E_L)
+VFI fi0 0 0
+RFI fi0 fine 1k
 
-Xdut vdda vddd 0 ibias clk pd mode d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid dmode melsense
+Xdut vdda vddd 0 ibias clk pd mode fine d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid dmode s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 dsvalid melsense
 
 * the receiver: one kit inverter on each output
 XL0 d0 0 0 vddd vddd r0 sky130_fd_sc_hd__inv_1
@@ -45,6 +48,22 @@ XL8 d8 0 0 vddd vddd r8 sky130_fd_sc_hd__inv_1
 XL9 d9 0 0 vddd vddd r9 sky130_fd_sc_hd__inv_1
 XLV dvalid 0 0 vddd vddd rv sky130_fd_sc_hd__inv_1
 XLM dmode 0 0 vddd vddd rm sky130_fd_sc_hd__inv_1
+XLS0 s0 0 0 vddd vddd rs0 sky130_fd_sc_hd__inv_1
+XLS1 s1 0 0 vddd vddd rs1 sky130_fd_sc_hd__inv_1
+XLS2 s2 0 0 vddd vddd rs2 sky130_fd_sc_hd__inv_1
+XLS3 s3 0 0 vddd vddd rs3 sky130_fd_sc_hd__inv_1
+XLS4 s4 0 0 vddd vddd rs4 sky130_fd_sc_hd__inv_1
+XLS5 s5 0 0 vddd vddd rs5 sky130_fd_sc_hd__inv_1
+XLS6 s6 0 0 vddd vddd rs6 sky130_fd_sc_hd__inv_1
+XLS7 s7 0 0 vddd vddd rs7 sky130_fd_sc_hd__inv_1
+XLS8 s8 0 0 vddd vddd rs8 sky130_fd_sc_hd__inv_1
+XLS9 s9 0 0 vddd vddd rs9 sky130_fd_sc_hd__inv_1
+XLS10 s10 0 0 vddd vddd rs10 sky130_fd_sc_hd__inv_1
+XLS11 s11 0 0 vddd vddd rs11 sky130_fd_sc_hd__inv_1
+XLS12 s12 0 0 vddd vddd rs12 sky130_fd_sc_hd__inv_1
+XLS13 s13 0 0 vddd vddd rs13 sky130_fd_sc_hd__inv_1
+XLS14 s14 0 0 vddd vddd rs14 sky130_fd_sc_hd__inv_1
+XLSV dsvalid 0 0 vddd vddd rsv sky130_fd_sc_hd__inv_1
 
 .save v(clk) v(dvalid) v(dmode) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9)
 .save v(xdut.xcore.samp) v(xdut.xcore.e_l) v(xdut.xcore.e_h) v(xdut.xcore.vproc) v(xdut.xcore.tp) v(xdut.xcore.tn)

@@ -28,10 +28,14 @@ VPD pd0 0 {vdd}
 RPD pd0 pd 1k
 VMO mo0 0 pulse(0 {vddd} {3*tclk} 5n 5n {6*tclk} {12*tclk})
 RMO mo0 mode 1k
+* FINE low: plain words (unit 0 on E_L)
+VFI fi0 0 0
+RFI fi0 fine 1k
 
-Xdut vfe vsw vpa vsa vddd 0 ibias clk pd mode d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid dmode melsense_core
+Xdut vfe vsw vpa vsa vddd 0 ibias clk pd mode fine d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid dmode s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 dsvalid melsense_core
 XL0 d0 0 0 vddd vddd r0 sky130_fd_sc_hd__inv_1
 XLV dvalid 0 0 vddd vddd rv sky130_fd_sc_hd__inv_1
+XLS dsvalid 0 0 vddd vddd rsv sky130_fd_sc_hd__inv_1
 
 .save i(vfe) i(vsw) i(vpa) i(vsa) i(vddd) v(ibias)
 

@@ -21,6 +21,8 @@ that reads the current lost into it.
 Figures ("name = number"):
   err_trim_c      largest |error| over the seven temperatures after a two-point
                   trim through the die's own mu at 1.67 and 88.33 C
+  err_trim_curv_c the same after the two-point trim with the fixed curvature
+                  term, T = A*mu + B + C*(mu - mu1)*(mu - mu2) (melsense.trim.curved)
   err_raw_c       largest |error| before trim, against one fixed line through the
                   nominal hand model's mu at -20 C (VBE 0.82 V, dVBE 37.5 mV) and
                   110 C (VBE 0.59 V, dVBE 57.5 mV), the same for every die
@@ -151,6 +153,7 @@ def main() -> int:
     print(f"trim_a = {line.a:.4f}")
     print(f"trim_b = {line.b:.4f}")
     print(f"err_trim_c = {trim.worst(errs):.4f}")
+    print(f"err_trim_curv_c = {trim.err_trim_curved(sweep):.4f}")
     print(f"err_raw_c = {trim.err_raw(sweep):.4f}")
     print(f"dvbe_ratio_worst = {max(ideal.values(), key=lambda r: abs(r - 1)):.5f}")
     hot = points[-1]

@@ -18,6 +18,21 @@ Untrimmed: one fixed line for every die, through the nominal hand model's
            (the hand evaluation of the model card in the architecture's
            principle); err_raw is the largest |error| against that line.
 
+Curvature: mu(T) is not a straight line (with alpha = 16 the two-point line
+           leaves ~0.5 C at the ends and the middle). curved() adds a fixed
+           second-order term that is zero at the die's own trim points,
+
+               T = A*mu + B + C*(mu - mu1)*(mu - mu2),
+
+           so A and B are still the line through (mu1, 1.67 C) and
+           (mu2, 88.33 C); C is one number for every die (C_CURV).
+One-point: the tt die's whole curved reading f(mu) (A, B, mu1, mu2 of the
+           nominal tt die, C_CURV) and one point of the die at 45 C, as a gain
+           on the kelvin scale: T + 273.15 = g*(f(mu) + 273.15), g from the
+           die's mu at 45 C. Mismatch and process move mu roughly in
+           proportion to absolute temperature, which a gain follows and an
+           offset does not.
+
 Sweeps are {temperature in C: mu}. A sweep that lacks a temperature, holds a
 value that is not a finite number, or gives equal mu at the two trim points
 raises TrimError.
@@ -36,6 +51,15 @@ SWEEP = tuple(T_MIN + k * (T_MAX - T_MIN) / STEPS for k in range(STEPS + 1))
 TRIM_AT = (SWEEP[1], SWEEP[5])                               # 1.67 and 88.33 C
 HAND_ENDS = {-20.0: (0.82, 0.0375), 110.0: (0.59, 0.0575)}   # T: (VBE, dVBE) of the hand model
 TOL_C = 0.005                                                # temperatures match within this
+KELVIN = 273.15
+ONE_POINT_AT = 45.0
+
+# C of the curved trim, fitted once by least squares (fit_curvature) on the
+# nominal tt die of `signoff sim signoff/melsense.toml temperature --corner tt
+# --samples 0` (front end as transistors, schematic, unit 0 on E_L); the same
+# run gives the tt reading that the one-point trim starts from:
+C_CURV = 92.85                                               # C
+TT_MU1, TT_MU2 = 0.4540119, 0.5775618                        # mu of that die at 1.67 and 88.33 C
 
 
 class TrimError(ValueError):
@@ -80,13 +104,65 @@ def two_point(sweep: Mapping[float, float], at: tuple[float, float] = TRIM_AT) -
     return through((_mu_at(sweep, t1), t1), (_mu_at(sweep, t2), t2))
 
 
+@dataclass(frozen=True)
+class Curve:
+    """T = a*mu + b + c*(mu - mu1)*(mu - mu2), read as a gain g on the kelvin scale."""
+    a: float
+    b: float
+    c: float
+    mu1: float
+    mu2: float
+    g: float = 1.0
+
+    def __call__(self, mu: float) -> float:
+        bent = self.a * mu + self.b + self.c * (mu - self.mu1) * (mu - self.mu2)
+        return self.g * (bent + KELVIN) - KELVIN
+
+
+def curved(sweep: Mapping[float, float], at: tuple[float, float] = TRIM_AT, c: float = C_CURV) -> Curve:
+    """The two-point trim with the fixed curvature term, through the die's own mu at the trim points."""
+    line = two_point(sweep, at)
+    return Curve(line.a, line.b, c, _mu_at(sweep, at[0]), _mu_at(sweep, at[1]))
+
+
+def tt_curve() -> Curve:
+    """The nominal tt die's curved reading (TT_MU1, TT_MU2 at the trim points, C_CURV)."""
+    line = through((TT_MU1, TRIM_AT[0]), (TT_MU2, TRIM_AT[1]))
+    return Curve(line.a, line.b, C_CURV, TT_MU1, TT_MU2)
+
+
+def one_point(sweep: Mapping[float, float], at: float = ONE_POINT_AT) -> Curve:
+    """One-point trim at `at`: the tt reading scaled on the kelvin scale through the die's mu there."""
+    base = tt_curve()
+    read = base(_mu_at(sweep, at))
+    if read + KELVIN <= 0:
+        raise TrimError(f"the tt reading of mu at {at:.4g} C is {read:.4g} C: no gain")
+    return Curve(base.a, base.b, base.c, base.mu1, base.mu2, (at + KELVIN) / (read + KELVIN))
+
+
+def fit_curvature(sweep: Mapping[float, float], at: tuple[float, float] = TRIM_AT,
+                  temps: tuple[float, ...] = SWEEP) -> float:
+    """The least-squares C of the curved trim on one die's sweep (how C_CURV was found)."""
+    line = two_point(sweep, at)
+    mu1, mu2 = _mu_at(sweep, at[0]), _mu_at(sweep, at[1])
+    num = den = 0.0
+    for t in temps:
+        mu = _mu_at(sweep, t)
+        q = (mu - mu1) * (mu - mu2)
+        num += q * (t - line(mu))
+        den += q * q
+    if den == 0:
+        raise TrimError("the sweep has no point off the trim points: C can't be fitted")
+    return num / den
+
+
 def hand_line() -> Line:
     """The fixed untrimmed line through the hand model's mu at -20 and 110 C."""
     (t1, n1), (t2, n2) = HAND_ENDS.items()
     return through((ratio.mu(*n1), t1), (ratio.mu(*n2), t2))
 
 
-def errors(sweep: Mapping[float, float], line: Line, temps: tuple[float, ...] = SWEEP) -> dict[float, float]:
+def errors(sweep: Mapping[float, float], line: Line | Curve, temps: tuple[float, ...] = SWEEP) -> dict[float, float]:
     """{T: line(mu) - T} at every temperature of the sweep; each one must be there."""
     return {t: line(_mu_at(sweep, t)) - t for t in temps}
 
@@ -104,6 +180,10 @@ def err_trim(sweep: Mapping[float, float], temps: tuple[float, ...] = SWEEP) -> 
 
 def err_raw(sweep: Mapping[float, float], temps: tuple[float, ...] = SWEEP) -> float:
     return worst(errors(sweep, hand_line(), temps))
+
+
+def err_trim_curved(sweep: Mapping[float, float], temps: tuple[float, ...] = SWEEP) -> float:
+    return worst(errors(sweep, curved(sweep), temps))
 
 
 def tag(temp: float) -> str:

@@ -123,3 +123,79 @@ def test_garbled_sweeps_are_refused(spoil):
 def test_no_errors_to_judge():
     with pytest.raises(T.TrimError):
         T.worst({})
+
+
+# ---- Curved trim and one-point trim ----------------------------------------------
+
+def bent_sweep(c, a=A, b=B):
+    """mu at each temperature of the sweep on T = a*mu + b + c*(mu - mu1)*(mu - mu2), mu1, mu2 at the trim points."""
+    mu1, mu2 = (T1 - b) / a, (T2 - b) / a
+    out = {}
+    for t in T.SWEEP:
+        # c*mu^2 + (a - c*(mu1 + mu2))*mu + (b + c*mu1*mu2 - t) = 0, the root near the line's
+        qa, qb, qc = c, a - c * (mu1 + mu2), b + c * mu1 * mu2 - t
+        out[t] = (-qc / qb) if qa == 0 else (-qb + math.sqrt(qb * qb - 4 * qa * qc)) / (2 * qa)
+    return out
+
+
+def test_curved_trim_recovers_its_own_curvature():
+    sweep = bent_sweep(90.0)
+    assert T.fit_curvature(sweep) == pytest.approx(90.0, rel=1e-9)
+    assert T.worst(T.errors(sweep, T.curved(sweep, c=90.0))) == pytest.approx(0, abs=1e-9)
+    # the straight line leaves the curvature: at -20 C, C*(mu - mu1)*(mu - mu2) > 0 reads low
+    errs = T.errors(sweep, T.two_point(sweep))
+    assert errs[-20.0] < -0.2 and errs[45.0] > 0.2
+    # the wrong sign of C doubles the error, no C leaves it, half of it halves it
+    plain = T.worst(errs)
+    assert T.worst(T.errors(sweep, T.curved(sweep, c=-90.0))) == pytest.approx(2 * plain, rel=2e-3)
+    assert T.worst(T.errors(sweep, T.curved(sweep, c=0.0))) == pytest.approx(plain, rel=1e-12)
+    assert T.worst(T.errors(sweep, T.curved(sweep, c=45.0))) == pytest.approx(plain / 2, rel=2e-3)
+    # zero at the trim points whatever C is
+    curve = T.curved(sweep, c=500.0)
+    assert curve(sweep[T1]) == pytest.approx(T1) and curve(sweep[T2]) == pytest.approx(T2)
+
+
+def test_curved_trim_constant_is_the_one_written_down():
+    assert T.C_CURV == pytest.approx(92.85)
+    assert T.curved(bent_sweep(0.0)).c == T.C_CURV
+
+
+def tt_sweep(gain=1.0):
+    """mu of a die whose kelvin temperature reads `gain` times the tt reading's."""
+    f = T.tt_curve()
+    out = {}
+    for t in T.SWEEP:
+        want = (t + T.KELVIN) / gain - T.KELVIN          # the tt reading this die gives at t
+        lo, hi = 0.2, 0.9
+        for _ in range(200):                               # bisection: f rises with mu here
+            mid = (lo + hi) / 2
+            lo, hi = (mid, hi) if f(mid) < want else (lo, mid)
+        out[t] = (lo + hi) / 2
+    return out
+
+
+def test_one_point_trim_takes_out_a_kelvin_gain():
+    nominal = tt_sweep()
+    assert T.worst(T.errors(nominal, T.one_point(nominal))) == pytest.approx(0, abs=1e-6)
+    die = tt_sweep(gain=1.01)                              # reads 1 % of kelvin low
+    assert T.one_point(die).g == pytest.approx(1.01, rel=1e-6)
+    assert T.worst(T.errors(die, T.one_point(die))) == pytest.approx(0, abs=1e-6)
+    # untrimmed, the same die is off by 1 % of its kelvin temperature: 3.83 C at 110 C
+    assert T.worst(T.errors(die, T.tt_curve())) == pytest.approx(383.15 * (1 - 1 / 1.01), rel=1e-4)
+    # the point is the die's own at 45 C: one taken elsewhere leaves 45 C off
+    other = T.one_point(die, at=T.SWEEP[5])
+    assert T.errors(die, other)[T.SWEEP[5]] == pytest.approx(0, abs=1e-6)
+
+
+def test_one_point_and_curved_trim_need_their_points():
+    sweep = bent_sweep(90.0)
+    del sweep[T.SWEEP[3]]                                   # 45 C
+    with pytest.raises(T.TrimError):
+        T.one_point(sweep)
+    sweep = bent_sweep(90.0)
+    sweep[T1] = float("nan")
+    with pytest.raises(T.TrimError):
+        T.curved(sweep)
+    flat = {t: 0.5 for t in T.SWEEP}
+    with pytest.raises(T.TrimError):
+        T.fit_curvature(flat)
