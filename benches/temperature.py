@@ -108,9 +108,9 @@ Xsw VDDA 0 PD ELS EHS VPS SAMP {bits('H', range(10))} {bits('VL', range(10))} {b
 """
 
 
-def point(index: int, temp: float) -> str:
+def point(index: int, temp: float, reads: tuple[str, ...] = READS) -> str:
     """Control lines of one operating point at `temp`, marked with its index."""
-    return f"set temp = {temp:.10g}\nop\necho \"{MARK} {index}\"\nprint {' '.join(READS)}"
+    return f"set temp = {temp:.10g}\nop\necho \"{MARK} {index}\"\nprint {' '.join(reads)}"
 
 
 def load_deck(title: str, header: str, netlist: str, temps: tuple[float, ...], samp: int, h: int, vl: int,
@@ -126,8 +126,9 @@ set numdgt = 12
 """
 
 
-def run(deck_text: str, name: str, folder: Path, temps: tuple[float, ...]) -> list[dict[str, float]]:
-    """Run one deck with ngspice -b in the bench's folder; the READS of its point at each of `temps`,
+def run(deck_text: str, name: str, folder: Path, temps: tuple[float, ...],
+        reads: tuple[str, ...] = READS) -> list[dict[str, float]]:
+    """Run one deck with ngspice -b in the bench's folder; the `reads` of its point at each of `temps`,
     in the order the deck takes them (point k at temps[k]; a temperature may come back)."""
     count = len(temps)
     deck = folder / f"{name}.sp"
@@ -152,7 +153,7 @@ def run(deck_text: str, name: str, folder: Path, temps: tuple[float, ...]) -> li
         values = {}
         for key, value in VALUE.findall(body):
             values.setdefault(key.lower(), float(value))      # first print after the mark only
-        points.append({key: need(values, key, f"{name} point {k}") for key in READS})
+        points.append({key: need(values, key, f"{name} point {k}") for key in reads})
     return points
 
 
