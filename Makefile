@@ -79,7 +79,7 @@ rtl-test:
 	mkdir -p build/rtl
 	iverilog -g2012 -o build/rtl/sar_logic_tb tb/sar_logic_tb.sv rtl/sar_logic.sv
 	vvp -n build/rtl/sar_logic_tb | tee build/rtl/sar_logic_tb.log
-	grep -q "^[0-9]* passed, 0 failed$$" build/rtl/sar_logic_tb.log
+	grep -q "^[1-9][0-9]* passed, 0 failed$$" build/rtl/sar_logic_tb.log
 
 # both configurations, whole: the drawn array alone (kind analog), then the
 # macro (kind models, every bench on the extracted array)

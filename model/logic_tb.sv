@@ -62,10 +62,11 @@ module logic_tb;
   endtask
 
   // ---- Main instance ---------------------------------------------------------------
-  logic       PD = 1, MODE = 0;
+  logic       PD = 1, MODE = 0, FINE = 0;
   logic [9:0] DOUT;
-  logic       DVALID, DMODE;
-  melsense_model dut (.CLK, .PD, .MODE, .DOUT, .DVALID, .DMODE);
+  logic       DVALID, DMODE, DSVALID;
+  logic [14:0] DSUM;
+  melsense_model dut (.CLK, .PD, .MODE, .FINE, .DOUT, .DVALID, .DMODE, .DSUM, .DSVALID);
   wire [39:0] dut_bits = {dut.SAMP, dut.CLKC, dut.H, dut.VL, dut.VP, DOUT, DVALID, DMODE};
 
   // DVALID: exactly one clock, never rising while PD is high.
@@ -230,7 +231,10 @@ module logic_tb;
   logic       PD0, MODE0 = 0;
   logic [9:0] DOUT0;
   logic       DVALID0, DMODE0;
-  melsense_model pw0 (.CLK, .PD(PD0), .MODE(MODE0), .DOUT(DOUT0), .DVALID(DVALID0), .DMODE(DMODE0));
+  logic       DSVALID0;
+  logic [14:0] DSUM0;
+  melsense_model pw0 (.CLK, .PD(PD0), .MODE(MODE0), .FINE(1'b0), .DOUT(DOUT0), .DVALID(DVALID0), .DMODE(DMODE0),
+                      .DSUM(DSUM0), .DSVALID(DSVALID0));
   wire [39:0] pw0_bits = {pw0.SAMP, pw0.CLKC, pw0.H, pw0.VL, pw0.VP, DOUT0, DVALID0, DMODE0};
 
   initial begin
@@ -259,7 +263,10 @@ module logic_tb;
   logic       PDX, MODEX;                // both unknown from power-up
   logic [9:0] DOUTX;
   logic       DVALIDX, DMODEX;
-  melsense_model pwx (.CLK, .PD(PDX), .MODE(MODEX), .DOUT(DOUTX), .DVALID(DVALIDX), .DMODE(DMODEX));
+  logic       DSVALIDX;
+  logic [14:0] DSUMX;
+  melsense_model pwx (.CLK, .PD(PDX), .MODE(MODEX), .FINE(1'b0), .DOUT(DOUTX), .DVALID(DVALIDX), .DMODE(DMODEX),
+                      .DSUM(DSUMX), .DSVALID(DSVALIDX));
   wire [39:0] pwx_bits = {pwx.SAMP, pwx.CLKC, pwx.H, pwx.VL, pwx.VP, DOUTX, DVALIDX, DMODEX};
 
   task automatic pwx_code(input string what, input real t, input bit m);

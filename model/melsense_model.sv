@@ -44,10 +44,13 @@
 module melsense_model (
     input  logic       CLK,
     input  logic       PD,       // 1 = down
-    input  logic       MODE,     // 0 temperature, 1 process; taken at each conversion start
+    input  logic       MODE,     // 0 temperature, 1 process; taken at each word start
+    input  logic       FINE,     // 1 = DEM on, fine words of 24 conversions
     output logic [9:0] DOUT,
     output logic       DVALID,
-    output logic       DMODE
+    output logic       DMODE,
+    output logic [14:0] DSUM,    // sum of a fine word's 24 codes
+    output logic       DSVALID
 );
 
   // ---- Die temperature, set by the bench [C] ---------------------------------
@@ -191,7 +194,9 @@ module melsense_model (
   logic       SAMP, CLKC;
   logic [9:0] H, VL;
   logic [9:4] VP;
-  sar_logic sar (.CLK, .PD, .MODE, .CMP, .SAMP, .CLKC, .H, .VL, .VP, .DOUT, .DVALID, .DMODE);
+  logic [5:0] sel;               // DEM state from the logic, one-hot: unit k on E_L
+  sar_logic sar (.CLK, .PD, .MODE, .FINE, .CMP, .SAMP, .CLKC, .H, .VL, .VP, .SEL(sel),
+                 .DOUT, .DVALID, .DMODE, .DSUM, .DSVALID);
 
   // The plates follow the controls T_PLATE later.
   logic [9:0] h_p, vl_p;

@@ -16,9 +16,10 @@
 module sweep_tb;
   localparam real T_CLK = 1000.0 / 1.2;      // ns, 1.2 MHz
 
-  logic       CLK = 0, PD = 1, MODE = 0;
+  logic       CLK = 0, PD = 1, MODE = 0, FINE = 0;
   logic [9:0] DOUT;
-  logic       DVALID, DMODE;
+  logic       DVALID, DMODE, DSVALID;
+  logic [14:0] DSUM;
   melsense_model dut (.*);
 
   always #(T_CLK / 2) CLK = ~CLK;
