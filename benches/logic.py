@@ -5,14 +5,17 @@ Compiles the files that model/logic.f lists (the model, its logic bench and
 rtl/sar_logic.sv, or --rtl FILE in its place for a patched copy) with iverilog -g2012,
 runs vvp on the model's parameter file (--params, default
 model/params_tt.txt) with the comparator noise off, in $SIGNOFF_DIR (a
-temporary folder when unset), and prints the bench's two figures:
+temporary folder when unset), and prints the count of checks that ran and the
+bench's two figures:
 
+    checks = N            checks made (at least CHECKS_FLOOR)
     failures = N          failed checks of the logic bench (each listed above)
     reset_unknowns = N    X or Z output bits after reset, summed over the counts
 
-Exits non-zero when a tool is missing, the compilation or vvp fails, or either
-figure is missing, repeated or not a count: a count that can't be read is
-never a zero.
+Exits non-zero when a tool is missing, the compilation or vvp fails, either
+figure or the count of checks is missing, repeated or not a count (a count
+that can't be read is never a zero), or the bench ran fewer checks or reset
+counts than its floor (a bench cut short is never a pass).
 """
 
 from __future__ import annotations
@@ -32,6 +35,11 @@ RTL = "rtl/sar_logic.sv"
 TOP = "logic_tb"
 FIGURES = ("failures", "reset_unknowns")
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
+TALLY = re.compile(r"^logic bench: (\S+) checks, (\S+) reset counts\s*$", re.M)
+# The bench as written makes 4950 checks and 64 reset counts (model/logic_tb.sv
+# with rtl/sar_logic.sv); a run below these floors skipped part of its sequence.
+CHECKS_FLOOR = 4900
+COUNTS_FLOOR = 64
 
 
 class BenchError(RuntimeError):
@@ -55,6 +63,21 @@ def parse(text: str) -> dict[str, int]:
     if missing:
         raise BenchError(f"no line for {', '.join(missing)} in the bench's output")
     return found
+
+
+def tally(text: str) -> tuple[int, int]:
+    """(checks, reset counts) from the bench's one tally line, each at least its floor."""
+    hits = TALLY.findall(text)
+    if len(hits) != 1:
+        raise BenchError(f"expected one 'logic bench: N checks, M reset counts' line, found {len(hits)}")
+    if not all(re.fullmatch(r"\d+", v) for v in hits[0]):
+        raise BenchError(f"the tally line's counts are not whole numbers: {hits[0]}")
+    checks, counts = (int(v) for v in hits[0])
+    if checks < CHECKS_FLOOR:
+        raise BenchError(f"the bench made {checks} checks, below its floor of {CHECKS_FLOOR}")
+    if counts < COUNTS_FLOOR:
+        raise BenchError(f"the bench took {counts} reset counts, below its floor of {COUNTS_FLOOR}")
+    return checks, counts
 
 
 def sources(rtl: Path) -> list[Path]:
@@ -106,10 +129,12 @@ def main(argv: list[str] | None = None) -> int:
         if done.returncode != 0:
             raise BenchError(f"vvp failed ({done.returncode}): {(done.stdout + done.stderr).strip()[-2000:]}")
         figures = parse(done.stdout)
+        checks, _ = tally(done.stdout)
     except (BenchError, OSError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
     print(f"logic bench: {rtl.relative_to(ROOT) if rtl.is_relative_to(ROOT) else rtl}, runs in {work}")
+    print(f"checks = {checks}")
     for name in FIGURES:
         print(f"{name} = {figures[name]}")
     return 0

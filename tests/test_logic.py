@@ -1,7 +1,8 @@
 """The logic bench's output parsing, and the model's temperature sweep.
 
 Parsing: known answers; a missing, repeated or garbled figure raises (a count
-that can't be read is never a zero). Sweep: model/sweep_tb.sv on
+that can't be read is never a zero); a bench that made fewer checks or reset
+counts than its floor raises. Sweep: model/sweep_tb.sv on
 model/params_tt.txt with the noise off gives the model's own ideal code
 at every point, and the temperature-mode code rises with temperature.
 """
@@ -12,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.logic import BenchError, parse
+from benches.logic import CHECKS_FLOOR, COUNTS_FLOOR, BenchError, parse, tally
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -59,3 +60,22 @@ def test_sweep_codes_equal_ideal_and_rise(tmp_path):
     temperature = [code for _, mode, code, _ in points if mode == 0]
     assert all(b >= a for a, b in zip(temperature, temperature[1:]))
     assert temperature[-1] - temperature[0] > 150        # about 190 codes from -20 to 110 C
+
+
+def test_tally_known_answer():
+    assert tally("failures = 0\nlogic bench: 4950 checks, 64 reset counts\n") == (4950, 64)
+    assert tally(f"logic bench: {CHECKS_FLOOR} checks, {COUNTS_FLOOR} reset counts\n") == (CHECKS_FLOOR, COUNTS_FLOOR)
+
+
+@pytest.mark.parametrize("text", [
+    GOOD,                                                            # 323 checks: below the floor
+    f"logic bench: {CHECKS_FLOOR - 1} checks, 64 reset counts\n",
+    f"logic bench: 4950 checks, {COUNTS_FLOOR - 1} reset counts\n",
+    "failures = 0\nreset_unknowns = 0\n",                          # no tally line
+    "logic bench: 4950 checks, 64 reset counts\n" * 2,              # two tally lines
+    "logic bench: many checks, 64 reset counts\n",
+    "logic bench: 4950.5 checks, 64 reset counts\n",
+])
+def test_tally_refuses(text):
+    with pytest.raises(BenchError):
+        tally(text)
