@@ -5,16 +5,24 @@ corner). It runs ORFS's `make finish` and `make drc` on flow/config.mk, one thre
 $SIGNOFF_DIR/orfs (emptied first), then times the final database at each corner
 in OpenROAD (flow/sta.tcl): that corner's Liberty alone, the project's derated
 SDC (flow/sar_logic.sdc), propagated clocks, the flow's own RCX extraction.
+The corners: slow and fast, the flow's own (SLOW_LIB_FILES, FAST_LIB_FILES),
+and ffcold (FFCOLD_LIB_FILES, the kit's ff -40 C 1.95 V Liberty), where hold is
+shortest.
 
 Figures:
   setup_slow_ns, hold_slow_ns, slack_slow_ns (the worse of the two), and the
-  same at the fast corner; ctrl_spread_slow_ns and ctrl_spread_fast_ns (latest
+  same at the fast corner; setup_ffcold_ns and hold_ffcold_ns;
+  ctrl_spread_slow_ns and ctrl_spread_fast_ns (latest
   less earliest arrival of SAMP, H, VL and VP after the CLK rise, derates and
   both edges included: a bound on their skew at the ordered release);
+  max_slew_violators, max_cap_violators, max_fanout_violators (OpenSTA's counts
+  of pins past the Liberty's and the SDC's design rules, the most at any of
+  the three corners; each corner's count is printed too);
   drc_violations (the detailed router's final count); antenna_violations and
   antenna_pins (the flow's last check_antennas on the routed design);
   gds_drc_violations (the platform's KLayout deck, ORFS's `make drc`, on the
-  final GDS); cells
+  final GDS: the items of its report database, which must list the deck's
+  rules and agree with the flow's own count); cells
   (instances without fill and tap cells), area_um2 (the flow's design area:
   standard cells and taps), die_area_um2; flow_cpu_s (CPU seconds of the flow
   and the timing runs).
@@ -31,6 +39,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import xml.etree.ElementTree as ET
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,7 +47,9 @@ CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "sar_logic.sdc"
 STA_TCL = ROOT / "flow" / "sta.tcl"
 PLATFORM, NICK = "sky130hd", "melsense_sar_logic"   # as flow/config.mk sets them
-CORNERS = ("slow", "fast")
+CORNERS = ("slow", "fast", "ffcold")
+SETUP_HOLD_CORNERS = ("slow", "fast")               # slack_CORNER_ns, the locked rows
+RULES = (("slew", "max slew"), ("cap", "max capacitance"), ("fanout", "max fanout"))
 CONTROLS = 27                                        # SAMP, H[9:0], VL[9:0], VP[9:4]
 
 
@@ -83,6 +94,48 @@ def control_spread(text: str) -> float:
     return max(spans["max_delay/setup"]) - min(spans["min_delay/hold"])
 
 
+def violators(text: str) -> dict[str, int]:
+    """{slew, cap, fanout}: design-rule violators from flow/sta.tcl's log.
+
+    Each count is read from its one 'max ... violators N' line and must equal the
+    rows marked VIOLATED in that rule's table of report_check_types (a table that
+    OpenSTA prints only when the count is not zero).
+    """
+    listed: dict[str, int] = {}
+    current = None
+    for line in text.splitlines():
+        head = re.fullmatch(r"(max slew|max capacitance|max fanout)\s*", line)
+        if head:
+            if head.group(1) in listed:
+                raise FlowError(f"two '{head.group(1)}' tables")
+            current = head.group(1)
+            listed[current] = 0
+        elif re.match(r"(max \w+ violators|worst slack|Startpoint:|\S+ group )", line):
+            current = None
+        elif current and line.rstrip().endswith("(VIOLATED)"):
+            listed[current] += 1
+    out = {}
+    for key, words in RULES:
+        hits = re.findall(rf"^{words} violators (\S+)\s*$", text, re.M)
+        if len(hits) != 1:
+            raise FlowError(f"expected one '{words} violators' line, found {len(hits)}")
+        if not re.fullmatch(r"\d+", hits[0]):
+            raise FlowError(f"{words} violators is not a count: {hits[0]!r}")
+        out[key] = int(hits[0])
+        if listed.get(words, 0) != out[key]:
+            raise FlowError(f"{words}: {out[key]} violators counted, {listed.get(words, 0)} listed")
+    return out
+
+
+def drc_log_done(text: str) -> None:
+    """KLayout's DRC log (6_drc.log) must end with its report written and hold no error."""
+    bad = [line for line in text.splitlines() if re.search(r"\berror\b", line, re.I)]
+    if bad:
+        raise FlowError("KLayout DRC: " + "; ".join(bad[:5]))
+    if not re.search(r"^Writing report database: ", text, re.M) or not re.search(r"^Total elapsed: ", text, re.M):
+        raise FlowError("KLayout DRC log does not show the report written and the run finished")
+
+
 def clean_log(text: str, what: str) -> None:
     """A timing run whose log warns or errs (an SDC line that matched nothing, say) is not read."""
     bad = [line for line in text.splitlines() if re.search(r"warning|error", line, re.I)]
@@ -106,6 +159,33 @@ def gds_drc_count(count_report: str) -> int:
     if not m:
         raise FlowError(f"unreadable KLayout DRC count: {count_report[:40]!r}")
     return int(m.group(1))
+
+
+def gds_drc_items(lyrdb: str) -> int:
+    """Markers in KLayout's report database (6_drc.lyrdb): the items, each with its rule among the categories.
+
+    A database that is not XML, lists no rules (the deck did not run) or holds an
+    item of a rule it does not list is refused.
+    """
+    try:
+        root = ET.fromstring(lyrdb)
+    except ET.ParseError as e:
+        raise FlowError(f"KLayout DRC report is not readable XML: {e}") from None
+    if root.tag != "report-database":
+        raise FlowError(f"KLayout DRC report's root is <{root.tag}>, not <report-database>")
+    rules = {c.findtext("name") for c in root.iter("category")}
+    if not rules:
+        raise FlowError("KLayout DRC report lists no rules: the deck did not run")
+    items = root.find("items")
+    if items is None:
+        raise FlowError("KLayout DRC report has no <items> section")
+    n = 0
+    for item in items.findall("item"):
+        rule = (item.findtext("category") or "").strip().strip("'")
+        if rule not in rules:
+            raise FlowError(f"KLayout DRC item of an unlisted rule {rule!r}")
+        n += 1
+    return n
 
 
 def antenna_count(route_log: str) -> tuple[int, int]:
@@ -173,13 +253,13 @@ def main() -> int:
     run(make + ["finish"], work / "make.log", env)
     run(make + ["drc"], work / "drc.log", env)         # the platform's KLayout deck on the final GDS
     libs = {}
-    for line in subprocess.run(make + ["-s", "print-SLOW_LIB_FILES", "print-FAST_LIB_FILES"], env=env,
+    for line in subprocess.run(make + ["-s"] + [f"print-{c.upper()}_LIB_FILES" for c in CORNERS], env=env,
                                capture_output=True, text=True, check=True).stdout.splitlines():
-        m = re.fullmatch(r"(SLOW|FAST)_LIB_FILES: (\S+)", line.strip())
-        if m:
+        m = re.fullmatch(r"(\w+)_LIB_FILES: (\S+)", line.strip())
+        if m and m.group(1).lower() in CORNERS:
             libs[m.group(1).lower()] = m.group(2)
-    if set(libs) != set(CORNERS):
-        raise FlowError(f"could not read the corners' Liberty from {CONFIG}")
+    if set(libs) != set(CORNERS) or not all(Path(f).is_file() for f in libs.values()):
+        raise FlowError(f"could not read the corners' Liberty from {CONFIG}: {libs}")
 
     results = work / "results" / PLATFORM / NICK / "base"
     reports = work / "reports" / PLATFORM / NICK / "base"
@@ -195,15 +275,24 @@ def main() -> int:
         setup, hold = worst_slack(text)
         figures[f"setup_{corner}_ns"] = setup
         figures[f"hold_{corner}_ns"] = hold
-        figures[f"slack_{corner}_ns"] = min(setup, hold)
-        figures[f"ctrl_spread_{corner}_ns"] = control_spread(text)
+        if corner in SETUP_HOLD_CORNERS:
+            figures[f"slack_{corner}_ns"] = min(setup, hold)
+            figures[f"ctrl_spread_{corner}_ns"] = control_spread(text)
+        for key, count in violators(text).items():
+            figures[f"max_{key}_violators_{corner}"] = count
+    for key, _ in RULES:
+        figures[f"max_{key}_violators"] = max(figures[f"max_{key}_violators_{c}"] for c in CORNERS)
 
     route_log = read(logs / "5_2_route.log")
     read(reports / "drt_antennas.log")          # the flow's final antenna check must have run
     figures["drc_violations"] = drc_count(route_log, read(reports / "5_route_drc.rpt"))
     figures["antenna_violations"], figures["antenna_pins"] = antenna_count(route_log)
-    read(reports / "6_drc.lyrdb")
-    figures["gds_drc_violations"] = gds_drc_count(read(reports / "6_drc_count.rpt"))
+    drc_log_done(read(logs / "6_drc.log"))
+    items = gds_drc_items(read(reports / "6_drc.lyrdb"))
+    counted = gds_drc_count(read(reports / "6_drc_count.rpt"))
+    if counted != items:
+        raise FlowError(f"KLayout DRC: the flow counted {counted} markers, its report database holds {items}")
+    figures["gds_drc_violations"] = items
     figures["cells"], figures["area_um2"] = cell_usage(read(logs / "6_report.log"))
     figures["die_area_um2"] = die_area(read(results / "6_final.def"))
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -22,17 +22,24 @@ LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
+# Fast cold: ff, 1.95 V, -40 C, where hold is shortest; timed by benches/flow.py
+# after the flow (not a corner of the flow's own repair).
+FFCOLD_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Repair hold to 0.1 ns beyond zero, so that the 5 % derate and the
 # single-corner sign-off timing keep a positive margin.
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# About 60 flops and 200 gates: a small core, with room for 45 pins on its edge.
+# About 90 flops and 300 gates: a small core, with room for 67 pins on its edge.
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 4
 export PLACE_DENSITY    = 0.55
+
+# Clock tree: at most 12 flops on a leaf buffer, inside the SDC's max fanout (16)
+# (the clock tree's own sink clustering ignores that limit).
+export CTS_CLUSTER_SIZE = 12
 
 # Antenna repair after detailed routing, until the check is clean.
 export MAX_REPAIR_ANTENNAS_ITER_DRT = 5

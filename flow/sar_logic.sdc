@@ -18,11 +18,17 @@ set_timing_derate -late  1.05 -cell_delay
 set_timing_derate -early 0.95 -net_delay
 set_timing_derate -late  1.05 -net_delay
 
+# ---- Design rules -------------------------------------------------------------
+# The kit's Liberty sets max transition (1.5 ns) and each output's max
+# capacitance, but no max fanout: 16 here, so that the flow's repair splits
+# the reset and clock-enable nets of the ~90 flops into buffered groups.
+set_max_fanout 16 [current_design]
+
 # ---- Drive of the inputs ----------------------------------------------------
-# CLK, PD and MODE come from the chip's logic, CMP from the comparator's
+# CLK, PD, MODE and FINE come from the chip's logic, CMP from the comparator's
 # SR latch (NAND pairs of about a drive-1 gate): a drive-1 buffer stands for each.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X \
-    [get_ports {CLK PD MODE CMP}]
+    [get_ports {CLK PD MODE FINE CMP}]
 
 # ---- CMP: the comparator's decision ------------------------------------------
 # The strobe CLKC rises when CLK falls; the StrongARM latch decides within
@@ -34,20 +40,26 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X \
 set_input_delay -clock CLK -clock_fall -max 50.0 [get_ports CMP]
 set_input_delay -clock CLK -clock_fall -min 0.0  [get_ports CMP]
 
-# ---- MODE: taken at each conversion start ----------------------------------
-# A register of the chip's logic on the same clock drives it; it is given
+# ---- MODE and FINE: taken at each word start ----------------------------------
+# A register of the chip's logic on the same clock drives each; it is given
 # half a clock to arrive and may change right at the edge.
-set_input_delay -clock CLK -max $half [get_ports MODE]
-set_input_delay -clock CLK -min 0.0   [get_ports MODE]
+set_input_delay -clock CLK -max $half [get_ports {MODE FINE}]
+set_input_delay -clock CLK -min 0.0   [get_ports {MODE FINE}]
 
 # ---- PD: asynchronous ---------------------------------------------------------
-# PD sets the synchroniser and resets the sequencer, SAR register and controls
-# at once; its release reaches the logic only through the two-flop synchroniser
-# (while pd_sync is high every other register's D equals its reset value, so
-# the release of their resets changes nothing). Its edges keep no relation to
-# CLK: the input delay only gives the port an arrival, and the bound is a
-# max delay with the clock's latency left out, so that PD puts the controls in
-# the sampling state within 20 ns. No hold or removal check: PD is not clocked.
+# PD sets the synchroniser and resets the sequencer, SAR register, DEM pointer,
+# word count, sum and controls at once; its release reaches the logic only
+# through the two-flop synchroniser (while pd_sync is high every other
+# register's D equals its reset value, so the release of their resets changes
+# nothing). Its edges keep no relation to CLK: the input delay only gives the
+# port an arrival, and the bound is a max delay with the clock's latency left
+# out. What is timed: the 20 ns max delay from PD to the recovery checks of the
+# flops' reset and set pins and through the logic it reaches; and, only where
+# sta_preset_clear_arcs_enabled is set (flow/sta.tcl sets it; OpenSTA leaves
+# clear and preset arcs untimed by default, so the flow's own repair does not
+# see them), through those pins' clear and preset arcs to the controls, SEL and
+# CLKC (the bounds at the end of this file): PD puts them in the sampling state
+# and SEL at 000001 within 20 ns. No hold or removal check: PD is not clocked.
 set_input_delay -clock CLK 0.0 [get_ports PD]
 set_max_delay 20.0 -ignore_clock_latency -from [get_ports PD]
 set_false_path -hold -from [get_ports PD]
@@ -63,6 +75,15 @@ set_load 0.020 $controls
 set_output_delay -clock CLK -max [expr {$period - 20.0}] $controls
 set_output_delay -clock CLK -min 0.0 $controls
 
+# ---- SEL: the DEM state, to the front end's level shifters ---------------------
+# Flop outputs that move at the edge that starts clock 11; the emitters settle
+# through clocks 11 and 0. Gate inputs of the level shifters and the route:
+# 20 fF. Given the same 20 ns as the controls, and no change before the edge.
+set sel [get_ports {SEL[*]}]
+set_load 0.020 $sel
+set_output_delay -clock CLK -max [expr {$period - 20.0}] $sel
+set_output_delay -clock CLK -min 0.0 $sel
+
 # ---- CLKC: the comparator strobe ----------------------------------------------
 # CLKC = !CLK & cmp_en, one gate, into the StrongARM's clock inverter (~2 fF)
 # across the macro: 10 fF. Its rise follows the CLK fall, and its lateness adds
@@ -75,9 +96,18 @@ set_load 0.010 [get_ports CLKC]
 set_output_delay -clock CLK -max [expr {$half - 10.0}] [get_ports CLKC]
 set_output_delay -clock CLK -min 0.0 [get_ports CLKC]
 
-# ---- Code out: DOUT, DVALID, DMODE ----------------------------------------------
+# ---- Code out: DOUT, DVALID, DMODE, DSUM, DSVALID -------------------------------
 # To the array processor's cell rows, read on the same clock: half a clock.
-set dout [get_ports {DOUT[*] DVALID DMODE}]
+set dout [get_ports {DOUT[*] DVALID DMODE DSUM[*] DSVALID}]
 set_load 0.010 $dout
 set_output_delay -clock CLK -max $half $dout
 set_output_delay -clock CLK -min 0.0   $dout
+
+# ---- PD to the controls, SEL and CLKC ------------------------------------------
+# A max delay to an output port counts the port's output delay as well, so
+# each bound is 20 ns plus that port's output delay. Timed through the clear
+# and preset arcs only (see PD above).
+set_max_delay [expr {20.0 + $period - 20.0}] -ignore_clock_latency \
+    -from [get_ports PD] -to [concat $controls $sel]
+set_max_delay [expr {20.0 + $half - 10.0}] -ignore_clock_latency \
+    -from [get_ports PD] -to [get_ports CLKC]

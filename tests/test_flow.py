@@ -5,6 +5,7 @@ its answer in its first lines. A report that is garbled, cut short or missing
 must raise, never read as zero.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -129,3 +130,64 @@ def test_gds_drc_count():
     for garbled in ("", "12 13\n", "grep: no such file\n"):
         with pytest.raises(FlowError):
             flow.gds_drc_count(garbled)
+
+
+# ---- Design rules: max slew, capacitance, fanout ------------------------------------
+
+def test_violators_known_answer():
+    # three unequal counts: a swapped rule reads wrong
+    assert flow.violators(case("sta_rules.log")) == {"slew": 3, "cap": 2, "fanout": 7}
+
+
+@pytest.mark.parametrize("edit", [
+    ("max fanout violators 7\n", ""),                                  # count line missing
+    ("max slew violators 3", "max slew violators three"),              # not a count
+    ("max capacitance violators 2\n", "max capacitance violators 2\nmax capacitance violators 2\n"),
+    ("max slew violators 3", "max slew violators 2"),                  # count and table disagree
+    ("place104/X                               15     16        (VIOLATED)\n", ""),   # a row cut out
+])
+def test_violators_garbled_raises(edit):
+    text = case("sta_rules.log")
+    assert edit[0] in text
+    with pytest.raises(FlowError):
+        flow.violators(text.replace(*edit, 1))
+
+
+def test_violators_zero_needs_no_table():
+    text = "max slew violators 0\nmax capacitance violators 0\nmax fanout violators 0\n"
+    assert flow.violators(text) == {"slew": 0, "cap": 0, "fanout": 0}
+
+
+# ---- KLayout DRC on the final GDS -----------------------------------------------------
+
+def test_gds_drc_items_known_answer():
+    assert flow.gds_drc_items(case("drc_two.lyrdb")) == 2
+    assert flow.gds_drc_items(case("drc_clean.lyrdb")) == 0
+
+
+@pytest.mark.parametrize("edit", [
+    ("</report-database>", ""),                                        # cut short: not XML
+    ("<name>m1.1</name>", "<name>m1.x</name>"),                        # item of an unlisted rule
+    (" <items>", " <things>"),                                         # no items section
+])
+def test_gds_drc_items_garbled_raises(edit):
+    text = case("drc_two.lyrdb")
+    assert edit[0] in text
+    with pytest.raises(FlowError):
+        flow.gds_drc_items(text.replace(*edit))
+
+
+def test_gds_drc_items_without_rules_raises():
+    text = re.sub(r"<categories>.*</categories>", "<categories>\n </categories>", case("drc_clean.lyrdb"), flags=re.S)
+    with pytest.raises(FlowError):
+        flow.gds_drc_items(text)
+
+
+def test_drc_log_done():
+    flow.drc_log_done(case("drc.log"))
+    with pytest.raises(FlowError):
+        flow.drc_log_done(case("drc.log").replace("Writing report database", "Reading report database"))
+    with pytest.raises(FlowError):
+        flow.drc_log_done(case("drc.log") + "ERROR: In sky130hd.lydrc:80: undefined layer\n")
+    with pytest.raises(FlowError):
+        flow.drc_log_done("")
