@@ -37,9 +37,5 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 4
 export PLACE_DENSITY    = 0.55
 
-# Clock tree: at most 12 flops on a leaf buffer, inside the SDC's max fanout (16)
-# (the clock tree's own sink clustering ignores that limit).
-export CTS_CLUSTER_SIZE = 12
-
 # Antenna repair after detailed routing, until the check is clean.
 export MAX_REPAIR_ANTENNAS_ITER_DRT = 5

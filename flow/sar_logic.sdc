@@ -20,9 +20,10 @@ set_timing_derate -late  1.05 -net_delay
 
 # ---- Design rules -------------------------------------------------------------
 # The kit's Liberty sets max transition (1.5 ns) and each output's max
-# capacitance, but no max fanout: 16 here, so that the flow's repair splits
-# the reset and clock-enable nets of the ~90 flops into buffered groups.
-set_max_fanout 16 [current_design]
+# capacitance, but no max fanout: 20 here, so that the flow's repair splits
+# the reset net of the ~90 flops into buffered groups. The clock tree's leaf
+# buffers (clkbuf_16) take up to 17 flops as the flow builds them.
+set_max_fanout 20 [current_design]
 
 # ---- Drive of the inputs ----------------------------------------------------
 # CLK, PD, MODE and FINE come from the chip's logic, CMP from the comparator's

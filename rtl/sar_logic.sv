@@ -78,9 +78,10 @@ module sar_logic (
   wire        mode_nx  = start ? MODE : mode_q;
   wire        samp_nx  = (step_nx == 4'd0);
   wire        word_end = !fine_q || (!drop_q && cnt == 5'd23);
-  // Running sum with the code of step 10 (bit 0 on trial): both choices of bit 0 from flops.
-  wire [14:0] sum_clr  = acc + {5'd0, code[9:1], 1'b0};
-  wire [14:0] sum_set  = sum_clr + 15'd1;
+  // Running sum with the code of step 10 (bit 0 on trial): both choices of bit 0
+  // from flops, kept as nets so that synthesis can't fold CMP into the carry chain.
+  (* keep *) wire [14:0] sum_clr = acc + {5'd0, code[9:1], 1'b0};
+  (* keep *) wire [14:0] sum_set = acc + {5'd0, code[9:1], 1'b1};
   wire [14:0] sum_nx   = CMP ? sum_clr : sum_set;
 
   always_ff @(posedge CLK or posedge PD)
