@@ -18,7 +18,8 @@ controls), so 20 ns became -793 ns.
 **Fix.** The timing script sets `sta_preset_clear_arcs_enabled`, and the SDC
 bounds PD to the controls and SEL at 20 ns plus their output delay, and to
 CLKC at 20 ns plus its own; its PD comment says what is timed and that the
-flow's own repair does not see these arcs. Same bench after the fix: PD to
-SAMP 3.0 ns, to CLKC 2.8 ns, to SEL[3] 2.1 ns at ss -40 C (slack 17-18 ns);
-the worst path from PD is now through the SAR register's clear into the
-sum's adder to a DSUM flop, 12.4 ns against 20 (slack 7.5 ns).
+flow's own repair does not see these arcs. Same bench after the fix, on the
+logic with both sums kept apart (`signoff sim signoff/melsense.toml flow`,
+ss -40 C): the slowest control from PD is H[7], 3.16 ns against 20 (slack
+16.8 ns); the worst path from PD is through the SAR register's clear into the
+sum's adder to acc[9], 7.88 ns against 19.65 (slack 11.8 ns).
