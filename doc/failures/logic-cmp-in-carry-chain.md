@@ -17,8 +17,8 @@ cone and CMP drives only the selecting gates. In the project's own synthesis
 (tools/synth_sar.ys, tt Liberty, OpenSTA on build/synth/sar_logic.v) the
 longest path from CMP is now a mux2 and an a22o into a flop, 0.49 ns; MODE's is
 three gates, 0.55 ns. `make rtl-test` (180 checks) and the logic bench (4950
-checks) pass on it. The stock flow's own synthesis keeps the two adders
-apart too, though not the bare mux: on its routed netlist (`signoff sim
-signoff/melsense.toml flow`, ss -40 C) CMP reaches DSUM[9] through a mux2 and
-four gates (a221oi, o221ai, xnor2, o21ai), 4.2 ns, with no carry chain
-behind CMP.
+checks) pass on it. The stock flow's own synthesis does not keep the bare
+mux: on its routed netlist (`signoff sim signoff/melsense.toml flow`, ss
+-40 C) the longest path from CMP is a mux2 and four gates (a221oi, o221ai,
+xnor2, o21ai) into DSUM[9], 4.2 ns, against thirteen half adders (9.3 ns)
+before; no carry chain follows CMP there.
