@@ -16,7 +16,7 @@ CONFIG    := signoff/melsense.toml
 
 all: build
 
-build: build/spice/cdac_array.spice build/gds/cdac_array.gds build/spice/sar_logic.spice
+build: build/spice/cdac_array.spice build/gds/cdac_array.gds build/spice/sar_logic.spice build/spice/sar_logic_cells.spice
 
 # a run-time copy of the kit's typical Liberty, for synthesis
 build/lib/hd_tt.lib: $(HD_LIB)
@@ -25,8 +25,15 @@ build/lib/hd_tt.lib: $(HD_LIB)
 build/synth/sar_logic.json: rtl/sar_logic.sv tools/synth_sar.ys build/lib/hd_tt.lib
 	mkdir -p $(@D) && yosys -q -l build/synth/yosys.log -s tools/synth_sar.ys
 
-build/spice/sar_logic.spice: build/synth/sar_logic.json tools/sar_netlist.py
+# the logic as the kit's cells (Yosys, typical Liberty): the transistor netlist of
+# the RTL, kept beside the flow's; the whole-circuit runs use the next one
+build/spice/sar_logic_cells.spice: build/synth/sar_logic.json tools/sar_netlist.py
 	$(PYTHON) tools/sar_netlist.py --json $< --out $@
+
+# the logic of the whole-circuit runs: rtl/sar_logic.sv co-simulated in ngspice
+# (d_cosim, Icarus) with a kit buffer on every pin
+build/spice/sar_logic.spice: rtl/sar_logic.sv tools/sar_cosim.py
+	$(PYTHON) tools/sar_cosim.py
 
 build/spice/cdac_array.spice: tools/gen_cdac_array.py
 	$(PYTHON) tools/gen_cdac_array.py --out $@
