@@ -89,7 +89,14 @@ XSVS BV9 0 vs vsb bench_tg
 + v(xdut.nu5) @m.xdut.xmu5.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmuh5.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xdut.xmpp.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xmppc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xdut.xmn1.msky130_fd_pr__nfet_01v8[vdsat]
-+ @q.xdut.xql.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] @q.xdut.xqh.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie]
++ @q.xdut.xql1.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] @q.xdut.xqh1.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie]
++ @q.xdut.xql2.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] @q.xdut.xqh2.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie]
++ @q.xdut.xql3.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] @q.xdut.xqh3.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie]
++ @q.xdut.xql4.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] @q.xdut.xqh4.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie]
++ @q.xdut.xql5.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] @q.xdut.xqh5.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie]
++ @q.xdut.xql6.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] @q.xdut.xqh6.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie]
++ @q.xdut.xql7.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] @q.xdut.xqh7.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie]
++ @q.xdut.xql8.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] @q.xdut.xqh8.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie]
 + @m.xdut.xmppc.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * tolerances well below the 10 uV read on E_H - E_L
@@ -116,8 +123,11 @@ let ivdda_ua = -ia*1e6
 let iibp_ua = -ip*1e6
 print dvbe_mv ivdda_ua iibp_ua
 * branch currents (emitter currents of the pnp pair; sense branch from its cascode)
-meas tran ie_l find @q.xdut.xql.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] at=10u
-meas tran ie_h find @q.xdut.xqh.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] at=10u
+* each side of the pair is eight pnp in parallel: its emitter current is their sum
+let iel_sum = @q.xdut.xql1.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] + @q.xdut.xql2.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] + @q.xdut.xql3.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] + @q.xdut.xql4.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] + @q.xdut.xql5.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] + @q.xdut.xql6.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] + @q.xdut.xql7.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] + @q.xdut.xql8.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie]
+let ieh_sum = @q.xdut.xqh1.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] + @q.xdut.xqh2.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] + @q.xdut.xqh3.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] + @q.xdut.xqh4.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] + @q.xdut.xqh5.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] + @q.xdut.xqh6.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] + @q.xdut.xqh7.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie] + @q.xdut.xqh8.qsky130_fd_pr__pnp_05v5_W3p40L3p40[ie]
+meas tran ie_l find iel_sum at=10u
+meas tran ie_h find ieh_sum at=10u
 meas tran id_p find @m.xdut.xmppc.msky130_fd_pr__pfet_01v8_lvt[id] at=10u
 let i_el_ua = abs(ie_l)*1e6
 let i_eh_ua = abs(ie_h)*1e6

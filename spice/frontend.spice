@@ -206,9 +206,33 @@ XG5 VDDA VDDD VSS SEL5 VCP GL5 GH5 frontend_demsw
 XMPP  NP    VGP VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMPPC VPROC VCP NP   VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* pnp pair
-XQL VSS VSS E_L sky130_fd_pr__pnp_05v5_W3p40L3p40
-XQH VSS VSS E_H sky130_fd_pr__pnp_05v5_W3p40L3p40
+* pnp pair: two equal groups of eight pnp_05v5_W3p40L3p40 in parallel, QL1..8 on
+* E_L and QH1..8 on E_H (collector and base on VSS). Eight, not one: the kit's
+* card draws a local mismatch for each pnp instance (bf, ise, vaf sigma ~2.5 %,
+* is, xti sigma ~0.2 %) that gives two single devices at equal current VBE
+* differences of 30-130 uV, not PTAT (the beta term falls with temperature),
+* which DEM of the currents can't remove; it left the six-state mean up to
+* 0.87-1.0 C off after the one-point trim at 45 C (dem bench, 10 samples a corner,
+* schematic; failure note on the pnp pair's mismatch). Eight a side average it
+* to sigma/2.8. Density 1.25 / 6.25 uA a device: VBE ~54 mV lower, less high
+* injection in dVBE. Repeated instances, each its own draw; drawn as a 4 x 4
+* common-centroid array.
+XQL1 VSS VSS E_L sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQL2 VSS VSS E_L sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQL3 VSS VSS E_L sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQL4 VSS VSS E_L sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQL5 VSS VSS E_L sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQL6 VSS VSS E_L sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQL7 VSS VSS E_L sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQL8 VSS VSS E_L sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQH1 VSS VSS E_H sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQH2 VSS VSS E_H sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQH3 VSS VSS E_H sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQH4 VSS VSS E_H sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQH5 VSS VSS E_H sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQH6 VSS VSS E_H sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQH7 VSS VSS E_H sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQH8 VSS VSS E_H sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * process sense diode
 * 64 near-minimum nfet_01v8 0.42/0.15: eight parallel strings of eight in
