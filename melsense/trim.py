@@ -56,10 +56,12 @@ ONE_POINT_AT = 45.0
 
 # C of the curved trim, fitted once by least squares (fit_curvature) on the
 # nominal tt die of `signoff sim signoff/melsense.toml temperature --corner tt
-# --samples 0` (front end as transistors, schematic, unit 0 on E_L); the same
-# run gives the tt reading that the one-point trim starts from:
-C_CURV = 92.85                                               # C
-TT_MU1, TT_MU2 = 0.4540119, 0.5775618                        # mu of that die at 1.67 and 88.33 C
+# --samples 0` (front end as transistors, schematic, unit 0 on E_L, pnp pair of
+# eight devices a side; with one device a side, high injection bent mu more and
+# the fit was C = 92.85, mu 0.4540119 / 0.5775618); the same run gives the tt
+# reading that the one-point trim starts from:
+C_CURV = 20.81                                               # C
+TT_MU1, TT_MU2 = 0.4582959, 0.5909481                        # mu of that die at 1.67 and 88.33 C
 
 
 class TrimError(ValueError):

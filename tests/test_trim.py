@@ -156,7 +156,7 @@ def test_curved_trim_recovers_its_own_curvature():
 
 
 def test_curved_trim_constant_is_the_one_written_down():
-    assert T.C_CURV == pytest.approx(92.85)
+    assert T.C_CURV == pytest.approx(20.81)
     assert T.curved(bent_sweep(0.0)).c == T.C_CURV
 
 
