@@ -18,8 +18,10 @@ Figures (melsense.dem): err_trim_s<k>_c, err_trim_mean_c, err_1pt_mean_c,
 state_spread_c, state_spread_codes, s0_offset_c, unit_eps_pct_<k>,
 mu_s<k>_<T>, mu_mean_<T>; and per state and temperature vbe_s<k>_<T>,
 dvbe_mv_s<k>_<T> (what the model's front end takes).
-The kit's pnp_05v5 has no local mismatch model in ngspice: a sample's spread
-comes from the MOS alone (the six units, their cascodes and the reference).
+Mismatch samples draw the MOS (the six units, their cascodes, the reference)
+and each pnp instance: the kit's pnp_05v5_W3p40L3p40 card carries a local
+mismatch of bf, ise, vaf, is and xti (models_bjt.spice, mm_bf and mm_is). DEM
+removes the units' share; the pnp pair's share stays in the mean.
 
 Exits non-zero when the simulation fails or a value is missing.
 """
