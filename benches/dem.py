@@ -41,6 +41,13 @@ from melsense.bench import BenchError, env  # noqa: E402
 
 STATES = dem.STATES
 SEL_READS = tuple(f"v(sel{k})" for k in range(STATES))
+# Most points of this deck reach their operating point through ngspice's gmin
+# stepping (the gate drivers' latches and cdac_switches' are hard for Newton
+# from its first guess); once in 40 runs a step met a singular matrix at a pnp's
+# inner emitter node, which voids the run. 1 TOhm from every node to ground keeps
+# the matrix regular; it moves E_L by ~0.1 nV (scratch run against the deck
+# without it) and the emitters carry 10 and 50 uA.
+SHUNT = ".options rshunt=1e12\n"
 VDDD = re.compile(r"(?m)^\.param\s+vddd\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -67,7 +74,7 @@ def deck(title: str, header: str, netlist: str, temps: tuple[float, ...] = trim.
         lines.append(alters(k, vddd))
         lines += [point(i * len(temps) + j, t, READS + SEL_READS) for j, t in enumerate(temps)]
     body = "\n".join(lines)
-    return f"""{circuit(title, header, netlist, samp=1, h=1, vl=0, vp=0, state=states[0])}.control
+    return f"""{circuit(title, header, netlist, samp=1, h=1, vl=0, vp=0, state=states[0])}{SHUNT}.control
 {body}
 .endc
 .end
