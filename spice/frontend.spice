@@ -174,7 +174,8 @@ XMPRC VGP VCP NR   VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 p
 * 1 pF budget. Small-signal at the operating point (the cascodes' sources
 * follow their gates) 0.142 pF at tt, 0.143 pF at ss_cold and ff_hot, against
 * 0.118 pF before DEM (AC scratch run, schematic, state 0).
-* A swap (state 0 -> 1 at ss_cold, transient scratch run, schematic) kicks VCP
+* A swap (state 0 -> 1 at ss_cold, transient scratch run, schematic, before the
+* pnp pair became eight a side) kicks VCP
 * by 169 mV as two gates join it from VDDA; VCP is back within 1 mV in 96 ns
 * and E_H - E_L within 10 uV in 82 ns, inside clocks 11 and 0 (1.67 us).
 XMU0  NU0 VGP VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
