@@ -18,8 +18,10 @@ Figures (melsense.dem): err_trim_s<k>_c, err_trim_mean_c, err_1pt_mean_c,
 state_spread_c, state_spread_codes, s0_offset_c, unit_eps_pct_<k>,
 mu_s<k>_<T>, mu_mean_<T>; and per state and temperature vbe_s<k>_<T>,
 dvbe_mv_s<k>_<T> (what the model's front end takes).
-The kit's pnp_05v5 has no local mismatch model in ngspice: a sample's spread
-comes from the MOS alone (the six units, their cascodes and the reference).
+Mismatch samples draw the MOS (the six units, their cascodes, the reference)
+and each pnp instance: the kit's pnp_05v5_W3p40L3p40 card carries a local
+mismatch of bf, ise, vaf, is and xti (models_bjt.spice, mm_bf and mm_is). DEM
+removes the units' share; the pnp pair's share stays in the mean.
 
 Exits non-zero when the simulation fails or a value is missing.
 """
@@ -39,6 +41,13 @@ from melsense.bench import BenchError, env  # noqa: E402
 
 STATES = dem.STATES
 SEL_READS = tuple(f"v(sel{k})" for k in range(STATES))
+# Most points of this deck reach their operating point through ngspice's gmin
+# stepping (the gate drivers' latches and cdac_switches' are hard for Newton
+# from its first guess); once in 40 runs a step met a singular matrix at a pnp's
+# inner emitter node, which voids the run. 1 TOhm from every node to ground keeps
+# the matrix regular; it moves E_L by ~0.1 nV (scratch run against the deck
+# without it) and the emitters carry 10 and 50 uA.
+SHUNT = ".options rshunt=1e12\n"
 VDDD = re.compile(r"(?m)^\.param\s+vddd\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -65,7 +74,7 @@ def deck(title: str, header: str, netlist: str, temps: tuple[float, ...] = trim.
         lines.append(alters(k, vddd))
         lines += [point(i * len(temps) + j, t, READS + SEL_READS) for j, t in enumerate(temps)]
     body = "\n".join(lines)
-    return f"""{circuit(title, header, netlist, samp=1, h=1, vl=0, vp=0, state=states[0])}.control
+    return f"""{circuit(title, header, netlist, samp=1, h=1, vl=0, vp=0, state=states[0])}{SHUNT}.control
 {body}
 .endc
 .end
