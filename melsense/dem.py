@@ -13,8 +13,9 @@ Figures (all from melsense.trim's curved and one-point trims):
   err_trim_s<k>_c   worst |error| of state k's own sweep, two-point trim with the
                     fixed curvature term (trim.curved)
   err_trim_mean_c   the same for the mean's sweep
-  err_1pt_mean_c    worst |error| of the mean's sweep after the one-point kelvin
-                    gain trim at 45 C (trim.one_point)
+  err_1pt_mean_c    worst |error| of the mean's sweep after the one-point trim
+                    at 45 C, an offset of VBE (trim.one_point)
+  err_1pt_gain_mean_c  the same through a kelvin gain instead (trim.one_point_gain)
   state_spread_c    the largest minus the smallest state's reading at 45 C, each
                     state's mu read through the mean's curved trim
   state_spread_codes the same spread of mu at 45 C in codes (1023 * mu)
@@ -118,6 +119,7 @@ def figures(states: States, temps: tuple[float, ...] = trim.SWEEP) -> dict[str, 
     curve = trim.curved(mean)
     out["err_trim_mean_c"] = trim.worst(trim.errors(mean, curve, temps))
     out["err_1pt_mean_c"] = trim.worst(trim.errors(mean, trim.one_point(mean), temps))
+    out["err_1pt_gain_mean_c"] = trim.worst(trim.errors(mean, trim.one_point_gain(mean), temps))
     at = [t for t in temps if abs(t - AT) <= trim.TOL_C]
     if len(at) != 1:
         raise DemError(f"the sweep holds {len(at)} points at {AT:g} C, not one")

@@ -12,11 +12,10 @@ Sweep:     the seven temperatures of the specification, -20 to 110 C in six
 Trimmed:   A and B from the die's own mu at the second and sixth of them
            (1.67 and 88.33 C); the error at each temperature of the sweep is
            (A*mu + B) - T, and err_trim is the largest |error|.
-Untrimmed: one fixed line for every die, through the nominal hand model's
-           mu at the ends of the range: mu(VBE, dVBE) with VBE = 0.82 V,
-           dVBE = 37.5 mV at -20 C and VBE = 0.59 V, dVBE = 57.5 mV at 110 C
-           (the hand evaluation of the model card in the architecture's
-           principle); err_raw is the largest |error| against that line.
+Untrimmed: one fixed line for every die, through the nominal tt front end's
+           mu at the ends of the range: mu(VBE, dVBE) with VBE = 0.773 V,
+           dVBE = 35.7 mV at -20 C and VBE = 0.523 V, dVBE = 54.2 mV at 110 C
+           (HAND_ENDS); err_raw is the largest |error| against that line.
 
 Curvature: mu(T) is not a straight line (with alpha = 16 the two-point line
            leaves ~0.5 C at the ends and the middle). curved() adds a fixed
@@ -27,11 +26,17 @@ Curvature: mu(T) is not a straight line (with alpha = 16 the two-point line
            so A and B are still the line through (mu1, 1.67 C) and
            (mu2, 88.33 C); C is one number for every die (C_CURV).
 One-point: the tt die's whole curved reading f(mu) (A, B, mu1, mu2 of the
-           nominal tt die, C_CURV) and one point of the die at 45 C, as a gain
-           on the kelvin scale: T + 273.15 = g*(f(mu) + 273.15), g from the
-           die's mu at 45 C. Mismatch and process move mu roughly in
-           proportion to absolute temperature, which a gain follows and an
-           offset does not.
+           nominal tt die, C_CURV) and one point of the die at 45 C. The kind
+           used is an offset of VBE against alpha*dVBE: with
+           1/mu = 1 + VBE/(alpha*dVBE), a spread of the pnp's saturation
+           current moves VBE by (kT/q)*ln(ratio), proportional to absolute
+           temperature as dVBE is, so it is one constant r in 1/mu:
+               T = f(mu'),   1/mu' = 1/mu - r,   r from the die's mu at 45 C.
+           The process corners move VBE so (the nominal ff die reads 0.30 C
+           off through a kelvin gain and 0.05 C through this offset; dem
+           bench, schematic). The other kind, a gain on the kelvin scale,
+           T + 273.15 = g*(f(mu) + 273.15), follows an error of the current
+           ratio instead (one_point_gain; printed beside it).
 
 Sweeps are {temperature in C: mu}. A sweep that lacks a temperature, holds a
 value that is not a finite number, or gives equal mu at the two trim points
@@ -49,7 +54,10 @@ from melsense import ratio
 T_MIN, T_MAX, STEPS = -20.0, 110.0, 6
 SWEEP = tuple(T_MIN + k * (T_MAX - T_MIN) / STEPS for k in range(STEPS + 1))
 TRIM_AT = (SWEEP[1], SWEEP[5])                               # 1.67 and 88.33 C
-HAND_ENDS = {-20.0: (0.82, 0.0375), 110.0: (0.59, 0.0575)}   # T: (VBE, dVBE) of the hand model
+# T: (VBE, dVBE) of the nominal tt front end at the ends of the range (frontend_dc
+# bench, tt, schematic, eight pnp a side): the fixed untrimmed line, and the mu
+# range over which the array bench judges the DAC
+HAND_ENDS = {-20.0: (0.773, 0.0357), 110.0: (0.523, 0.0542)}
 TOL_C = 0.005                                                # temperatures match within this
 KELVIN = 273.15
 ONE_POINT_AT = 45.0
@@ -108,17 +116,22 @@ def two_point(sweep: Mapping[float, float], at: tuple[float, float] = TRIM_AT) -
 
 @dataclass(frozen=True)
 class Curve:
-    """T = a*mu + b + c*(mu - mu1)*(mu - mu2), read as a gain g on the kelvin scale."""
+    """T = a*mu' + b + c*(mu' - mu1)*(mu' - mu2), 1/mu' = 1/mu - r, read as a gain g on the kelvin scale."""
     a: float
     b: float
     c: float
     mu1: float
     mu2: float
     g: float = 1.0
+    r: float = 0.0
+
+    def bent(self, mu: float) -> float:
+        return self.a * mu + self.b + self.c * (mu - self.mu1) * (mu - self.mu2)
 
     def __call__(self, mu: float) -> float:
-        bent = self.a * mu + self.b + self.c * (mu - self.mu1) * (mu - self.mu2)
-        return self.g * (bent + KELVIN) - KELVIN
+        if self.r:
+            mu = 1.0 / (1.0 / mu - self.r)
+        return self.g * (self.bent(mu) + KELVIN) - KELVIN
 
 
 def curved(sweep: Mapping[float, float], at: tuple[float, float] = TRIM_AT, c: float = C_CURV) -> Curve:
@@ -134,7 +147,26 @@ def tt_curve() -> Curve:
 
 
 def one_point(sweep: Mapping[float, float], at: float = ONE_POINT_AT) -> Curve:
-    """One-point trim at `at`: the tt reading scaled on the kelvin scale through the die's mu there."""
+    """One-point trim at `at`, offset of VBE: the tt reading of 1/mu - r, r so that the die's mu there reads `at`."""
+    base = tt_curve()
+    # the mu that the tt reading maps to `at`: the root of c*mu^2 + (a - c*(mu1 + mu2))*mu + (b + c*mu1*mu2 - at)
+    qa, qb, qc = base.c, base.a - base.c * (base.mu1 + base.mu2), base.b + base.c * base.mu1 * base.mu2 - at
+    if qa == 0:
+        target = -qc / qb
+    else:
+        disc = qb * qb - 4 * qa * qc
+        if disc < 0:
+            raise TrimError(f"the tt reading never reaches {at:.4g} C")
+        roots = [(-qb + sign * math.sqrt(disc)) / (2 * qa) for sign in (1, -1)]
+        target = min(roots, key=lambda m: abs(m - (base.mu1 + base.mu2) / 2))
+    mu = _mu_at(sweep, at)
+    if not 0 < target < 1 or not 0 < mu < 1:
+        raise TrimError(f"mu {mu:.6g} of the die or {target:.6g} of the tt reading at {at:.4g} C is out of (0, 1)")
+    return Curve(base.a, base.b, base.c, base.mu1, base.mu2, r=1.0 / mu - 1.0 / target)
+
+
+def one_point_gain(sweep: Mapping[float, float], at: float = ONE_POINT_AT) -> Curve:
+    """One-point trim at `at`, gain on the kelvin scale: the tt reading scaled through the die's mu there."""
     base = tt_curve()
     read = base(_mu_at(sweep, at))
     if read + KELVIN <= 0:
@@ -159,7 +191,7 @@ def fit_curvature(sweep: Mapping[float, float], at: tuple[float, float] = TRIM_A
 
 
 def hand_line() -> Line:
-    """The fixed untrimmed line through the hand model's mu at -20 and 110 C."""
+    """The fixed untrimmed line through the nominal tt front end's mu at -20 and 110 C (HAND_ENDS)."""
     (t1, n1), (t2, n2) = HAND_ENDS.items()
     return through((ratio.mu(*n1), t1), (ratio.mu(*n2), t2))
 

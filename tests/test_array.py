@@ -71,8 +71,8 @@ def test_ideal_weights_give_no_dnl_and_alpha_16():
     assert A.alpha(wh, wv) == 16.0
     dnl = A.dnl(wh, wv)
     assert max(abs(d) for d in dnl.values()) < 1e-9
-    # the codes of mu(-20 C) = 0.4225 .. mu(110 C) = 0.6093, ends excluded
-    assert min(dnl) == 433 and max(dnl) == 622
+    # the codes of mu(-20 C) = 0.4249 .. mu(110 C) = 0.6238, ends excluded
+    assert min(dnl) == 435 and max(dnl) == 637
 
 
 def test_exact_transfer_agrees_with_the_sar_on_a_fine_sweep():

@@ -76,8 +76,8 @@ def test_worst_end_of_an_asymmetric_bow():
 
 
 def test_untrimmed_line_through_the_hand_model():
-    lo, hi = ratio.mu(0.82, 0.0375), ratio.mu(0.59, 0.0575)
-    assert lo == pytest.approx(0.6 / 1.42) and hi == pytest.approx(0.92 / 1.51)
+    lo, hi = ratio.mu(0.773, 0.0357), ratio.mu(0.523, 0.0542)
+    assert lo == pytest.approx(0.5712 / 1.3442) and hi == pytest.approx(0.8672 / 1.3902)
     hand = T.hand_line()
     assert hand(lo) == pytest.approx(-20.0) and hand(hi) == pytest.approx(110.0)
     # a die that reads 1 C warm everywhere on the hand line: err_raw 1 C, err_trim 0
@@ -174,17 +174,43 @@ def tt_sweep(gain=1.0):
     return out
 
 
-def test_one_point_trim_takes_out_a_kelvin_gain():
+def test_one_point_gain_trim_takes_out_a_kelvin_gain():
     nominal = tt_sweep()
-    assert T.worst(T.errors(nominal, T.one_point(nominal))) == pytest.approx(0, abs=1e-6)
+    assert T.worst(T.errors(nominal, T.one_point_gain(nominal))) == pytest.approx(0, abs=1e-6)
     die = tt_sweep(gain=1.01)                              # reads 1 % of kelvin low
-    assert T.one_point(die).g == pytest.approx(1.01, rel=1e-6)
-    assert T.worst(T.errors(die, T.one_point(die))) == pytest.approx(0, abs=1e-6)
+    assert T.one_point_gain(die).g == pytest.approx(1.01, rel=1e-6)
+    assert T.worst(T.errors(die, T.one_point_gain(die))) == pytest.approx(0, abs=1e-6)
     # untrimmed, the same die is off by 1 % of its kelvin temperature: 3.83 C at 110 C
     assert T.worst(T.errors(die, T.tt_curve())) == pytest.approx(383.15 * (1 - 1 / 1.01), rel=1e-4)
     # the point is the die's own at 45 C: one taken elsewhere leaves 45 C off
-    other = T.one_point(die, at=T.SWEEP[5])
+    other = T.one_point_gain(die, at=T.SWEEP[5])
     assert T.errors(die, other)[T.SWEEP[5]] == pytest.approx(0, abs=1e-6)
+    # a gain does not take out an offset of VBE: 1/mu 0.01 high leaves 0.39 C
+    shifted = vbe_sweep(0.01)
+    assert T.worst(T.errors(shifted, T.one_point_gain(shifted))) == pytest.approx(0.390, abs=0.005)
+
+
+def vbe_sweep(r):
+    """mu of a die whose 1/mu sits r above the tt reading's (VBE high by r*alpha*dVBE, a PTAT offset)."""
+    return {t: 1 / (1 / m + r) for t, m in tt_sweep().items()}
+
+
+def test_one_point_trim_takes_out_an_offset_of_vbe():
+    nominal = tt_sweep()
+    assert T.one_point(nominal).r == pytest.approx(0, abs=1e-9)
+    assert T.worst(T.errors(nominal, T.one_point(nominal))) == pytest.approx(0, abs=1e-6)
+    for r in (0.01, -0.012):                               # both signs: 2.5 and 3.1 C untrimmed
+        die = vbe_sweep(r)
+        assert T.one_point(die).r == pytest.approx(r, rel=1e-6)
+        assert T.worst(T.errors(die, T.one_point(die))) == pytest.approx(0, abs=1e-6)
+        # untrimmed the die is degrees off, and a plain offset of T leaves the ends off
+        untrimmed = T.errors(die, T.tt_curve())
+        assert T.worst(untrimmed) > 2
+        offset = {t: e - untrimmed[45.0] for t, e in untrimmed.items()}
+        assert T.worst(offset) > 0.3
+    # the point is the die's own at 45 C
+    die = vbe_sweep(0.01)
+    assert T.errors(die, T.one_point(die, at=T.SWEEP[5]))[T.SWEEP[5]] == pytest.approx(0, abs=1e-6)
 
 
 def test_one_point_and_curved_trim_need_their_points():
