@@ -6,8 +6,9 @@ mismatch draw (the same die): the deck of the temperature bench (frontend
 loaded by cdac_switches in clock 0 of a temperature conversion, controls
 through 1 kOhm), SEL[5:0] at VDDD levels through 1 kOhm, and in its control
 block, for each state k = 0..5: `alter` of the six SEL sources to state k
-(SEL[k] at vddd, the others at 0 V), then one DC operating point at each
-temperature of the specification (-20, 1.67, 23.33, 45, 66.67, 88.33, 110 C).
+(SEL[k] at vddd, the others at 0 V), then one DC sweep of the temperature
+over the seven of the specification (-20, 1.67, 23.33, 45, 66.67, 88.33,
+110 C), each point starting from the one before.
 Every point also prints the six SEL nodes, and the bench refuses a point
 whose SEL pattern is not its state's (an alter that missed).
 
@@ -35,15 +36,16 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from temperature import READS, circuit, point, run  # noqa: E402
+from temperature import READS, circuit, run, sweep  # noqa: E402
 from melsense import dem, ratio, trim  # noqa: E402
 from melsense.bench import BenchError, env  # noqa: E402
 
 STATES = dem.STATES
 SEL_READS = tuple(f"v(sel{k})" for k in range(STATES))
-# Most points of this deck reach their operating point through ngspice's gmin
+# The first point of each state reaches its operating point through ngspice's gmin
 # stepping (the gate drivers' latches and cdac_switches' are hard for Newton
-# from its first guess); once in 40 runs a step met a singular matrix at a pnp's
+# from its first guess; lone operating points needed it at every temperature,
+# 21 s of analysis a run against 3 s for the sweeps); once in 40 runs a step met a singular matrix at a pnp's
 # inner emitter node, which voids the run. 1 TOhm from every node to ground keeps
 # the matrix regular; it moves E_L by ~0.1 nV (scratch run against the deck
 # without it) and the emitters carry 10 and 50 uA.
@@ -66,13 +68,13 @@ def alters(state: int, vddd: float) -> str:
 
 def deck(title: str, header: str, netlist: str, temps: tuple[float, ...] = trim.SWEEP,
          states: tuple[int, ...] = tuple(range(STATES))) -> str:
-    """One deck: each state of `states` in turn, one operating point a temperature.
+    """One deck: each state of `states` in turn, a DC sweep of the temperature over `temps`.
     Point index = position of the state in `states` * len(temps) + position of the temperature."""
     vddd = vddd_of(header)
     lines = ["set numdgt = 12"]
     for i, k in enumerate(states):
         lines.append(alters(k, vddd))
-        lines += [point(i * len(temps) + j, t, READS + SEL_READS) for j, t in enumerate(temps)]
+        lines.append(sweep(i * len(temps), temps, READS + SEL_READS))
     body = "\n".join(lines)
     return f"""{circuit(title, header, netlist, samp=1, h=1, vl=0, vp=0, state=states[0])}{SHUNT}.control
 {body}
@@ -88,7 +90,7 @@ def simulate(header: str, netlist: str, folder: Path, temps: tuple[float, ...] =
     vddd = vddd_of(header)
     flat = tuple(t for _ in states for t in temps)
     points = run(deck(f"* {name}: front end in DEM states {list(states)}", header, netlist, temps, states),
-                 name, folder, flat, READS + SEL_READS)
+                 name, folder, flat, READS + SEL_READS, swept=True)
     out: dict[int, dict[float, tuple[float, float]]] = {}
     for i, k in enumerate(states):
         out[k] = {}

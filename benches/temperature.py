@@ -55,6 +55,7 @@ from melsense.bench import VALUE, BenchError, env, failures, need  # noqa: E402
 K_Q = 8.617333262e-5           # k/q, V/K
 MARK = "@@ point"
 TEMP = re.compile(r"^Doing analysis at TEMP = ([-+0-9.eE]+)", re.M)
+INDEX = re.compile(r"\[\d+\](\s*=)")
 READS = ("v(e_l)", "v(e_h)", "v(vproc)", "i(vsel)", "i(vseh)", "i(vsvp)")
 
 
@@ -113,6 +114,21 @@ def point(index: int, temp: float, reads: tuple[str, ...] = READS) -> str:
     return f"set temp = {temp:.10g}\nop\necho \"{MARK} {index}\"\nprint {' '.join(reads)}"
 
 
+def sweep(first: int, temps: tuple[float, ...], reads: tuple[str, ...] = READS) -> str:
+    """Control lines of a DC sweep of the temperature over `temps` (equal steps, rising), one
+    marked point a temperature from index `first`. Each point after the first starts from the
+    one before, where a lone operating point starts from nothing (and this circuit's latches then
+    need gmin stepping at every point); each point prints its sweep temperature as sweep_temp."""
+    step = (temps[-1] - temps[0]) / (len(temps) - 1)
+    if len(temps) < 2 or step <= 0 or any(abs(t - (temps[0] + k * step)) > 1e-9 for k, t in enumerate(temps)):
+        raise BenchError(f"a temperature sweep needs equal rising steps, not {list(temps)}")
+    lines = [f"dc temp {temps[0]:.10g} {temps[-1] + 1e-6 * step:.10g} {step:.10g}"]
+    for j in range(len(temps)):
+        lines += [f'let sweep_temp = "temp-sweep"[{j}]', f'echo "{MARK} {first + j}"',
+                  "print sweep_temp " + " ".join(f"{r}[{j}]" for r in reads)]
+    return "\n".join(lines)
+
+
 def load_deck(title: str, header: str, netlist: str, temps: tuple[float, ...], samp: int, h: int, vl: int,
               vp: int, state: int = 0) -> str:
     """Frontend with SEL in DEM state `state` (default state 0, the plain state of a word
@@ -127,9 +143,11 @@ set numdgt = 12
 
 
 def run(deck_text: str, name: str, folder: Path, temps: tuple[float, ...],
-        reads: tuple[str, ...] = READS) -> list[dict[str, float]]:
+        reads: tuple[str, ...] = READS, swept: bool = False) -> list[dict[str, float]]:
     """Run one deck with ngspice -b in the bench's folder; the `reads` of its point at each of `temps`,
-    in the order the deck takes them (point k at temps[k]; a temperature may come back)."""
+    in the order the deck takes them (point k at temps[k]; a temperature may come back).
+    swept: the deck's points come from DC sweeps of the temperature (sweep()), each point with
+    its printed sweep_temp, in place of one operating point a temperature."""
     count = len(temps)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
@@ -139,9 +157,10 @@ def run(deck_text: str, name: str, folder: Path, temps: tuple[float, ...],
     bad = failures(log)
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed on {deck}: {bad[0] if bad else f'exit {done.returncode}'}")
-    ran = [float(t) for t in TEMP.findall(done.stdout)]
-    if len(ran) != count or any(abs(r - t) > 1e-4 for r, t in zip(ran, temps)):
-        raise BenchError(f"{deck}: operating points at {ran} C, not at {list(temps)} C")
+    if not swept:
+        ran = [float(t) for t in TEMP.findall(done.stdout)]
+        if len(ran) != count or any(abs(r - t) > 1e-4 for r, t in zip(ran, temps)):
+            raise BenchError(f"{deck}: operating points at {ran} C, not at {list(temps)} C")
     parts = done.stdout.split(MARK)[1:]
     if len(parts) != count:
         raise BenchError(f"{deck}: {len(parts)} operating points read, {count} expected")
@@ -150,9 +169,13 @@ def run(deck_text: str, name: str, folder: Path, temps: tuple[float, ...],
         index, _, body = part.partition("\n")
         if index.strip() != str(k):
             raise BenchError(f"{deck}: point {index.strip()!r} where {k} was expected")
+        if swept:
+            body = INDEX.sub(r"\1", body)                      # v(e_l)[3] = ... reads as v(e_l) = ...
         values = {}
         for key, value in VALUE.findall(body):
             values.setdefault(key.lower(), float(value))      # first print after the mark only
+        if swept and abs(need(values, "sweep_temp", f"{name} point {k}") - temps[k]) > 1e-4:
+            raise BenchError(f"{deck}: point {k} swept at {values['sweep_temp']} C, not at {temps[k]} C")
         points.append({key: need(values, key, f"{name} point {k}") for key in reads})
     return points
 

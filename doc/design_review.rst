@@ -2,8 +2,10 @@ Design review: failing cases and what covers them
 =================================================
 
 One table for every case raised against the plan: R1-R11 (first review of
-the plan), R12-R16 (review of the drawn array, the model and the CI cost) and
-the two cases of a second reading (S1, S2), each in the project's own words.
+the plan), R12-R16 (review of the drawn array, the model and the CI cost),
+R17-R21 (review of dynamic element matching, the fine word and the drawn
+blocks) and the two cases of a second reading (S1, S2), each in the
+project's own words.
 Severity: *high* breaks a binding row, *medium* eats most of a budget,
 *low* a margin or a figure's meaning. A figure names its run; "CI run" is the
 whole ``signoff run`` of both configurations that ``.ci/run`` made on a clean
@@ -147,3 +149,47 @@ clone of the commit named in the README's results. Open items stand in
        ΔVBE bank.
      - Row ``el_leakage`` at ff_hot; ``temperature`` loads the front end with
        the switch block (CI run).
+   * - R17
+     - Plain words carry unit 0's error, fine words the six-state mean: a die
+       trimmed on one kind and read with the other is off by ~1 C per sigma.
+     - high
+     - Each kind of word is trimmed on its own words (the temperature bench
+       trims plain words, the fine bench fine words; A is shared, B is kept
+       for each kind); the datasheet's trim section says so.
+     - ``dem`` prints ``s0_offset_c``, state 0 against the six-state mean, per
+       sample (up to 1.7 C at 45 C over 30 samples, schematic); rows
+       ``fine_error`` and ``temperature_curvature`` trim each kind on its own.
+   * - R18
+     - With equal units at every corner no transistor row sees a DEM slip
+       (pointer stuck, a state twice, reversed order).
+     - high
+     - The logic bench checks SEL one-hot at every clock, 000001 outside fine
+       words and in PD, four of each state a word in cycle order; the
+       fine-word rows run with mismatch samples.
+     - Planted fault ``dem_pointer_held`` fails row ``logic_bench`` (218
+       failures); rows ``dem_trim``, ``dem_one_point``, ``fine_error`` with 10
+       samples at each corner.
+   * - R19
+     - A swap kicks VCP by ~0.2 V at ss_cold, past the mirror's margin.
+     - medium
+     - VCP kept under 1 pF (counted 0.57 pF); gates switched break-before-make;
+       the swap at the start of clock 11 leaves clocks 11 and 0 to settle.
+     - ``conversion_dem`` at ss_cold (rows ``conversion_dem`` and
+       ``conversion_dem_settled``): code against its own sampled ratio, the
+       sampled ratio against the settled one, V(VCP) and the units' VSD.
+   * - R20
+     - CI past 180 CPU-minutes with the DEM transient, six DC runs and the
+       fine sweeps.
+     - high
+     - DEM transient at ss_cold only; six states in one DC run; the fine
+       bench's 1 C sweep on the nominal dies only; the SAR logic co-simulated
+       (d_cosim) in the whole-circuit runs, where its 4191 kit transistors
+       had doubled every run (doc/failures/logic-transistor-cost.md).
+     - CPU count by bench in the README (CI run).
+   * - R21
+     - The first fine word after PD release would sum the first conversion,
+       which may sit 3 LSB off.
+     - medium
+     - The first word after release runs 25 conversions and drops the first.
+     - The logic bench checks the dropped conversion and the clock of the
+       first DSVALID after release (301 rising edges, 250.5 µs).

@@ -139,8 +139,9 @@ def test_deck_alters_the_sel_sources_to_each_state_and_reads_sel(tmp_path):
         on = [n for n, line in enumerate(head) if line.endswith("= 1.62")]
         off = [n for n, line in enumerate(head) if line.endswith("= 0")]
         assert on == [k] and len(off) == dem.STATES - 1
-        assert block.count("\nop\n") == len(TEMPS)
-    assert control.count("v(sel5)") == dem.STATES * len(TEMPS)
+        assert block.count("\ndc temp -20 110") == 1                       # one sweep a state
+        assert block.count('"temp-sweep"[') == len(TEMPS)
+    assert control.count("v(sel5)[") == dem.STATES * len(TEMPS)
     # the deck's own SEL sources start in state 0 at the logic supply
     assert "VSEL0 SEL0_s 0 {vddd}" in text and "VSEL1 SEL1_s 0 0" in text
     assert "Xfe VDDA VDDD 0 IBIAS PD SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 E_L E_H VPROC IBP frontend" in text
