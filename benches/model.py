@@ -20,21 +20,28 @@ lists in the bench's `cell` ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
   comparator  benches/comparator_offset.sp (trip point after auto-zero: vos) and
               benches/comparator_noise.sp (.noise: vn_rms, an ESTIMATE).
 
-Transistors: three runs of the whole macro (spice/melsense.spice, every block
-as transistors, the array as extracted), one at each of -20, 45 and 110 C at
-this corner's process and supply: PD release and one temperature conversion
-(12.33 us), side by side, one thread each. Their code is read as the
-conversion bench reads it (melsense.conversion).
+Transistors: four runs of the whole macro (spice/melsense.spice, every block
+as transistors, the array as extracted) at this corner's process and supply,
+each PD release and one conversion (12.33 us): a temperature conversion at
+each of -20, 45 and 110 C, and a process conversion at 27 C (MODE high
+through 1k). They run side by side, one thread each, at most $MELSENSE_JOBS
+ngspice runs at once (default 4: all four together; the block runs below take
+one of the places while they run). Their code is read as the conversion bench
+reads it (melsense.conversion).
 
 Model: model/ with rtl/sar_logic.sv, compiled by Icarus; the sweep bench runs
 one conversion a temperature in both modes over -20..110 C in 1 C steps, and at
 the two trim temperatures (1.67 and 88.33 C), without noise and with the
-seeded noise estimate.
+seeded noise estimate; and one conversion at each transistor run's temperature
+and mode, noise off.
 
 Figures ("name = number"):
-  code_diff_lsb        largest |model - transistor| code at the three temperatures
-  code_tr_<T>, code_model_<T>, ideal_tr_<T>   each pair, and the code of the
-                       transistor run's own sampled ratio
+  code_diff_lsb        largest |model - transistor| code over the four runs (three
+                       temperature conversions, one process conversion)
+  code_tr_<R>, code_model_<R>, ideal_tr_<R>   each pair, and the code of the
+                       transistor run's own sampled ratio; R is the temperature's
+                       tag (m20, 45, 110) for a temperature conversion, proc_27
+                       for the process conversion
   err_trim_c           the model's error after a two-point trim of its codes
                        (1.67 and 88.33 C), largest over -20..110 C in 1 C steps,
                        quantisation included, comparator noise off
@@ -44,10 +51,10 @@ Figures ("name = number"):
                        model's own ideal code (the logic's check; 0 expected)
   code_lo, code_hi     the model's temperature codes at -20 and 110 C
   proc_code_27         the model's process code at 27 C
-  p_<block>_uw_<T>     power by block over the conversion at each temperature:
+  p_<block>_uw_<R>     power by block over the conversion of each run:
                        frontend, switches, preamp, latch (each its own VDDA
                        port of melsense_core), logic (VDDD) and bias (the 10 uA
-                       source); p_total_uw_<T> their sum
+                       source); p_total_uw_<R> their sum
   fit residuals (uV), vos_uv, vn_rms_uv, and the capacitors in fF.
 Exits non-zero when a simulation fails or a value is missing.
 """
@@ -56,7 +63,9 @@ from __future__ import annotations
 
 import importlib.util
 import math
+import os
 import subprocess
+import time
 import sys
 from pathlib import Path
 
@@ -67,6 +76,9 @@ from melsense.bench import BenchError, check, env, need, values  # noqa: E402
 
 FE_TEMPS = tuple(float(t) for t in range(-20, 111, 10))
 TR_TEMPS = (-20.0, 45.0, 110.0)
+# The transistor runs: (temperature C, MODE), three temperature conversions and
+# one process conversion at 27 C.
+TR_RUNS = tuple((t, 0) for t in TR_TEMPS) + ((27.0, 1),)
 SWEEP = (-20, 110, 1)
 SEED = 1
 C_WIRE_TP = 25e-15                  # spice/melsense.spice, CwTP
@@ -92,10 +104,17 @@ def ngspice(text: str, folder: Path, name: str) -> str:
 
 # ---- transistors: one conversion a temperature --------------------------------
 
-def conversion_deck(header: str, netlist: str, temp: float) -> str:
-    """PD release and one temperature conversion of the whole macro at `temp`
-    (the conversion bench's sources, loads and timing; MODE held at 0)."""
-    return f"""* model bench: whole macro, PD release and one temperature conversion at {temp:g} C
+def run_tag(temp: float, mode: int) -> str:
+    """The name suffix of a transistor run: m20, 45, 110 (temperature), proc_27 (process)."""
+    return f"proc_{trim.tag(temp)}" if mode else trim.tag(temp)
+
+
+def conversion_deck(header: str, netlist: str, temp: float, mode: int = 0) -> str:
+    """PD release and one conversion of the whole macro at `temp` in `mode`
+    (the conversion bench's sources, loads and timing; MODE held at 0 or VDDD through 1k)."""
+    kind = "process" if mode else "temperature"
+    level = "{vddd}" if mode else "0"
+    return f"""* model bench: whole macro, PD release and one {kind} conversion at {temp:g} C
 .include "{header}"
 .include "{netlist}"
 .include "{ROOT / 'spice' / 'melsense.spice'}"
@@ -108,7 +127,8 @@ VCK ck0 0 pulse(0 {{vddd}} {{0.5*tclk}} 1n 1n {{0.5*tclk - 1n}} {{tclk}})
 RCK ck0 clk 200
 VPD pd0 0 pwl(0 {{vdd}} {{1.2*tclk}} {{vdd}} {{1.2*tclk + 5n}} 0)
 RPD pd0 pd 1k
-RMO mode 0 1k
+VMO mo0 0 {level}
+RMO mo0 mode 1k
 * melsense_core: melsense with each block's analog supply on its own port, each
 * from its own source at VDDA's level (as in the power-down bench), which reads
 * its current
@@ -159,36 +179,74 @@ wrdata conversion.txt v(clk) v(dvalid) v(dmode) dout0 dout1 dout2 dout3 dout4 do
 """
 
 
-def start_conversions(header: str, netlist: str, folder: Path) -> dict[float, tuple[Path, subprocess.Popen]]:
-    runs = {}
-    for temp in TR_TEMPS:
-        where = folder / f"conversion_{trim.tag(temp)}"
-        where.mkdir(parents=True, exist_ok=True)
-        (where / "run.sp").write_text(conversion_deck(header, netlist, temp))
-        with open(where / "run.log", "w") as log:                 # the child keeps its own handle
-            runs[temp] = (where, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=where, stdout=log,
-                                                  stderr=subprocess.STDOUT, text=True))
-    return runs
+class Runs:
+    """The transistor runs, started side by side, at most `jobs` ngspice runs at once
+    (the block runs of this bench count as one while they go)."""
+
+    def __init__(self, header: str, netlist: str, folder: Path, jobs: int):
+        if jobs < 1:
+            raise BenchError(f"MELSENSE_JOBS = {jobs}: at least one run at a time")
+        self.jobs, self.todo, self.going, self.logs = jobs, [], {}, []
+        for temp, mode in TR_RUNS:
+            where = folder / f"conversion_{run_tag(temp, mode)}"
+            where.mkdir(parents=True, exist_ok=True)
+            (where / "run.sp").write_text(conversion_deck(header, netlist, temp, mode))
+            self.todo.append(((temp, mode), where))
+
+    def fill(self, busy: int = 0) -> None:
+        """Start waiting runs while fewer than jobs - busy are going."""
+        while self.todo and sum(p.poll() is None for _, p in self.going.values()) < self.jobs - busy:
+            key, where = self.todo.pop(0)
+            with open(where / "run.log", "w") as log:         # the child keeps its own handle
+                self.going[key] = (where, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=where, stdout=log,
+                                                           stderr=subprocess.STDOUT, text=True))
+
+    def wait(self) -> dict:
+        """Every run to its end (in order of start); {(temp, mode): (folder, process)}."""
+        while self.todo:
+            self.fill()
+            time.sleep(1.0)
+        for _, proc in self.going.values():
+            proc.wait()
+        return self.going
+
+    def kill(self) -> None:
+        self.todo = []
+        for _, proc in self.going.values():
+            if proc.poll() is None:
+                proc.kill()
+
+
+def jobs() -> int:
+    text = os.environ.get("MELSENSE_JOBS", "4")
+    try:
+        return int(text)
+    except ValueError as error:
+        raise BenchError(f"MELSENSE_JOBS = {text!r} is not a count") from error
 
 
 BLOCKS = ("frontend", "switches", "preamp", "latch", "logic", "bias")
 
 
-def finish_conversions(runs, vdd: float) -> tuple[dict[float, conversion.Conversion], dict[float, dict[str, float]]]:
-    """Each run's conversion, and its power by block (uW): VDDA of each block, VDDD, the bias source."""
+def finish_conversions(runs: Runs, vdd: float) -> tuple[dict, dict]:
+    """Each run's conversion, and its power by block (uW): VDDA of each block, VDDD,
+    the bias source; both keyed by (temperature, mode)."""
     out, power = {}, {}
-    for temp, (where, proc) in runs.items():
-        code = proc.wait()
+    for (temp, mode), (where, proc) in runs.wait().items():
+        code = proc.returncode
         log = (where / "run.log").read_text(errors="replace")
-        check(log, code, f"the transistor conversion at {temp:g} C ({where})")
+        what = f"the transistor conversion at {temp:g} C in mode {mode} ({where})"
+        check(log, code, what)
         if f"Doing analysis at TEMP = {temp:.6f}" not in log:
-            raise BenchError(f"the transistor conversion in {where} did not run at {temp:g} C")
+            raise BenchError(f"{what} did not run at {temp:g} C")
         found = conversion.conversions(waves.read(where / "conversion.txt"), vdd)
-        if len(found) != 1 or found[0].mode != 0:
-            raise BenchError(f"the run at {temp:g} C holds {len(found)} conversions, not one in mode 0")
-        out[temp] = found[0]
+        if len(found) != 1 or found[0].mode != mode:
+            raise BenchError(f"{what} holds {len(found)} conversions, not one in mode {mode}")
+        out[temp, mode] = found[0]
         got = values(log.split("@@ power", 1)[1]) if "@@ power" in log else {}
-        power[temp] = {b: need(got, f"p_{b}_uw", f"the power of the run at {temp:g} C") for b in BLOCKS}
+        power[temp, mode] = {b: need(got, f"p_{b}_uw", f"the power of {what}") for b in BLOCKS}
+    if set(out) != set(TR_RUNS):
+        raise BenchError(f"transistor runs read: {sorted(out)}, expected {list(TR_RUNS)}")
     return out, power
 
 
@@ -263,26 +321,42 @@ def comparator(header: str, netlist: str, folder: Path) -> tuple[float, float]:
 # ---- the model --------------------------------------------------------------------
 
 def run_model(vvp: Path, params: Path, folder: Path, name: str, tmin: float, tmax: float, tstep: float,
-              noise: int) -> list[model.Point]:
-    return model.run_sweep(vvp, params, folder / f"{name}.log", tmin, tmax, tstep, noise=noise, seed=SEED)
+              noise: int, modes: str = "01") -> list[model.Point]:
+    return model.run_sweep(vvp, params, folder / f"{name}.log", tmin, tmax, tstep, noise=noise, seed=SEED,
+                           modes=modes)
+
+
+def model_runs(vvp: Path, params: Path, folder: Path) -> dict[tuple[float, int], int]:
+    """The model's code at each transistor run's temperature and mode, noise off."""
+    out = {}
+    for temp, mode in TR_RUNS:
+        found = run_model(vvp, params, folder, f"run_{run_tag(temp, mode)}", temp, temp, 1.0, noise=0,
+                          modes=str(mode))
+        got = model.codes(found, mode)
+        if list(got) != [temp]:
+            raise BenchError(f"the model gave codes at {list(got)} C, not at {temp:g} C")
+        out[temp, mode] = got[temp]
+    return out
 
 
 def main() -> int:
     header, netlist, folder = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), Path(env("SIGNOFF_DIR"))
     corner, vdd = env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDDD"))
-    runs = start_conversions(header, netlist, folder)          # the long runs first, side by side
+    runs = Runs(header, netlist, folder, jobs())
+    runs.fill(busy=1)                                          # the long runs first, side by side
     try:
         return judge(runs, header, netlist, folder, corner, vdd)
     finally:
-        for _, proc in runs.values():                          # a failure elsewhere ends them
-            if proc.poll() is None:
-                proc.kill()
+        runs.kill()                                            # a failure elsewhere ends them
 
 
-def judge(runs, header: str, netlist: str, folder: Path, corner: str, vdd: float) -> int:
+def judge(runs: Runs, header: str, netlist: str, folder: Path, corner: str, vdd: float) -> int:
     fe = frontend(header, netlist, folder / "frontend")
+    runs.fill(busy=1)
     caps = array_caps(header, netlist, folder / "array")
+    runs.fill(busy=1)
     vos, vn = comparator(header, netlist, folder / "comparator")
+    runs.fill()
     params = {f"{n}_{k}": fe[n][0][k] for n in ("vbe", "dvbe", "vproc") for k in range(4)}
     params |= caps | {"vos": vos, "vn_rms": vn}
     where = folder / "model"
@@ -299,23 +373,17 @@ def judge(runs, header: str, netlist: str, folder: Path, corner: str, vdd: float
     sweep_n = run_model(vvp, pfile, where, "sweep_noise", *SWEEP, noise=1)
     at_n = run_model(vvp, pfile, where, "trim_noise", trim.TRIM_AT[0], trim.TRIM_AT[1],
                      trim.TRIM_AT[1] - trim.TRIM_AT[0], noise=1)
-    tr3 = run_model(vvp, pfile, where, "three", TR_TEMPS[0], TR_TEMPS[2], TR_TEMPS[1] - TR_TEMPS[0], noise=0)
+    mcodes = model_runs(vvp, pfile, where)
     line, errs = model.trimmed_errors(model.codes(sweep), model.codes(at))
     _, errs_n = model.trimmed_errors(model.codes(sweep_n), model.codes(at_n))
     misses = sum(1 for p in sweep if p.code != p.ideal)
-    mcodes = model.codes(tr3)
     conv, power = finish_conversions(runs, vdd)
-    pairs = {}
-    for t in TR_TEMPS:
-        m = [c for tt, c in mcodes.items() if abs(tt - t) < 1e-6]
-        if len(m) != 1:
-            raise BenchError(f"the model gave no code at {t:g} C")
-        pairs[t] = (m[0], conv[t].code)
+    pairs = {key: (mcodes[key], conv[key].code) for key in TR_RUNS}
     temp_codes, proc_codes = model.codes(sweep, 0), model.codes(sweep, 1)
     out = [("code_diff_lsb", model.worst_diff(pairs), "d")]
-    for t, (m, c) in pairs.items():
-        out += [(f"code_tr_{trim.tag(t)}", c, "d"), (f"code_model_{trim.tag(t)}", m, "d"),
-                (f"ideal_tr_{trim.tag(t)}", conv[t].ideal, "d")]
+    for key, (m, c) in pairs.items():
+        tag = run_tag(*key)
+        out += [(f"code_tr_{tag}", c, "d"), (f"code_model_{tag}", m, "d"), (f"ideal_tr_{tag}", conv[key].ideal, "d")]
     out += [("err_trim_c", trim.worst(errs), ".4f"), ("err_trim_noise_c", trim.worst(errs_n), ".4f"),
             ("trim_a", line.a, ".4f"), ("trim_b", line.b, ".4f"), ("sweep_ideal_misses", misses, "d"),
             ("sweep_points", len(sweep), "d"),
@@ -324,9 +392,9 @@ def judge(runs, header: str, netlist: str, folder: Path, corner: str, vdd: float
             ("vbe_fit_uv", 1e6 * fe["vbe"][1], ".3f"), ("dvbe_fit_uv", 1e6 * fe["dvbe"][1], ".3f"),
             ("vproc_fit_uv", 1e6 * fe["vproc"][1], ".3f"), ("vos_uv", 1e6 * vos, ".3f"),
             ("vn_rms_uv", 1e6 * vn, ".3f")]
-    for t in TR_TEMPS:
-        out += [(f"p_{b}_uw_{trim.tag(t)}", power[t][b], ".3f") for b in BLOCKS]
-        out.append((f"p_total_uw_{trim.tag(t)}", sum(power[t].values()), ".3f"))
+    for key in TR_RUNS:
+        out += [(f"p_{b}_uw_{run_tag(*key)}", power[key][b], ".3f") for b in BLOCKS]
+        out.append((f"p_total_uw_{run_tag(*key)}", sum(power[key].values()), ".3f"))
     out += [(f"{k}_ff", 1e15 * v, ".4f") for k, v in caps.items()]
     for name, number, form in out:
         if not math.isfinite(number):

@@ -187,12 +187,15 @@ def worst_diff(pairs: Mapping[float, tuple[int, int]]) -> int:
     return max(abs(m - t) for m, t in pairs.values())
 
 
-def compile_sweep(out: Path) -> Path:
-    """The sweep bench compiled by Icarus (iverilog -g2012 -f model/sweep.f) into `out`."""
-    if not FILES.is_file():
-        raise ModelError(f"no file list at {FILES}")
+def compile_sweep(out: Path, root: Path = ROOT) -> Path:
+    """The sweep bench compiled by Icarus (iverilog -g2012 -f model/sweep.f) into `out`;
+    `root` is the tree whose model/ and rtl/ are compiled (the project's own by default)."""
+    files = Path(root) / FILES.relative_to(ROOT)
+    if not files.is_file():
+        raise ModelError(f"no file list at {files}")
+    out = Path(out).resolve()
     out.parent.mkdir(parents=True, exist_ok=True)
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(out), "-f", str(FILES)], cwd=ROOT,
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(out), "-f", str(files)], cwd=root,
                           capture_output=True, text=True)
     out.with_suffix(".log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not out.is_file():

@@ -147,3 +147,54 @@ def test_worst_diff_both_orders():
     assert model.worst_diff({-20.0: (433, 430), 45.0: (500, 501)}) == 3
     with pytest.raises(model.ModelError):
         model.worst_diff({})
+
+
+# ---- the model itself, pinned to known answers on model/params_tt.txt ------------
+# Codes of the model at the typical corner with noise off, as the model bench's
+# run that generated model/params_tt.txt printed them (code_lo, code_hi,
+# proc_code_27) and the whole-circuit transistor runs at tt gave them (432 and
+# 621 at -20 and 110 C).  A factor of 2 in dVBE moves the temperature codes by
+# about 170 codes; VP decoded as VL samples VBE in place of VPROC (a process code
+# near 1023*63/63.9375*VBE/VREF, ~470, instead of 639).
+
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PARAMS = ROOT / "model" / "params_tt.txt"
+KNOWN = {(-20.0, 0): 432, (110.0, 0): 621, (27.0, 1): 639}
+FAULTS = ROOT / "tests" / "faults"
+MODEL_FAULTS = ("model_dvbe_halved", "model_vp_as_vl")
+
+
+def known_codes(root: Path, folder: Path) -> dict[tuple[float, int], int]:
+    """The model's codes at the KNOWN points, noise off, compiled from the tree at `root`."""
+    vvp = model.compile_sweep(folder / "sweep.vvp", root)
+    got = {}
+    for temp, mode in KNOWN:
+        found = model.run_sweep(vvp, PARAMS, folder / f"run_{temp:g}_{mode}.log", temp, temp, 1.0,
+                                noise=0, modes=str(mode))
+        got[temp, mode] = model.codes(found, mode)[temp]
+    return got
+
+
+def copy_tree(dest: Path) -> Path:
+    for part in ("model", "rtl"):
+        shutil.copytree(ROOT / part, dest / part)
+    return dest
+
+
+def test_model_known_codes(tmp_path):
+    assert known_codes(ROOT, tmp_path) == KNOWN
+
+
+@pytest.mark.parametrize("fault", MODEL_FAULTS)
+def test_model_known_codes_catch_planted_slip(tmp_path, fault):
+    tree = copy_tree(tmp_path / "tree")
+    patch = FAULTS / f"{fault}.patch"
+    done = subprocess.run(["patch", "-p1", "--batch", "-i", str(patch)], cwd=tree, capture_output=True, text=True)
+    assert done.returncode == 0, f"{patch.name} does not apply: {done.stdout}{done.stderr}"
+    got = known_codes(tree, tmp_path)
+    assert got != KNOWN, f"{fault}: the known answers did not move"
+    assert max(abs(got[k] - KNOWN[k]) for k in KNOWN) > 20
