@@ -6,10 +6,14 @@ The model (model/, SystemVerilog, run in Icarus) takes a parameter file of
 - fits the front end's node voltages against temperature with a cubic,
       V(T) = p0 + p1*T + p2*T^2 + p3*T^3      (T in C),
   from operating points at the same corner (benches/model.py);
+- finds the six DEM units' current errors eps_k and the base curves from the
+  front end's six states (units(): E_L = VBE + V_T ln(1 + eps_k),
+  E_H = VBE + dVBE + V_T ln(1 - eps_k/5), sum eps_k = 0);
 - turns the array's short-circuit capacitances into the charge equation's
-  capacitors (c_h_i, c_v_i, c_s_i, c_b, c_sg, c_tg);
+  capacitors (c_h_i, c_v_i, c_s_i, c_b, c_sg, c_tg, c_tn);
 - writes the parameter file and reads the sweep bench's lines
-      point t_c=<T> mode=<m> code=<D> ideal=<D>
+      point t_c=<T> mode=<m> code=<D> ideal=<D>          (plain words)
+      word t_c=<T> mode=<m> dsum=<S> ideal=<S>           (fine words)
       sweep done points=<N>
   refusing a record that is garbled, cut short or holds a count it did not print;
 - trims the model's codes with two points, as a user of the macro does:
@@ -35,10 +39,16 @@ FILES = ROOT / "model" / "sweep.f"           # the sweep bench, the model and rt
 BITS = 10
 FULL = 1023
 POINT = re.compile(r"^point t_c=(\S+) mode=(\S+) code=(\S+) ideal=(\S+)\s*$")
+WORD_LINE = re.compile(r"^word t_c=(\S+) mode=(\S+) dsum=(\S+) ideal=(\S+)\s*$")
+WORD = 24                                    # conversions in a fine word
+UNITS = 6                                    # DEM units
+K_Q = 8.617333262e-5                         # k/q, V/K
+KELVIN = 273.15
 DONE = re.compile(r"^sweep done points=(\d+)\s*$")
 KEYS = ([f"{n}_{k}" for n in ("vbe", "dvbe", "vproc") for k in range(4)]
         + [f"c_h_{i}" for i in range(BITS)] + [f"c_v_{i}" for i in range(BITS)]
-        + [f"c_s_{i}" for i in range(4)] + ["c_b", "c_sg", "c_tg", "vos", "vn_rms"])
+        + [f"c_s_{i}" for i in range(4)] + ["c_b", "c_sg", "c_tg", "vos", "vn_rms"]
+        + [f"eps_{k}" for k in range(UNITS)] + ["c_tn"])
 
 
 class ModelError(ValueError):
@@ -51,6 +61,20 @@ class Point:
     mode: int
     code: int
     ideal: int
+
+
+@dataclass(frozen=True)
+class Word:
+    """A fine word: the sum of its 24 codes, and the model's own ideal sum."""
+    t_c: float
+    mode: int
+    dsum: int
+    ideal: int
+
+    @property
+    def d(self) -> float:
+        """The word read as a code, D = DSUM/24."""
+        return self.dsum / WORD
 
 
 def _finite(value: float, what: str) -> float:
@@ -72,14 +96,18 @@ def cubic(temps: Sequence[float], values: Sequence[float]) -> tuple[list[float],
     return [float(x) for x in p], residual
 
 
-def capacitors(tp: Mapping[str, float], s: Mapping[str, float], extra_tg: float) -> dict[str, float]:
-    """The charge equation's capacitors from two short-circuit runs of the array.
+def capacitors(tp: Mapping[str, float], s: Mapping[str, float], extra_tg: float,
+               tn: Mapping[str, float] | None = None) -> dict[str, float]:
+    """The charge equation's capacitors from short-circuit runs of the array.
 
-    tp, s: with TP (or S) driven and every other port held, {port: capacitance to
-    it} and {"self": the driven node's whole capacitance}. Lines that move are
-    BH0..9 and BV0..9; TP's and S's capacitance to anything else (BD, TN, and
-    for S the delta-VBE lines, which it barely sees) counts as held: c_tg and
-    c_sg. extra_tg adds what lies outside the array on TP (wiring, preamp input).
+    tp, s, tn: with TP (or S, or TN) driven and every other port held, {port:
+    capacitance to it} and {"self": the driven node's whole capacitance}. Lines
+    that move are BH0..9 and BV0..9; TP's and S's capacitance to anything else
+    (BD, TN, and for S the delta-VBE lines, which it barely sees) counts as
+    held: c_tg and c_sg. extra_tg adds what lies outside the array on TP (wiring,
+    preamp input); TN carries the same outside the array (its wire is as long,
+    and it is the preamp's other input), so c_tn = TN's own + extra_tg (the
+    capacitance that sets TN's kT/C). Without tn, c_tn is left out.
     """
     def get(run: Mapping[str, float], key: str, what: str) -> float:
         if key not in run:
@@ -96,10 +124,79 @@ def capacitors(tp: Mapping[str, float], s: Mapping[str, float], extra_tg: float)
     c["c_sg"] = get(s, "self", "S") - c["c_b"] - sum(c[f"c_s_{i}"] for i in range(4))
     c["c_tg"] = (get(tp, "self", "TP") - sum(c[f"c_h_{i}"] + c[f"c_v_{i}"] for i in range(BITS))
                  - c["c_b"] + _finite(extra_tg, "extra_tg"))
+    if tn is not None:
+        c["c_tn"] = get(tn, "self", "TN") + _finite(extra_tg, "extra_tg")
     for key, value in c.items():
         if value < 0:
             raise ModelError(f"{key} = {value:.6g} F is negative")
     return c
+
+
+@dataclass(frozen=True)
+class Units:
+    """The six DEM units from the front end's six states at a set of temperatures."""
+    eps: tuple[float, ...]          # each unit's current error against the six units' mean; sum 0
+    vbe: tuple[float, ...]          # base VBE(T): every unit at the mean current [V]
+    dvbe: tuple[float, ...]         # base dVBE(T) [V]
+    residual: float                 # largest |model - run| of E_L and E_H over states and temperatures [V]
+
+
+def unit_nodes(eps: float, vbe: float, dvbe: float, t_c: float) -> tuple[float, float]:
+    """(E_L, E_H) of the state whose unit on E_L has error eps (the model's front-end equation)."""
+    vt = K_Q * (t_c + KELVIN)
+    return vbe + vt * math.log(1 + eps), vbe + dvbe + vt * math.log(1 - eps / 5)
+
+
+def units(temps: Sequence[float], vbe: Sequence[Sequence[float]], dvbe: Sequence[Sequence[float]],
+          rounds: int = 50) -> Units:
+    """eps_0..eps_5 and the base curves that fit the six states' VBE and dVBE best.
+
+    vbe[k][i], dvbe[k][i]: V(E_L) and V(E_H) - V(E_L) in state k (unit k on E_L)
+    at temps[i]. Model, state k at T:
+        E_L = VBE(T) + V_T ln(1 + eps_k),   E_H = VBE(T) + dVBE(T) + V_T ln(1 - eps_k/5),
+    with sum_k eps_k = 0 (a common error of all six units is the base curves').
+    Least squares over E_L and E_H, solved by turns: the base curves at each
+    temperature given eps (the mean over states), then each eps_k given the base
+    (Newton), then eps centred on zero.
+    """
+    if len(vbe) != UNITS or len(dvbe) != UNITS:
+        raise ModelError(f"units need {UNITS} states, got {len(vbe)} VBE and {len(dvbe)} dVBE sets")
+    n = len(temps)
+    if n < 2:
+        raise ModelError(f"units need at least 2 temperatures, got {n}")
+    if any(len(row) != n for row in list(vbe) + list(dvbe)):
+        raise ModelError(f"every state needs a value at each of the {n} temperatures")
+    t = np.array([_finite(x, "temperature") for x in temps])
+    el = np.array([[_finite(v, "VBE") for v in row] for row in vbe])
+    eh = el + np.array([[_finite(v, "dVBE") for v in row] for row in dvbe])
+    if el.shape != (UNITS, n) or eh.shape != (UNITS, n):
+        raise ModelError(f"every state needs a value at each of the {n} temperatures")
+    if np.any(eh <= el):
+        raise ModelError("dVBE is not positive in some state: E_H must sit above E_L")
+    vt = K_Q * (t + KELVIN)
+    eps = np.zeros(UNITS)
+    for _ in range(rounds):
+        b_l = np.mean(el - np.outer(np.log1p(eps), vt), axis=0)
+        b_h = np.mean(eh - np.outer(np.log1p(-eps / 5), vt), axis=0)
+        for k in range(UNITS):
+            e = eps[k]
+            for _ in range(4):                           # Newton on one unknown
+                r_l = el[k] - b_l - vt * math.log1p(e)
+                r_h = eh[k] - b_h - vt * math.log1p(-e / 5)
+                j_l = vt / (1 + e)
+                j_h = -vt / (5 - e)
+                e += float(np.sum(r_l * j_l + r_h * j_h) / np.sum(j_l * j_l + j_h * j_h))
+                if not -0.5 < e < 0.5:
+                    raise ModelError(f"unit {k}'s error {e:.3g} is beyond any working mirror: the states disagree")
+            eps[k] = e
+        eps -= eps.mean()
+    b_l = np.mean(el - np.outer(np.log1p(eps), vt), axis=0)
+    b_h = np.mean(eh - np.outer(np.log1p(-eps / 5), vt), axis=0)
+    fit_l = b_l + np.outer(np.log1p(eps), vt)
+    fit_h = b_h + np.outer(np.log1p(-eps / 5), vt)
+    residual = float(max(np.max(np.abs(fit_l - el)), np.max(np.abs(fit_h - eh))))
+    return Units(tuple(float(e) for e in eps), tuple(float(v) for v in b_l), tuple(float(v) for v in b_h - b_l),
+                 residual)
 
 
 def write_params(path: Path, params: Mapping[str, float], header: Iterable[str]) -> None:
@@ -159,6 +256,49 @@ def points(text: str) -> list[Point]:
     return found
 
 
+def words(text: str) -> list[Word]:
+    """The sweep bench's fine words (+fine=1); the record must end with its own count."""
+    found, done = [], None
+    for line in text.splitlines():
+        if line.startswith("point"):
+            raise ModelError(f"a plain conversion in a record of fine words: {line!r}")
+        if line.startswith("word"):
+            m = WORD_LINE.match(line)
+            if not m:
+                raise ModelError(f"garbled word line: {line!r}")
+            try:
+                w = Word(float(m[1]), int(m[2]), int(m[3]), int(m[4]))
+            except ValueError as error:
+                raise ModelError(f"garbled word line: {line!r}") from error
+            if (not math.isfinite(w.t_c) or w.mode not in (0, 1)
+                    or not (0 <= w.dsum <= WORD * FULL and 0 <= w.ideal <= WORD * FULL)):
+                raise ModelError(f"word out of range: {line!r}")
+            found.append(w)
+        elif line.startswith("sweep done"):
+            m = DONE.match(line)
+            if not m:
+                raise ModelError(f"garbled end line: {line!r}")
+            done = int(m[1])
+    if done is None:
+        raise ModelError("the sweep never printed its end line: cut short")
+    if done != len(found) or not found:
+        raise ModelError(f"the sweep printed {len(found)} words but says {done}")
+    return found
+
+
+def word_mus(found: Sequence[Word], mode: int = 0) -> dict[float, float]:
+    """{T: mu} of one mode's fine words, mu = D/1023 with D = DSUM/24; a temperature twice is an error."""
+    out: dict[float, float] = {}
+    for w in found:
+        if w.mode == mode:
+            if w.t_c in out:
+                raise ModelError(f"two words at {w.t_c} C in mode {mode}")
+            out[w.t_c] = w.d / FULL
+    if not out:
+        raise ModelError(f"no word in mode {mode}")
+    return out
+
+
 def codes(found: Sequence[Point], mode: int = 0) -> dict[float, int]:
     """{T: code} of one mode; a temperature twice is an error."""
     out: dict[float, int] = {}
@@ -203,13 +343,26 @@ def compile_sweep(out: Path, root: Path = ROOT) -> Path:
     return out
 
 
-def run_sweep(vvp: Path, params: Path, log: Path, tmin: float, tmax: float, tstep: float,
-              noise: int = 0, seed: int = 1, modes: str = "01") -> list[Point]:
-    """One run of the sweep bench; its points (the whole record is kept in `log`)."""
+def _sweep(vvp: Path, params: Path, log: Path, tmin: float, tmax: float, tstep: float, noise: int, seed: int,
+           modes: str, fine: int, repeat: int = 1) -> str:
     args = ["vvp", "-n", str(Path(vvp).resolve()), f"+params={Path(params).resolve()}", f"+tmin={tmin:.10g}",
-            f"+tmax={tmax:.10g}", f"+tstep={tstep:.10g}", f"+modes={modes}", f"+seed={seed}", f"+noise={noise}"]
+            f"+tmax={tmax:.10g}", f"+tstep={tstep:.10g}", f"+modes={modes}", f"+seed={seed}", f"+noise={noise}",
+            f"+fine={fine}", f"+repeat={repeat}"]
+    log.parent.mkdir(parents=True, exist_ok=True)
     done = subprocess.run(args, cwd=log.parent, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"FATAL|ERROR", done.stdout + done.stderr):
         raise ModelError(f"the model's sweep failed (see {log})")
-    return points(done.stdout)
+    return done.stdout
+
+
+def run_sweep(vvp: Path, params: Path, log: Path, tmin: float, tmax: float, tstep: float,
+              noise: int = 0, seed: int = 1, modes: str = "01") -> list[Point]:
+    """One run of the sweep bench, plain words; its points (the whole record is kept in `log`)."""
+    return points(_sweep(vvp, params, log, tmin, tmax, tstep, noise, seed, modes, fine=0))
+
+
+def run_words(vvp: Path, params: Path, log: Path, tmin: float, tmax: float, tstep: float,
+              noise: int = 0, seed: int = 1, modes: str = "0", repeat: int = 1) -> list[Word]:
+    """One run of the sweep bench, fine words (FINE high); its words (the record is kept in `log`)."""
+    return words(_sweep(vvp, params, log, tmin, tmax, tstep, noise, seed, modes, fine=1, repeat=repeat))

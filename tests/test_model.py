@@ -48,6 +48,15 @@ def test_capacitors_from_known_runs():
     assert c["c_tg"] == pytest.approx(131e-15)               # 30 to BD, 1 to TN, 100 outside
 
 
+def test_capacitors_tn_adds_the_outside():
+    tp, s = runs()
+    c = model.capacitors(tp, s, extra_tg=100e-15, tn={"self": 15e-12, "TP": 1e-15})
+    assert c["c_tn"] == pytest.approx(15.1e-12)
+    assert "c_tn" not in model.capacitors(tp, s, 0.0)
+    with pytest.raises(model.ModelError, match="TN"):
+        model.capacitors(tp, s, 0.0, tn={"TP": 1e-15})
+
+
 def test_capacitors_refuse_disagreeing_or_missing_runs():
     tp, s = runs()
     s["TP"] = 2 * s["TP"]
@@ -63,7 +72,8 @@ def params():
     tp, s = runs()
     p = model.capacitors(tp, s, 0.0)
     p |= {f"{n}_{k}": 0.1 * (k + 1) for n in ("vbe", "dvbe", "vproc") for k in range(4)}
-    p |= {"vos": 1e-6, "vn_rms": 43e-6}
+    p |= {"vos": 1e-6, "vn_rms": 43e-6, "c_tn": 16e-12}
+    p |= {f"eps_{k}": 0.01 * (k - 2.5) for k in range(6)}
     return p
 
 
@@ -140,6 +150,100 @@ def test_trim_of_codes_finds_a_kink():
     _, errs = model.trimmed_errors(sweep, at)
     worst = max(errs, key=lambda t: abs(errs[t]))
     assert worst == 60.0 and errs[60.0] > 4.0
+
+
+# ---- the six DEM units from the front end's six states ---------------------------------
+
+TEMPS = (-20.0, 1.67, 23.33, 45.0, 66.67, 88.33, 110.0)
+
+
+def states(eps, vbe=lambda t: 0.7439 - 1.9e-3 * t, dvbe=lambda t: 0.0446 + 1.55e-4 * (t - 27)):
+    """Six states' VBE and dVBE made by the model's own equation from known eps and base curves."""
+    el, dv = [], []
+    for e in eps:
+        nodes = [model.unit_nodes(e, vbe(t), dvbe(t), t) for t in TEMPS]
+        el.append([a for a, _ in nodes])
+        dv.append([b - a for a, b in nodes])
+    return el, dv
+
+
+def test_units_recover_known_errors_and_base():
+    eps = [0.012, -0.008, 0.003, -0.015, 0.010, -0.002]               # sum 0
+    el, dv = states(eps)
+    u = model.units(TEMPS, el, dv)
+    assert u.eps == pytest.approx(eps, abs=1e-7)
+    assert u.vbe[3] == pytest.approx(0.7439 - 1.9e-3 * 45, abs=1e-9)
+    assert u.dvbe[0] == pytest.approx(0.0446 + 1.55e-4 * (-47), abs=1e-9)
+    assert u.residual < 1e-9
+    # a unit 1 % high on E_L raises E_L by V_T*ln(1.01) ~ 0.26 mV at 27 C and lowers E_H by V_T/500
+    e_l, e_h = model.unit_nodes(0.01, 0.74, 0.045, 27.0)
+    assert e_l - 0.74 == pytest.approx(0.0257 * math.log(1.01), rel=1e-2)
+    assert e_h - 0.785 == pytest.approx(0.0257 * math.log(1 - 0.002), rel=1e-2)
+
+
+def test_units_centre_a_common_error_into_the_base():
+    # all six 2 % high but one: only the differences are the units' errors
+    el, dv = states([0.02, 0.02, 0.02, 0.02, 0.02, -0.01])
+    u = model.units(TEMPS, el, dv)
+    assert sum(u.eps) == pytest.approx(0.0, abs=1e-12)
+    assert u.eps[5] - u.eps[0] == pytest.approx(-0.03, rel=0.05)
+    assert u.eps[5] < 0 < u.eps[0]                                     # sign: unit 5 is the low one
+
+
+def test_units_nominal_die_gives_zero():
+    el, dv = states([0.0] * 6)
+    u = model.units(TEMPS, el, dv)
+    assert max(abs(e) for e in u.eps) < 1e-12
+
+
+def test_units_refuse_bad_input():
+    el, dv = states([0.0] * 6)
+    with pytest.raises(model.ModelError):
+        model.units(TEMPS, el[:5], dv[:5])                            # five states
+    bad = [row[:] for row in dv]
+    bad[2][3] = float("nan")
+    with pytest.raises(model.ModelError):
+        model.units(TEMPS, el, bad)
+    bad = [row[:] for row in dv]
+    bad[1][0] = -0.01
+    with pytest.raises(model.ModelError, match="dVBE"):
+        model.units(TEMPS, el, bad)
+    with pytest.raises(model.ModelError):
+        model.units(TEMPS, [row[:6] for row in el], dv)              # a temperature short
+
+
+# ---- fine words ------------------------------------------------------------------
+
+WORDS_TEXT = """word t_c=-20 mode=0 dsum=10371 ideal=10368
+word t_c=45 mode=0 dsum=12657 ideal=12672
+word t_c=110 mode=0 dsum=14906 ideal=14904
+sweep done points=3
+"""
+
+
+def test_words_read_known_record():
+    found = model.words(WORDS_TEXT)
+    assert [w.dsum for w in found] == [10371, 12657, 14906]
+    assert found[1].d == pytest.approx(12657 / 24)                  # D = DSUM/24, not DSUM/23 or DSUM
+    mus = model.word_mus(found)
+    assert mus[45.0] == pytest.approx(527.375 / 1023)
+    assert mus[-20.0] < mus[45.0] < mus[110.0]
+    with pytest.raises(model.ModelError):
+        model.word_mus(found, 1)                                       # no process word
+
+
+@pytest.mark.parametrize("text", [
+    WORDS_TEXT.replace("sweep done points=3\n", ""),                 # cut short
+    WORDS_TEXT.replace("points=3", "points=2"),                       # count disagrees
+    WORDS_TEXT.replace("dsum=12657", "dsum=12x57"),                   # garbled
+    WORDS_TEXT.replace("dsum=12657", "dsum=24553"),                   # beyond 24 x 1023
+    WORDS_TEXT.replace("word t_c=45", "point t_c=45"),                # a plain conversion among words
+    WORDS_TEXT.replace("t_c=110", "t_c=45"),                          # read below: one temperature twice
+    "",
+])
+def test_words_refuse_bad_records(text):
+    with pytest.raises(model.ModelError):
+        model.word_mus(model.words(text))
 
 
 def test_worst_diff_both_orders():
