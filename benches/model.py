@@ -16,7 +16,14 @@ lists in the bench's `cell` ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
               wire (the estimate in spice/melsense.spice) and the preamp's input
               gate, 2/3 W L Cox of its 52 um2 PMOS input device, 0.29 pF (a hand
               estimate: it scales TP's swing, moving no decision by more than
-              a few uV of threshold);
+              a few uV of threshold); a third run with TN driven gives TN's own
+              capacitance, which with the same wire and preamp gate sets TN's
+              kT/C (c_tn);
+  DEM units   the front end in its six DEM states (benches/dem.py) at the seven
+              temperatures: each unit's current error eps_k (melsense.model.units;
+              zero on a nominal die, whose six units are equal instances) and
+              dem_fit_uv, the largest |model - run| of E_L and E_H over the
+              states and temperatures;
   comparator  benches/comparator_offset.sp (trip point after auto-zero: vos) and
               benches/comparator_noise.sp (.noise: vn_rms, an ESTIMATE).
 
@@ -45,7 +52,8 @@ Figures ("name = number"):
   err_trim_c           the model's error after a two-point trim of its codes
                        (1.67 and 88.33 C), largest over -20..110 C in 1 C steps,
                        quantisation included, comparator noise off
-  err_trim_noise_c     the same with the seeded noise estimate on (seed 1)
+  err_trim_noise_c     the same with the seeded noise on (seed 1): the comparator's
+                       .noise estimate and kT/C on TP and TN, both estimates
   trim_a, trim_b       the trim line T = a*D/1023 + b (noise off)
   sweep_ideal_misses   points of the noise-off sweep whose code is not the
                        model's own ideal code (the logic's check; 0 expected)
@@ -55,7 +63,8 @@ Figures ("name = number"):
                        frontend, switches, preamp, latch (each its own VDDA
                        port of melsense_core), logic (VDDD) and bias (the 10 uA
                        source); p_total_uw_<R> their sum
-  fit residuals (uV), vos_uv, vn_rms_uv, and the capacitors in fF.
+  eps_<k>_pct          each DEM unit's current error, % (0 on a nominal die)
+  fit residuals (uV), dem_fit_uv, vos_uv, vn_rms_uv, and the capacitors in fF.
 Exits non-zero when a simulation fails or a value is missing.
 """
 
@@ -76,6 +85,8 @@ from melsense.bench import BenchError, check, env, need, values  # noqa: E402
 
 FE_TEMPS = tuple(float(t) for t in range(-20, 111, 10))
 TR_TEMPS = (-20.0, 45.0, 110.0)
+# the macro's outputs in melsense_core's port order (deck node names)
+OUTPUTS = [f"d{i}" for i in range(10)] + ["dvalid", "dmode"] + [f"s{i}" for i in range(15)] + ["dsvalid"]
 # The transistor runs: (temperature C, MODE), three temperature conversions and
 # one process conversion at 27 C.
 TR_RUNS = tuple((t, 0) for t in TR_TEMPS) + ((27.0, 1),)
@@ -84,6 +95,7 @@ SEED = 1
 C_WIRE_TP = 25e-15                  # spice/melsense.spice, CwTP
 C_PREAMP_IN = 2 / 3 * 52 * 8.4e-15  # 4 x 13/1 um PMOS, Cox ~8.4 fF/um2 (tox ~4.1 nm): a hand estimate
 FREQ = 1e6
+DRIVEN = ("TP", "S", "TN")          # the array's nodes driven in turn for their capacitances
 def load(name: str, path: Path):
     """A bench script as a module (benches/ stays off the module path)."""
     spec = importlib.util.spec_from_file_location(name, path)
@@ -129,6 +141,9 @@ VPD pd0 0 pwl(0 {{vdd}} {{1.2*tclk}} {{vdd}} {{1.2*tclk + 5n}} 0)
 RPD pd0 pd 1k
 VMO mo0 0 {level}
 RMO mo0 mode 1k
+* FINE low through 1k: a plain word, unit 0 on E_L
+VFI fi0 0 0
+RFI fi0 fine 1k
 * melsense_core: melsense with each block's analog supply on its own port, each
 * from its own source at VDDA's level (as in the power-down bench), which reads
 * its current
@@ -136,10 +151,9 @@ VSFE vfe 0 {{vdd}}
 VSSW vsw 0 {{vdd}}
 VSPA vpa 0 {{vdd}}
 VSSA vsa 0 {{vdd}}
-Xdut vfe vsw vpa vsa vddd 0 ibias clk pd mode d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 dvalid dmode melsense_core
+Xdut vfe vsw vpa vsa vddd 0 ibias clk pd mode fine {" ".join(OUTPUTS)} melsense_core
 * the receiver: one kit inverter on each output
-""" + "\n".join(f"XL{n} {n} 0 0 vddd vddd r_{n} sky130_fd_sc_hd__inv_1"
-                for n in [f"d{i}" for i in range(10)] + ["dvalid", "dmode"]) + f"""
+""" + "\n".join(f"XL{n} {n} 0 0 vddd vddd r_{n} sky130_fd_sc_hd__inv_1" for n in OUTPUTS) + f"""
 .save v(clk) v(dvalid) v(dmode) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9)
 .save v(xdut.samp) v(xdut.e_l) v(xdut.e_h) v(xdut.vproc)
 .save i(vsfe) i(vssw) i(vspa) i(vssa) i(vddd) i(vbs) v(vfe) v(vddd)
@@ -252,16 +266,29 @@ def finish_conversions(runs: Runs, vdd: float) -> tuple[dict, dict]:
 
 # ---- blocks: front end, array, comparator ---------------------------------------
 
-def frontend(header: str, netlist: str, folder: Path) -> dict[str, tuple[list[float], float]]:
+def frontend(header: str, netlist: str, folder: Path, eps0: float) -> dict[str, tuple[list[float], float]]:
+    """Cubic fits of the base curves and VPROC from the front end in DEM state 0 at FE_TEMPS;
+    state 0 carries unit 0's error eps0, which the base curves leave out (model.base_from_state)."""
     bench = load("melsense_temperature_bench", ROOT / "benches" / "temperature.py")
     folder.mkdir(parents=True, exist_ok=True)
     deck = bench.load_deck("* model bench: front-end operating points", header, netlist, FE_TEMPS,
-                           samp=1, h=1, vl=0, vp=0)
+                           samp=1, h=1, vl=0, vp=0, state=0)
     pts = bench.run(deck, "frontend", folder, FE_TEMPS)
-    vbe = [p["v(e_l)"] for p in pts]
-    return {"vbe": model.cubic(FE_TEMPS, vbe),
-            "dvbe": model.cubic(FE_TEMPS, [p["v(e_h)"] - p["v(e_l)"] for p in pts]),
+    vbe, dvbe = model.base_from_state(FE_TEMPS, [p["v(e_l)"] for p in pts],
+                                      [p["v(e_h)"] - p["v(e_l)"] for p in pts], eps0)
+    return {"vbe": model.cubic(FE_TEMPS, vbe), "dvbe": model.cubic(FE_TEMPS, dvbe),
             "vproc": model.cubic(FE_TEMPS, [p["v(vproc)"] for p in pts])}
+
+
+def dem_units(header: str, netlist: str, folder: Path) -> tuple[model.Units, list[float], list[float]]:
+    """The front end in its six DEM states at the specification's seven temperatures (the
+    dem bench's six_states, one DC run): the six units (melsense.model.units), and VPROC(T)."""
+    dem = load("melsense_dem_bench", ROOT / "benches" / "dem.py")
+    folder.mkdir(parents=True, exist_ok=True)
+    temps, vbe, dvbe, vproc = dem.six_states(header, netlist, folder)
+    if len(temps) != len(trim.SWEEP) or any(abs(a - b) > trim.TOL_C for a, b in zip(temps, trim.SWEEP)):
+        raise BenchError(f"the DEM run's temperatures {list(temps)} are not the specification's seven")
+    return model.units(temps, vbe, dvbe), list(temps), list(vproc)
 
 
 def array_caps(header: str, netlist_path: str, folder: Path) -> dict[str, float]:
@@ -281,7 +308,7 @@ def array_caps(header: str, netlist_path: str, folder: Path) -> dict[str, float]
     lines.append(f"Xa {' '.join(nodes)} arr")
     omega = f"(2*pi*{FREQ:g})"
     lines += [".control", "set numdgt = 12"]
-    for driven in ("TP", "S"):
+    for driven in DRIVEN:
         lines += [f"alter @v_{driven.lower()}[acmag] = 1", f"ac lin 1 {FREQ:g} {FREQ:g}"]
         lines += [f"let c_{p.lower()} = imag(i(v_{p.lower()}))/{omega}" for p in held]
         lines.append(f'echo "@@ drive {driven}"')
@@ -295,12 +322,11 @@ def array_caps(header: str, netlist_path: str, folder: Path) -> dict[str, float]
         found = values(body)
         runs[driven.strip()] = {p: need(found, f"c_{p.lower()}", f"the array run driving {driven.strip()}")
                                 for p in held}
-    if set(runs) != {"TP", "S"}:
-        raise BenchError(f"array runs read: {sorted(runs)}, expected TP and S")
+    if set(runs) != set(DRIVEN):
+        raise BenchError(f"array runs read: {sorted(runs)}, expected {', '.join(DRIVEN)}")
     # C(X, P) = Im(I_P)/w on a held port; the driven source delivers the node's own: -Im(I_X)/w
-    tp = {p: v for p, v in runs["TP"].items() if p != "TP"} | {"self": -runs["TP"]["TP"]}
-    s = {p: v for p, v in runs["S"].items() if p != "S"} | {"self": -runs["S"]["S"]}
-    return model.capacitors(tp, s, C_WIRE_TP + C_PREAMP_IN)
+    tp, s, tn = ({p: v for p, v in runs[x].items() if p != x} | {"self": -runs[x][x]} for x in DRIVEN)
+    return model.capacitors(tp, s, C_WIRE_TP + C_PREAMP_IN, tn)
 
 
 def block_deck(path: Path, header: str, netlist: str) -> str:
@@ -351,21 +377,24 @@ def main() -> int:
 
 
 def judge(runs: Runs, header: str, netlist: str, folder: Path, corner: str, vdd: float) -> int:
-    fe = frontend(header, netlist, folder / "frontend")
+    units, _, _ = dem_units(header, netlist, folder / "dem")
+    runs.fill(busy=1)
+    fe = frontend(header, netlist, folder / "frontend", units.eps[0])
     runs.fill(busy=1)
     caps = array_caps(header, netlist, folder / "array")
     runs.fill(busy=1)
     vos, vn = comparator(header, netlist, folder / "comparator")
     runs.fill()
     params = {f"{n}_{k}": fe[n][0][k] for n in ("vbe", "dvbe", "vproc") for k in range(4)}
-    params |= caps | {"vos": vos, "vn_rms": vn}
+    params |= caps | {"vos": vos, "vn_rms": vn} | {f"eps_{k}": e for k, e in enumerate(units.eps)}
     where = folder / "model"
     where.mkdir(parents=True, exist_ok=True)
     pfile = where / "params.txt"
     model.write_params(pfile, params, [
         f"melsense model parameters at corner {corner}, written by benches/model.py from its own runs:",
-        "front-end operating points (cubic fits), the extracted array's short-circuit capacitances,",
-        "comparator offset (comparator_offset.sp) and noise (comparator_noise.sp, an ESTIMATE from .noise)."])
+        "front-end operating points (cubic fits), the DEM units' errors (six states, benches/dem.py),",
+        "the extracted array's short-circuit capacitances (TP, S, TN), comparator offset",
+        "(comparator_offset.sp) and noise (comparator_noise.sp, an ESTIMATE from .noise)."])
     vvp = model.compile_sweep(where / "sweep.vvp")
     sweep = run_model(vvp, pfile, where, "sweep", *SWEEP, noise=0)
     at = run_model(vvp, pfile, where, "trim", trim.TRIM_AT[0], trim.TRIM_AT[1],
@@ -391,7 +420,8 @@ def judge(runs: Runs, header: str, netlist: str, folder: Path, corner: str, vdd:
             ("proc_code_27", proc_codes[27.0], "d"),
             ("vbe_fit_uv", 1e6 * fe["vbe"][1], ".3f"), ("dvbe_fit_uv", 1e6 * fe["dvbe"][1], ".3f"),
             ("vproc_fit_uv", 1e6 * fe["vproc"][1], ".3f"), ("vos_uv", 1e6 * vos, ".3f"),
-            ("vn_rms_uv", 1e6 * vn, ".3f")]
+            ("vn_rms_uv", 1e6 * vn, ".3f"), ("dem_fit_uv", 1e6 * units.residual, ".3f")]
+    out += [(f"eps_{k}_pct", 100 * e, ".4f") for k, e in enumerate(units.eps)]
     for key in TR_RUNS:
         out += [(f"p_{b}_uw_{run_tag(*key)}", power[key][b], ".3f") for b in BLOCKS]
         out.append((f"p_total_uw_{run_tag(*key)}", sum(power[key].values()), ".3f"))

@@ -199,6 +199,20 @@ def units(temps: Sequence[float], vbe: Sequence[Sequence[float]], dvbe: Sequence
                  residual)
 
 
+def base_from_state(temps: Sequence[float], e_l: Sequence[float], dvbe: Sequence[float], eps: float
+                    ) -> tuple[list[float], list[float]]:
+    """The base curves (every unit at the six units' mean) from one state's E_L and dVBE,
+    the state whose unit on E_L has error eps: the model's equation solved backwards."""
+    if not (len(temps) == len(e_l) == len(dvbe)):
+        raise ModelError("one E_L and one dVBE at each temperature")
+    vbe, dv = [], []
+    for t, el, d in zip(temps, e_l, dvbe):
+        vt = K_Q * (_finite(t, "temperature") + KELVIN)
+        vbe.append(_finite(el, "E_L") - vt * math.log1p(eps))
+        dv.append(_finite(d, "dVBE") - vt * (math.log1p(-eps / 5) - math.log1p(eps)))
+    return vbe, dv
+
+
 def write_params(path: Path, params: Mapping[str, float], header: Iterable[str]) -> None:
     """The parameter file: a comment header, then every key of KEYS once."""
     missing = [k for k in KEYS if k not in params]

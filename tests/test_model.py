@@ -190,6 +190,16 @@ def test_units_centre_a_common_error_into_the_base():
     assert u.eps[5] < 0 < u.eps[0]                                     # sign: unit 5 is the low one
 
 
+def test_base_from_state_undoes_the_unit():
+    eps = [0.012, -0.008, 0.003, -0.015, 0.010, -0.002]
+    el, dv = states(eps)
+    vbe, dvbe = model.base_from_state(TEMPS, el[3], dv[3], eps[3])
+    assert vbe[0] == pytest.approx(0.7439 + 1.9e-3 * 20, abs=1e-10)
+    assert dvbe[6] == pytest.approx(0.0446 + 1.55e-4 * 83, abs=1e-10)
+    wrong, _ = model.base_from_state(TEMPS, el[3], dv[3], -eps[3])    # the sign of eps matters
+    assert abs(wrong[0] - vbe[0]) > 2e-4
+
+
 def test_units_nominal_die_gives_zero():
     el, dv = states([0.0] * 6)
     u = model.units(TEMPS, el, dv)
@@ -257,9 +267,9 @@ def test_worst_diff_both_orders():
 # Codes of the model at the typical corner with noise off, as the model bench's
 # run that generated model/params_tt.txt printed them (code_lo, code_hi,
 # proc_code_27) and the whole-circuit transistor runs at tt gave them (432 and
-# 621 at -20 and 110 C).  A factor of 2 in dVBE moves the temperature codes by
-# about 170 codes; VP decoded as VL samples VBE in place of VPROC (a process code
-# near 1023*63/63.9375*VBE/VREF, ~470, instead of 639).
+# 621 at -20 and 110 C).  Planted slips on a copy of model/ (tests/faults): half
+# the dVBE curve on E_H gives 273 and 446 (and 846 in process mode); VP decoded as
+# VL samples VBE in place of VPROC, a process code of 513 instead of 639.
 
 import shutil
 import subprocess
