@@ -281,14 +281,26 @@ def frontend(header: str, netlist: str, folder: Path, eps0: float) -> dict[str, 
 
 
 def dem_units(header: str, netlist: str, folder: Path) -> tuple[model.Units, list[float], list[float]]:
-    """The front end in its six DEM states at the specification's seven temperatures (the
-    dem bench's six_states, one DC run): the six units (melsense.model.units), and VPROC(T)."""
+    """The front end in its six DEM states at the specification's seven temperatures, one DC
+    run (the dem bench's deck, benches/dem.py): the six units (melsense.model.units), and
+    VPROC(T) of state 0 (the sense diode is outside the DEM group). Each point's SEL
+    pattern must be its state's, as the dem bench checks it."""
     dem = load("melsense_dem_bench", ROOT / "benches" / "dem.py")
     folder.mkdir(parents=True, exist_ok=True)
-    temps, vbe, dvbe, vproc = dem.six_states(header, netlist, folder)
-    if len(temps) != len(trim.SWEEP) or any(abs(a - b) > trim.TOL_C for a, b in zip(temps, trim.SWEEP)):
-        raise BenchError(f"the DEM run's temperatures {list(temps)} are not the specification's seven")
-    return model.units(temps, vbe, dvbe), list(temps), list(vproc)
+    temps, states = trim.SWEEP, tuple(range(model.UNITS))
+    vddd = dem.vddd_of(header)
+    reads = ("v(e_l)", "v(e_h)", "v(vproc)") + dem.SEL_READS
+    pts = dem.run(dem.deck("* front end in its six DEM states", header, netlist, temps, states), "dem", folder,
+                  tuple(t for _ in states for t in temps), reads)
+    vbe, dvbe = [[0.0] * len(temps) for _ in states], [[0.0] * len(temps) for _ in states]
+    for k in states:
+        for j, t in enumerate(temps):
+            p = pts[k * len(temps) + j]
+            high = [n for n in states if p[f"v(sel{n})"] > 0.5 * vddd]
+            if high != [k]:
+                raise BenchError(f"DEM run: the point of state {k} at {t:g} C has SEL high on {high}")
+            vbe[k][j], dvbe[k][j] = p["v(e_l)"], p["v(e_h)"] - p["v(e_l)"]
+    return model.units(temps, vbe, dvbe), list(temps), [pts[j]["v(vproc)"] for j in range(len(temps))]
 
 
 def array_caps(header: str, netlist_path: str, folder: Path) -> dict[str, float]:
