@@ -9,14 +9,15 @@ sample ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
 
   DEM units   the front end in its six states at the seven temperatures of
               the specification (benches/dem.py's functions, one DC run):
-              each unit's current error eps_k against the six units' mean and
+              each unit's current error eps_k against the six units' mean (at
+              27 C; eps_m its temperature exponent), E_H's ideality n_h and
               the base curves VBE(T), dVBE(T) (melsense.model.units; cubic fits
               through the seven temperatures), and VPROC(T) of the same run
               (benches/model.py, dem_units);
               dem_fit_uv, the largest |model - run| of E_L and E_H over the
               states and temperatures, says how well the model's equation
-              E_L = VBE + V_T ln(1 + eps_k), E_H = VBE + dVBE + V_T ln(1 - eps_k/5)
-              follows the transistors;
+              E_L = VBE + V_T ln(1 + e_k), E_H = VBE + dVBE + n_h V_T ln(1 - e_k/5),
+              e_k = eps_k (300.15 K/T)^eps_m, follows the transistors;
   array       the extracted array's capacitances (benches/model.py, array_caps):
               the charge equation's capacitors, and C on TP and TN for kT/C;
   comparator  offset (slow-ramp bench) and noise (.noise, an ESTIMATE)
@@ -47,7 +48,7 @@ Figures ("name = number"):
   sweep_err_trim_c        fine words over the 1 C sweep (nominal die only)
   plain_sweep_err_trim_c  plain words over the 1 C sweep (nominal die only)
   err_trim_quiet_c        fine words with noise off (quantisation not dithered)
-  eps_<k>_pct             each unit's current error, %
+  eps_<k>_pct             each unit's current error at 27 C, %; eps_m, n_h
   dem_fit_uv, vos_uv, vn_rms_uv, c_tp_pf, c_tn_pf, ktc_tp_uv, ktc_tn_uv (at 27 C)
 Exits non-zero when a simulation fails or a value is missing.
 """
@@ -127,6 +128,7 @@ def main() -> int:
             "vproc": model.cubic(temps, vproc)}
     params = {f"{n}_{k}": fits[n][0][k] for n in fits for k in range(4)}
     params |= caps | {"vos": vos, "vn_rms": vn} | {f"eps_{k}": e for k, e in enumerate(units.eps)}
+    params |= {"eps_m": units.eps_m, "n_h": units.n_h}
     where = folder / "model"
     where.mkdir(parents=True, exist_ok=True)
     pfile = where / "params.txt"
@@ -161,6 +163,7 @@ def main() -> int:
                 ("plain_sweep_err_trim_c", trim.worst(trim.errors(pw, p_curve, tuple(pw))), ".4f"),
                 ("sweep_words", n, "d")]
     out += [(f"eps_{k}_pct", 100 * e, ".4f") for k, e in enumerate(units.eps)]
+    out += [("eps_m", units.eps_m, ".4f"), ("n_h", units.n_h, ".4f")]
     out += [("dem_fit_uv", 1e6 * units.residual, ".3f"), ("vos_uv", 1e6 * vos, ".3f"), ("vn_rms_uv", 1e6 * vn, ".3f"),
             ("c_tp_pf", 1e12 * c_tp, ".4f"), ("c_tn_pf", 1e12 * caps["c_tn"], ".4f"),
             ("ktc_tp_uv", 1e6 * math.sqrt(kt / c_tp), ".3f"), ("ktc_tn_uv", 1e6 * math.sqrt(kt / caps["c_tn"]), ".3f"),

@@ -266,16 +266,17 @@ def finish_conversions(runs: Runs, vdd: float) -> tuple[dict, dict]:
 
 # ---- blocks: front end, array, comparator ---------------------------------------
 
-def frontend(header: str, netlist: str, folder: Path, eps0: float) -> dict[str, tuple[list[float], float]]:
+def frontend(header: str, netlist: str, folder: Path, units: model.Units) -> dict[str, tuple[list[float], float]]:
     """Cubic fits of the base curves and VPROC from the front end in DEM state 0 at FE_TEMPS;
-    state 0 carries unit 0's error eps0, which the base curves leave out (model.base_from_state)."""
+    state 0 carries unit 0's error, which the base curves leave out (model.base_from_state)."""
     bench = load("melsense_temperature_bench", ROOT / "benches" / "temperature.py")
     folder.mkdir(parents=True, exist_ok=True)
     deck = bench.load_deck("* model bench: front-end operating points", header, netlist, FE_TEMPS,
                            samp=1, h=1, vl=0, vp=0, state=0)
     pts = bench.run(deck, "frontend", folder, FE_TEMPS)
     vbe, dvbe = model.base_from_state(FE_TEMPS, [p["v(e_l)"] for p in pts],
-                                      [p["v(e_h)"] - p["v(e_l)"] for p in pts], eps0)
+                                      [p["v(e_h)"] - p["v(e_l)"] for p in pts], units.eps[0], units.eps_m,
+                                      units.n_h)
     return {"vbe": model.cubic(FE_TEMPS, vbe), "dvbe": model.cubic(FE_TEMPS, dvbe),
             "vproc": model.cubic(FE_TEMPS, [p["v(vproc)"] for p in pts])}
 
@@ -391,7 +392,7 @@ def main() -> int:
 def judge(runs: Runs, header: str, netlist: str, folder: Path, corner: str, vdd: float) -> int:
     units, _, _ = dem_units(header, netlist, folder / "dem")
     runs.fill(busy=1)
-    fe = frontend(header, netlist, folder / "frontend", units.eps[0])
+    fe = frontend(header, netlist, folder / "frontend", units)
     runs.fill(busy=1)
     caps = array_caps(header, netlist, folder / "array")
     runs.fill(busy=1)
@@ -399,6 +400,7 @@ def judge(runs: Runs, header: str, netlist: str, folder: Path, corner: str, vdd:
     runs.fill()
     params = {f"{n}_{k}": fe[n][0][k] for n in ("vbe", "dvbe", "vproc") for k in range(4)}
     params |= caps | {"vos": vos, "vn_rms": vn} | {f"eps_{k}": e for k, e in enumerate(units.eps)}
+    params |= {"eps_m": units.eps_m, "n_h": units.n_h}
     where = folder / "model"
     where.mkdir(parents=True, exist_ok=True)
     pfile = where / "params.txt"
@@ -434,6 +436,7 @@ def judge(runs: Runs, header: str, netlist: str, folder: Path, corner: str, vdd:
             ("vproc_fit_uv", 1e6 * fe["vproc"][1], ".3f"), ("vos_uv", 1e6 * vos, ".3f"),
             ("vn_rms_uv", 1e6 * vn, ".3f"), ("dem_fit_uv", 1e6 * units.residual, ".3f")]
     out += [(f"eps_{k}_pct", 100 * e, ".4f") for k, e in enumerate(units.eps)]
+    out += [("eps_m", units.eps_m, ".4f"), ("n_h", units.n_h, ".4f")]
     for key in TR_RUNS:
         out += [(f"p_{b}_uw_{run_tag(*key)}", power[key][b], ".3f") for b in BLOCKS]
         out.append((f"p_total_uw_{run_tag(*key)}", sum(power[key].values()), ".3f"))

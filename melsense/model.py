@@ -6,9 +6,10 @@ The model (model/, SystemVerilog, run in Icarus) takes a parameter file of
 - fits the front end's node voltages against temperature with a cubic,
       V(T) = p0 + p1*T + p2*T^2 + p3*T^3      (T in C),
   from operating points at the same corner (benches/model.py);
-- finds the six DEM units' current errors eps_k and the base curves from the
-  front end's six states (units(): E_L = VBE + V_T ln(1 + eps_k),
-  E_H = VBE + dVBE + V_T ln(1 - eps_k/5), sum eps_k = 0);
+- finds the six DEM units' current errors eps_k, their temperature exponent
+  eps_m, E_H's ideality n_h and the base curves from the front end's six
+  states (units(): E_L = VBE + V_T ln(1 + e_k), E_H = VBE + dVBE +
+  n_h V_T ln(1 - e_k/5), e_k = eps_k (300.15 K / T)^eps_m, sum eps_k = 0);
 - turns the array's short-circuit capacitances into the charge equation's
   capacitors (c_h_i, c_v_i, c_s_i, c_b, c_sg, c_tg, c_tn);
 - writes the parameter file and reads the sweep bench's lines
@@ -48,7 +49,7 @@ DONE = re.compile(r"^sweep done points=(\d+)\s*$")
 KEYS = ([f"{n}_{k}" for n in ("vbe", "dvbe", "vproc") for k in range(4)]
         + [f"c_h_{i}" for i in range(BITS)] + [f"c_v_{i}" for i in range(BITS)]
         + [f"c_s_{i}" for i in range(4)] + ["c_b", "c_sg", "c_tg", "vos", "vn_rms"]
-        + [f"eps_{k}" for k in range(UNITS)] + ["c_tn"])
+        + [f"eps_{k}" for k in range(UNITS)] + ["eps_m", "n_h", "c_tn"])
 
 
 class ModelError(ValueError):
@@ -135,81 +136,101 @@ def capacitors(tp: Mapping[str, float], s: Mapping[str, float], extra_tg: float,
 @dataclass(frozen=True)
 class Units:
     """The six DEM units from the front end's six states at a set of temperatures."""
-    eps: tuple[float, ...]          # each unit's current error against the six units' mean; sum 0
+    eps: tuple[float, ...]          # each unit's current error at T_REF against the six units' mean; sum 0
+    eps_m: float                    # the errors' temperature exponent: eps_k(T) = eps_k*(T_REF/T)^eps_m (kelvin)
+    n_h: float                      # E_H's ideality against E_L's for a current step
     vbe: tuple[float, ...]          # base VBE(T): every unit at the mean current [V]
     dvbe: tuple[float, ...]         # base dVBE(T) [V]
     residual: float                 # largest |model - run| of E_L and E_H over states and temperatures [V]
 
 
-def unit_nodes(eps: float, vbe: float, dvbe: float, t_c: float) -> tuple[float, float]:
-    """(E_L, E_H) of the state whose unit on E_L has error eps (the model's front-end equation)."""
+T_REF = 27.0                                 # C, where eps_k are stated
+
+
+def unit_eps(eps: float, eps_m: float, t_c: float) -> float:
+    """A unit's error at t_c: eps*((T_REF + 273.15)/(t_c + 273.15))^eps_m (its Vth mismatch times gm/ID,
+    which falls with temperature)."""
+    return eps * ((T_REF + KELVIN) / (t_c + KELVIN)) ** eps_m
+
+
+def unit_nodes(eps: float, vbe: float, dvbe: float, t_c: float, eps_m: float = 0.0, n_h: float = 1.0
+               ) -> tuple[float, float]:
+    """(E_L, E_H) of the state whose unit on E_L has error eps at T_REF (the model's front-end equation)."""
     vt = K_Q * (t_c + KELVIN)
-    return vbe + vt * math.log(1 + eps), vbe + dvbe + vt * math.log(1 - eps / 5)
+    e = unit_eps(eps, eps_m, t_c)
+    return vbe + vt * math.log1p(e), vbe + dvbe + n_h * vt * math.log1p(-e / 5)
 
 
 def units(temps: Sequence[float], vbe: Sequence[Sequence[float]], dvbe: Sequence[Sequence[float]],
-          rounds: int = 50) -> Units:
-    """eps_0..eps_5 and the base curves that fit the six states' VBE and dVBE best.
+          rounds: int = 30) -> Units:
+    """eps_0..eps_5, eps_m, n_h and the base curves that fit the six states' VBE and dVBE best.
 
     vbe[k][i], dvbe[k][i]: V(E_L) and V(E_H) - V(E_L) in state k (unit k on E_L)
-    at temps[i]. Model, state k at T:
-        E_L = VBE(T) + V_T ln(1 + eps_k),   E_H = VBE(T) + dVBE(T) + V_T ln(1 - eps_k/5),
+    at temps[i]. Model, state k at T (V_T = kT/q, e_k = eps_k*(T_REF/T)^eps_m):
+        E_L = VBE(T) + V_T ln(1 + e_k),   E_H = VBE(T) + dVBE(T) + n_h V_T ln(1 - e_k/5),
     with sum_k eps_k = 0 (a common error of all six units is the base curves').
-    Least squares over E_L and E_H, solved by turns: the base curves at each
-    temperature given eps (the mean over states), then each eps_k given the base
-    (Newton), then eps centred on zero.
+    Least squares over E_L and E_H of every state and temperature, by Gauss-Newton
+    on (eps_0..5, eps_m, n_h), the base curves at each temperature being the mean
+    over states of what the units leave. On a die whose states agree (a nominal
+    die) eps_m and n_h are not seen and stay at 0 and 1.
     """
     if len(vbe) != UNITS or len(dvbe) != UNITS:
         raise ModelError(f"units need {UNITS} states, got {len(vbe)} VBE and {len(dvbe)} dVBE sets")
     n = len(temps)
-    if n < 2:
-        raise ModelError(f"units need at least 2 temperatures, got {n}")
+    if n < 3:
+        raise ModelError(f"units need at least 3 temperatures, got {n}")
     if any(len(row) != n for row in list(vbe) + list(dvbe)):
         raise ModelError(f"every state needs a value at each of the {n} temperatures")
     t = np.array([_finite(x, "temperature") for x in temps])
     el = np.array([[_finite(v, "VBE") for v in row] for row in vbe])
     eh = el + np.array([[_finite(v, "dVBE") for v in row] for row in dvbe])
-    if el.shape != (UNITS, n) or eh.shape != (UNITS, n):
-        raise ModelError(f"every state needs a value at each of the {n} temperatures")
     if np.any(eh <= el):
         raise ModelError("dVBE is not positive in some state: E_H must sit above E_L")
     vt = K_Q * (t + KELVIN)
-    eps = np.zeros(UNITS)
+
+    def parts(x):
+        e = np.outer(x[:UNITS], ((T_REF + KELVIN) / (t + KELVIN)) ** x[UNITS])
+        if np.any(np.abs(e) >= 0.5):
+            raise ModelError("a unit's error passes 50 %: the states disagree beyond any working mirror")
+        al, ah = np.log1p(e) * vt, x[UNITS + 1] * np.log1p(-e / 5) * vt
+        return al, ah, (el - al).mean(axis=0), (eh - ah).mean(axis=0)
+
+    def residuals(x):
+        al, ah, bl, bh = parts(x)
+        return np.concatenate([(el - al - bl).ravel(), (eh - ah - bh).ravel(), [x[:UNITS].sum()]])
+
+    x = np.array([0.0] * UNITS + [0.0, 1.0])
     for _ in range(rounds):
-        b_l = np.mean(el - np.outer(np.log1p(eps), vt), axis=0)
-        b_h = np.mean(eh - np.outer(np.log1p(-eps / 5), vt), axis=0)
-        for k in range(UNITS):
-            e = eps[k]
-            for _ in range(4):                           # Newton on one unknown
-                r_l = el[k] - b_l - vt * math.log1p(e)
-                r_h = eh[k] - b_h - vt * math.log1p(-e / 5)
-                j_l = vt / (1 + e)
-                j_h = -vt / (5 - e)
-                e += float(np.sum(r_l * j_l + r_h * j_h) / np.sum(j_l * j_l + j_h * j_h))
-                if not -0.5 < e < 0.5:
-                    raise ModelError(f"unit {k}'s error {e:.3g} is beyond any working mirror: the states disagree")
-            eps[k] = e
-        eps -= eps.mean()
-    b_l = np.mean(el - np.outer(np.log1p(eps), vt), axis=0)
-    b_h = np.mean(eh - np.outer(np.log1p(-eps / 5), vt), axis=0)
-    fit_l = b_l + np.outer(np.log1p(eps), vt)
-    fit_h = b_h + np.outer(np.log1p(-eps / 5), vt)
-    residual = float(max(np.max(np.abs(fit_l - el)), np.max(np.abs(fit_h - eh))))
-    return Units(tuple(float(e) for e in eps), tuple(float(v) for v in b_l), tuple(float(v) for v in b_h - b_l),
-                 residual)
+        r = residuals(x)
+        jac = np.empty((r.size, x.size))
+        for i in range(x.size):
+            step = np.zeros(x.size)
+            step[i] = 1e-7
+            jac[:, i] = (residuals(x + step) - r) / 1e-7
+        dx = np.linalg.lstsq(jac, -r, rcond=1e-9)[0]
+        x = x + dx
+        if np.max(np.abs(dx[:UNITS])) < 1e-12:
+            break
+    x[:UNITS] -= x[:UNITS].mean()
+    al, ah, bl, bh = parts(x)
+    residual = float(max(np.max(np.abs(al + bl - el)), np.max(np.abs(ah + bh - eh))))
+    return Units(tuple(float(e) for e in x[:UNITS]), float(x[UNITS]), float(x[UNITS + 1]),
+                 tuple(float(v) for v in bl), tuple(float(v) for v in bh - bl), residual)
 
 
-def base_from_state(temps: Sequence[float], e_l: Sequence[float], dvbe: Sequence[float], eps: float
-                    ) -> tuple[list[float], list[float]]:
+def base_from_state(temps: Sequence[float], e_l: Sequence[float], dvbe: Sequence[float], eps: float,
+                    eps_m: float = 0.0, n_h: float = 1.0) -> tuple[list[float], list[float]]:
     """The base curves (every unit at the six units' mean) from one state's E_L and dVBE,
     the state whose unit on E_L has error eps: the model's equation solved backwards."""
     if not (len(temps) == len(e_l) == len(dvbe)):
         raise ModelError("one E_L and one dVBE at each temperature")
     vbe, dv = [], []
     for t, el, d in zip(temps, e_l, dvbe):
-        vt = K_Q * (_finite(t, "temperature") + KELVIN)
-        vbe.append(_finite(el, "E_L") - vt * math.log1p(eps))
-        dv.append(_finite(d, "dVBE") - vt * (math.log1p(-eps / 5) - math.log1p(eps)))
+        t = _finite(t, "temperature")
+        vt = K_Q * (t + KELVIN)
+        e = unit_eps(eps, eps_m, t)
+        vbe.append(_finite(el, "E_L") - vt * math.log1p(e))
+        dv.append(_finite(d, "dVBE") - vt * (n_h * math.log1p(-e / 5) - math.log1p(e)))
     return vbe, dv
 
 

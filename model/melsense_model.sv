@@ -5,12 +5,16 @@
 // Front end (static). Base curves, a cubic in the die temperature T [C] each,
 // fitted to the front end's DC operating points at the same corner: VBE(T),
 // dVBE(T) of a die whose six DEM units all carry their mean current, and
-// VPROC(T). Six unit currents I_k = I_u*(1 + eps_k), sum_k eps_k = 0 (eps_k each
+// VPROC(T). Six unit currents I_k = I_u*(1 + e_k), sum_k e_k = 0 (e_k each
 // unit's error against the six units' mean, from the DEM runs of the front end
-// at the same corner and sample). In state k (sel[k] = 1) unit k feeds E_L and
-// the other five feed E_H, whose current is I_u*(5 - eps_k):
-//   E_L = VBE(T) + V_T*ln(1 + eps_k)
-//   E_H = VBE(T) + dVBE(T) + V_T*ln(1 - eps_k/5),     V_T = k*(T + 273.15)/q
+// at the same corner and sample). A unit's error is its Vth mismatch times its
+// gm/ID, which falls with temperature: e_k(T) = eps_k*(300.15 K/T_K)^eps_m. In
+// state k (sel[k] = 1) unit k feeds E_L and the other five feed E_H, whose
+// current is I_u*(5 - e_k):
+//   E_L = VBE(T) + V_T*ln(1 + e_k)
+//   E_H = VBE(T) + dVBE(T) + n_h*V_T*ln(1 - e_k/5),     V_T = k*(T + 273.15)/q
+// n_h: the 50 uA pnp's ideality for a current step, against the 10 uA one's
+// (high injection, the same that puts dVBE above (kT/q) ln 5).
 // sel comes from the logic (SEL, the wire sel): 000001 outside fine words.
 //
 // Bottom plates, from the logic's controls (as cdac_switches drives them):
@@ -75,9 +79,11 @@ module melsense_model (
   // ---- Parameters ---------------------------------------------------------------
   // One flat array, in the order of PARAM_KEYS.
   localparam int NU = 6;        // DEM units
-  localparam int NP = 48;
+  localparam int NP = 50;
   localparam int P_VBE = 0, P_DVBE = 4, P_VPROC = 8, P_CH = 12, P_CV = 22, P_CS = 32,
-                 P_CB = 36, P_CSG = 37, P_CTG = 38, P_VOS = 39, P_VN = 40, P_EPS = 41, P_CTN = 47;
+                 P_CB = 36, P_CSG = 37, P_CTG = 38, P_VOS = 39, P_VN = 40, P_EPS = 41, P_EPSM = 47,
+                 P_NH = 48, P_CTN = 49;
+  localparam real T_REF = 27.0;               // C, where eps_k are stated
   localparam real K_Q = 8.617333262e-5;       // k/q [V/K]
   localparam real K_B = 1.380649e-23;         // k [J/K]
   localparam real KELVIN = 273.15;
@@ -104,7 +110,7 @@ module melsense_model (
     key_of[P_CB] = "c_b";  key_of[P_CSG] = "c_sg";  key_of[P_CTG] = "c_tg";
     key_of[P_VOS] = "vos"; key_of[P_VN] = "vn_rms";
     for (int k = 0; k < NU; k++) key_of[P_EPS + k] = $sformatf("eps_%0d", k);
-    key_of[P_CTN] = "c_tn";
+    key_of[P_EPSM] = "eps_m";  key_of[P_NH] = "n_h";  key_of[P_CTN] = "c_tn";
   endfunction
 
   task automatic read_params(input string file);
@@ -168,13 +174,16 @@ module melsense_model (
   function automatic real dvbe(input real t);  return cubic(P_DVBE, t);  endfunction
   function automatic real vproc(input real t); return cubic(P_VPROC, t); endfunction
   function automatic real v_t_of(input real t); return K_Q * (t + KELVIN); endfunction
-  function automatic real eps(input int k);    return p[P_EPS + k];      endfunction
-  // state k: unit k on E_L (current 1 + eps_k), the other five on E_H (5 - eps_k)
+  // unit k's error at t: eps_k*((T_REF + 273.15)/(t + 273.15))^eps_m
+  function automatic real eps(input int k, input real t);
+    return p[P_EPS + k] * $pow((T_REF + KELVIN) / (t + KELVIN), p[P_EPSM]);
+  endfunction
+  // state k: unit k on E_L (current 1 + e_k), the other five on E_H (5 - e_k)
   function automatic real e_l(input real t, input int k);
-    return vbe(t) + v_t_of(t) * $ln(1.0 + eps(k));
+    return vbe(t) + v_t_of(t) * $ln(1.0 + eps(k, t));
   endfunction
   function automatic real e_h(input real t, input int k);
-    return vbe(t) + dvbe(t) + v_t_of(t) * $ln(1.0 - eps(k) / 5.0);
+    return vbe(t) + dvbe(t) + p[P_NH] * v_t_of(t) * $ln(1.0 - eps(k, t) / 5.0);
   endfunction
   // The state of a one-hot sel: the index of its one bit, -1 if it is not one-hot.
   function automatic int state_of(input logic [NU-1:0] s);

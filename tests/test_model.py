@@ -73,7 +73,7 @@ def params():
     p = model.capacitors(tp, s, 0.0)
     p |= {f"{n}_{k}": 0.1 * (k + 1) for n in ("vbe", "dvbe", "vproc") for k in range(4)}
     p |= {"vos": 1e-6, "vn_rms": 43e-6, "c_tn": 16e-12}
-    p |= {f"eps_{k}": 0.01 * (k - 2.5) for k in range(6)}
+    p |= {f"eps_{k}": 0.01 * (k - 2.5) for k in range(6)} | {"eps_m": 0.55, "n_h": 1.09}
     return p
 
 
@@ -157,11 +157,12 @@ def test_trim_of_codes_finds_a_kink():
 TEMPS = (-20.0, 1.67, 23.33, 45.0, 66.67, 88.33, 110.0)
 
 
-def states(eps, vbe=lambda t: 0.7439 - 1.9e-3 * t, dvbe=lambda t: 0.0446 + 1.55e-4 * (t - 27)):
+def states(eps, vbe=lambda t: 0.7439 - 1.9e-3 * t, dvbe=lambda t: 0.0446 + 1.55e-4 * (t - 27), eps_m=0.0,
+           n_h=1.0):
     """Six states' VBE and dVBE made by the model's own equation from known eps and base curves."""
     el, dv = [], []
     for e in eps:
-        nodes = [model.unit_nodes(e, vbe(t), dvbe(t), t) for t in TEMPS]
+        nodes = [model.unit_nodes(e, vbe(t), dvbe(t), t, eps_m, n_h) for t in TEMPS]
         el.append([a for a, _ in nodes])
         dv.append([b - a for a, b in nodes])
     return el, dv
@@ -181,6 +182,23 @@ def test_units_recover_known_errors_and_base():
     assert e_h - 0.785 == pytest.approx(0.0257 * math.log(1 - 0.002), rel=1e-2)
 
 
+def test_units_recover_temperature_exponent_and_ideality():
+    # as the six-state runs at tt show them: errors falling as T^-0.55, E_H 9 % more sensitive
+    eps = [-0.013, 0.009, -0.002, -0.017, 0.014, 0.009]
+    el, dv = states(eps, eps_m=0.55, n_h=1.09)
+    u = model.units(TEMPS, el, dv)
+    assert u.eps == pytest.approx(eps, abs=1e-7)
+    assert u.eps_m == pytest.approx(0.55, abs=1e-4)
+    assert u.n_h == pytest.approx(1.09, abs=1e-4)
+    assert u.residual < 1e-9
+    # the error at 110 C against 27 C: (300.15/383.15)^0.55 = 0.874
+    assert model.unit_eps(0.01, 0.55, 110.0) == pytest.approx(0.00874, rel=1e-3)
+    assert model.unit_eps(0.01, 0.55, 27.0) == pytest.approx(0.01)
+    # the plain equation (exponent 0, n_h 1) leaves tens of uV on such a die
+    plain = model.units(TEMPS, *states(eps, eps_m=0.55, n_h=1.09), rounds=0)
+    assert plain.residual > 20e-6
+
+
 def test_units_centre_a_common_error_into_the_base():
     # all six 2 % high but one: only the differences are the units' errors
     el, dv = states([0.02, 0.02, 0.02, 0.02, 0.02, -0.01])
@@ -193,10 +211,11 @@ def test_units_centre_a_common_error_into_the_base():
 def test_base_from_state_undoes_the_unit():
     eps = [0.012, -0.008, 0.003, -0.015, 0.010, -0.002]
     el, dv = states(eps)
-    vbe, dvbe = model.base_from_state(TEMPS, el[3], dv[3], eps[3])
+    el, dv = states(eps, eps_m=0.55, n_h=1.09)
+    vbe, dvbe = model.base_from_state(TEMPS, el[3], dv[3], eps[3], 0.55, 1.09)
     assert vbe[0] == pytest.approx(0.7439 + 1.9e-3 * 20, abs=1e-10)
     assert dvbe[6] == pytest.approx(0.0446 + 1.55e-4 * 83, abs=1e-10)
-    wrong, _ = model.base_from_state(TEMPS, el[3], dv[3], -eps[3])    # the sign of eps matters
+    wrong, _ = model.base_from_state(TEMPS, el[3], dv[3], -eps[3], 0.55, 1.09)   # the sign of eps matters
     assert abs(wrong[0] - vbe[0]) > 2e-4
 
 
@@ -204,6 +223,7 @@ def test_units_nominal_die_gives_zero():
     el, dv = states([0.0] * 6)
     u = model.units(TEMPS, el, dv)
     assert max(abs(e) for e in u.eps) < 1e-12
+    assert (u.eps_m, u.n_h) == (0.0, 1.0)                            # not seen: left at the plain equation
 
 
 def test_units_refuse_bad_input():
