@@ -50,6 +50,13 @@ Figures ("name = number"):
   err_trim_quiet_c        fine words with noise off (quantisation not dithered)
   eps_<k>_pct             each unit's current error at 27 C, %; eps_m, n_h
   dem_fit_uv, vos_uv, vn_rms_uv, c_tp_pf, c_tn_pf, ktc_tp_uv, ktc_tn_uv (at 27 C)
+Cost (measured, `signoff sim signoff/melsense.toml fine -j 2`, 3 corners x
+(nominal + 10 samples), 33 runs): 47.5 CPU-minutes, 24.4 minutes on two
+cores. A sample run is ~75 s: the six-state DC run ~35 s (nearly all of it the
+first operating point of the front end with the switch block), the
+comparator's slow-ramp offset run ~34 s, array, .noise and the model ~5 s; a
+nominal run adds ~40 s of model (the 1 C sweep, the noise words).
+
 Exits non-zero when a simulation fails or a value is missing.
 """
 

@@ -121,6 +121,27 @@ Only `SIGNOFF PASS` from `signoff run` is signed off; the run ends
 `SIGNOFF OPEN` while any row stands in `signoff/pending`, and each open row is
 listed there with its reason and, where measured, its figure.
 
+DEM and the fine word on the model (single-bench runs of 2026-12-26, not
+part of the whole sign-off run above; blocks from their schematics, the array
+extracted; figures from the real-number model with each run's own
+parameters). `signoff sim signoff/melsense.toml fine -j 2`: fine words (24
+conversions over the six DEM states, noise on: the comparator's .noise
+estimate and kT/C, both estimates), two-point trim with the curvature term on
+the die's own fine words at the seven temperatures — `fine.err_trim_c`
+0.08–0.27 / 0.08–0.22 / 0.12–0.35 °C over 10 samples at tt / ss_cold /
+ff_hot (row `fine_error`, ≤ 0.5 °C); over −20…110 °C in 1 °C steps on each
+corner's nominal die 0.34 / 0.30 / 0.32 °C (row `fine_sweep`, ≤ 0.5 °C); a
+fine word's noise at 27 °C 0.070 / 0.071 / 0.087 °C rms. Plain words (one
+conversion, unit 0 on E_L), each trimmed on its own words: 0.34–1.47 /
+0.35–1.47 / 0.62–2.59 °C at the seven temperatures (samples), 1.09 / 1.98 /
+2.05 °C over the 1 °C sweep of the nominal dies — one conversion's noise
+(≈ 0.6 LSB rms) over 131 draws. The kit's `pnp_05v5` has no local mismatch
+model, so the samples' spread comes from the MOS alone (unit errors σ ≈
+0.8–1.2 %). `signoff sim signoff/melsense.toml model --corner tt --samples 0`:
+`code_diff_lsb` = 1 over three temperature conversions (432 / 528 / 621 on
+both) and one process conversion at 27 °C (transistors 638 against its own
+sampled ratio's 639, model 639); `sweep_ideal_misses` = 0.
+
 ## Set-up and use
 
 The project needs, on the machine: ngspice, Yosys (with read_slang), Icarus
