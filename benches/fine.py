@@ -20,8 +20,13 @@ sample ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
               e_k = eps_k (300.15 K/T)^eps_m, follows the transistors;
   array       the extracted array's capacitances (benches/model.py, array_caps):
               the charge equation's capacitors, and C on TP and TN for kT/C;
-  comparator  offset (slow-ramp bench) and noise (.noise, an ESTIMATE)
-              (benches/model.py, comparator).
+  comparator  noise (.noise, an ESTIMATE) at every die; offset after auto-zero
+              (slow-ramp bench, one 34 s transient) on the nominal die only:
+              a constant offset moves every code of a die alike, and the
+              die's own two-point trim takes a common shift of mu out whole
+              (A and B absorb it; the curvature term depends on mu - mu1 and
+              mu - mu2 alone), so sample runs take it as zero
+              (benches/model.py, comparator_offset and comparator_noise).
 
 Model (model/ with rtl/sar_logic.sv, Icarus), noise on: the comparator's
 .noise estimate and kT/C on TP and TN, both estimates, seeded (seed 1):
@@ -50,12 +55,10 @@ Figures ("name = number"):
   err_trim_quiet_c        fine words with noise off (quantisation not dithered)
   eps_<k>_pct             each unit's current error at 27 C, %; eps_m, n_h
   dem_fit_uv, vos_uv, vn_rms_uv, c_tp_pf, c_tn_pf, ktc_tp_uv, ktc_tn_uv (at 27 C)
-Cost (measured, `signoff sim signoff/melsense.toml fine -j 2`, 3 corners x
-(nominal + 10 samples), 33 runs): 47.5 CPU-minutes, 24.4 minutes on two
-cores. A sample run is ~75 s: the six-state DC run ~35 s (nearly all of it the
-first operating point of the front end with the switch block), the
-comparator's slow-ramp offset run ~34 s, array, .noise and the model ~5 s; a
-nominal run adds ~40 s of model (the 1 C sweep, the noise words).
+Cost: a sample run is the six-state DC run (one temperature sweep a state;
+most of it ngspice's expansion of the front end with the switch block), the
+array, .noise and the model; a nominal run adds the comparator's offset run
+and the model's 1 C sweep and noise words (CPU count by bench in the README).
 
 Exits non-zero when a simulation fails or a value is missing.
 """
@@ -130,7 +133,8 @@ def main() -> int:
 
     units, temps, vproc = MODEL_BENCH.dem_units(header, netlist, folder / "dem")
     caps = MODEL_BENCH.array_caps(header, netlist, folder / "array")
-    vos, vn = MODEL_BENCH.comparator(header, netlist, folder / "comparator")
+    vn = MODEL_BENCH.comparator_noise(header, netlist, folder / "comparator")
+    vos = MODEL_BENCH.comparator_offset(header, netlist, folder / "comparator") if nominal else 0.0
     fits = {"vbe": model.cubic(temps, units.vbe), "dvbe": model.cubic(temps, units.dvbe),
             "vproc": model.cubic(temps, vproc)}
     params = {f"{n}_{k}": fits[n][0][k] for n in fits for k in range(4)}
@@ -143,7 +147,8 @@ def main() -> int:
     model.write_params(pfile, params, [
         f"melsense model parameters at corner {corner}, {die}, written by benches/fine.py from its own runs:",
         "the front end in its six DEM states (unit errors, base curves as cubics through seven temperatures),",
-        "the extracted array's capacitances, comparator offset and noise (an ESTIMATE from .noise)."])
+        "the extracted array's capacitances, comparator noise (an ESTIMATE from .noise) and offset",
+        "(measured on the nominal die; zero in a sample run, where the die's trim takes it out whole)."])
     vvp = model.compile_sweep(where / "sweep.vvp")
 
     fine = at_seven(vvp, pfile, where, "fine", True, noise=1)

@@ -292,7 +292,7 @@ def dem_units(header: str, netlist: str, folder: Path) -> tuple[model.Units, lis
     vddd = dem.vddd_of(header)
     reads = ("v(e_l)", "v(e_h)", "v(vproc)") + dem.SEL_READS
     pts = dem.run(dem.deck("* front end in its six DEM states", header, netlist, temps, states), "dem", folder,
-                  tuple(t for _ in states for t in temps), reads)
+                  tuple(t for _ in states for t in temps), reads, swept=True)
     vbe, dvbe = [[0.0] * len(temps) for _ in states], [[0.0] * len(temps) for _ in states]
     for k in states:
         for j, t in enumerate(temps):
@@ -348,13 +348,22 @@ def block_deck(path: Path, header: str, netlist: str) -> str:
     return f"* model bench: {title.strip()}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}"
 
 
-def comparator(header: str, netlist: str, folder: Path) -> tuple[float, float]:
+def comparator_offset(header: str, netlist: str, folder: Path) -> float:
+    """The comparator's offset after auto-zero, from its slow-ramp bench (one transient)."""
     off = values(ngspice(block_deck(ROOT / "benches" / "comparator_offset.sp", header, netlist),
                          folder, "comparator_offset"))
+    return 1e-6 * need(off, "offset_uv", "comparator_offset")
+
+
+def comparator_noise(header: str, netlist: str, folder: Path) -> float:
+    """The comparator's input-referred noise, an ESTIMATE from .noise."""
     noise = values(ngspice(block_deck(ROOT / "benches" / "comparator_noise.sp", header, netlist),
                            folder, "comparator_noise"))
-    return (1e-6 * need(off, "offset_uv", "comparator_offset"),
-            1e-6 * need(noise, "noise_uvrms", "comparator_noise"))
+    return 1e-6 * need(noise, "noise_uvrms", "comparator_noise")
+
+
+def comparator(header: str, netlist: str, folder: Path) -> tuple[float, float]:
+    return comparator_offset(header, netlist, folder), comparator_noise(header, netlist, folder)
 
 
 # ---- the model --------------------------------------------------------------------
