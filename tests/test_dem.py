@@ -154,3 +154,17 @@ def test_deck_refuses_a_header_without_one_logic_supply(tmp_path, text):
     header.write_text(text)
     with pytest.raises(b.BenchError):
         b.deck("* t", str(header), "net.spice", TEMPS)
+
+
+def test_temperature_sweep_marks_every_point_with_its_index_and_refuses_unequal_steps():
+    b = bench()
+    text = b.sweep(14, TEMPS, ("v(e_l)", "i(vsel)"))
+    lines = text.splitlines()
+    assert lines[0].startswith("dc temp -20 110.0000") and lines[0].endswith(f"{130 / 6:.10g}")
+    marks = [line for line in lines if line.startswith('echo "@@ point')]
+    assert marks == [f'echo "@@ point {14 + j}"' for j in range(len(TEMPS))]
+    assert f'print sweep_temp v(e_l)[6] i(vsel)[6]' in lines
+    with pytest.raises(b.BenchError):
+        b.sweep(0, (-20.0, 0.0, 45.0))                    # unequal steps
+    with pytest.raises(b.BenchError):
+        b.sweep(0, tuple(reversed(TEMPS)))                # falling
