@@ -286,10 +286,11 @@ def test_worst_diff_both_orders():
 # ---- the model itself, pinned to known answers on model/params_tt.txt ------------
 # Codes of the model at the typical corner with noise off, as the model bench's
 # run that generated model/params_tt.txt printed them (code_lo, code_hi,
-# proc_code_27) and the whole-circuit transistor runs at tt gave them (432 and
-# 621 at -20 and 110 C).  Planted slips on a copy of model/ (tests/faults): half
-# the dVBE curve on E_H gives 273 and 446 (and 846 in process mode); VP decoded as
-# VL samples VBE in place of VPROC, a process code of 513 instead of 639.
+# proc_code_27) and the whole-circuit transistor runs at tt gave them (434 and
+# 638 at -20 and 110 C, 681 in process mode at 27 C).  Planted slips on a copy
+# of model/ (tests/faults): half the dVBE curve on E_H gives 275 and 463 (and 906
+# in process mode); VP decoded as VL samples VBE in place of VPROC, a process
+# code of 506 instead of 681.
 
 import shutil
 import subprocess
@@ -297,7 +298,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "model" / "params_tt.txt"
-KNOWN = {(-20.0, 0): 432, (110.0, 0): 621, (27.0, 1): 639}
+KNOWN = {(-20.0, 0): 434, (110.0, 0): 638, (27.0, 1): 681}
 FAULTS = ROOT / "tests" / "faults"
 MODEL_FAULTS = ("model_dvbe_halved", "model_vp_as_vl")
 
