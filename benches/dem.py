@@ -67,7 +67,7 @@ def alters(state: int, vddd: float) -> str:
 
 
 def deck(title: str, header: str, netlist: str, temps: tuple[float, ...] = trim.SWEEP,
-         states: tuple[int, ...] = tuple(range(STATES))) -> str:
+         states: tuple[int, ...] = tuple(range(STATES)), switches: bool = True) -> str:
     """One deck: each state of `states` in turn, a DC sweep of the temperature over `temps`.
     Point index = position of the state in `states` * len(temps) + position of the temperature."""
     vddd = vddd_of(header)
@@ -76,7 +76,7 @@ def deck(title: str, header: str, netlist: str, temps: tuple[float, ...] = trim.
         lines.append(alters(k, vddd))
         lines.append(sweep(i * len(temps), temps, READS + SEL_READS))
     body = "\n".join(lines)
-    return f"""{circuit(title, header, netlist, samp=1, h=1, vl=0, vp=0, state=states[0])}{SHUNT}.control
+    return f"""{circuit(title, header, netlist, samp=1, h=1, vl=0, vp=0, state=states[0], switches=switches)}{SHUNT}.control
 {body}
 .endc
 .end

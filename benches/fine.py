@@ -1,14 +1,18 @@
 """Fine bench: fine words (24 conversions over the six DEM states) on the real-number model.
 
 Command bench, run at each corner for the nominal die and for each mismatch
-sample. Cells (signoff lists them in the bench's `cell`): frontend and
-cdac_switches (the front end in its six DEM states, loaded by the switches),
-cdac_array (as drawn and extracted), preamp and strongarm (the comparator).
+sample. Cells (signoff lists them in the bench's `cell`): frontend (in its six
+DEM states), cdac_array (as drawn and extracted), preamp and strongarm (the
+comparator).
 Everything the model takes comes from block runs made here, at this corner and
 sample ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):
 
   DEM units   the front end in its six states at the seven temperatures of
-              the specification (benches/dem.py's functions, one DC run):
+              the specification (benches/dem.py's functions, one DC run), the
+              front end alone: the switch block's load is leakage, 0.13 nA from
+              E_L at 110 C, ff_hot (temperature bench, el_leak_na), which moves
+              VBE by ~0.4 uV and mu by < 0.01 C; left out, the run costs a fifth
+              (ngspice's expansion of the switch block's 685 kit MOS);
               each unit's current error eps_k against the six units' mean (at
               27 C; eps_m its temperature exponent), E_H's ideality n_h and
               the base curves VBE(T), dVBE(T) (melsense.model.units; cubic fits
@@ -131,7 +135,7 @@ def main() -> int:
     sample = os.environ.get("SIGNOFF_SEED", "")
     nominal = sample == ""
 
-    units, temps, vproc = MODEL_BENCH.dem_units(header, netlist, folder / "dem")
+    units, temps, vproc = MODEL_BENCH.dem_units(header, netlist, folder / "dem", switches=False)
     caps = MODEL_BENCH.array_caps(header, netlist, folder / "array")
     vn = MODEL_BENCH.comparator_noise(header, netlist, folder / "comparator")
     vos = MODEL_BENCH.comparator_offset(header, netlist, folder / "comparator") if nominal else 0.0

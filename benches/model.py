@@ -281,17 +281,19 @@ def frontend(header: str, netlist: str, folder: Path, units: model.Units) -> dic
             "vproc": model.cubic(FE_TEMPS, [p["v(vproc)"] for p in pts])}
 
 
-def dem_units(header: str, netlist: str, folder: Path) -> tuple[model.Units, list[float], list[float]]:
+def dem_units(header: str, netlist: str, folder: Path, switches: bool = True
+              ) -> tuple[model.Units, list[float], list[float]]:
     """The front end in its six DEM states at the specification's seven temperatures, one DC
-    run (the dem bench's deck, benches/dem.py): the six units (melsense.model.units), and
-    VPROC(T) of state 0 (the sense diode is outside the DEM group). Each point's SEL
-    pattern must be its state's, as the dem bench checks it."""
+    run (the dem bench's deck, benches/dem.py, loaded by the switch block unless
+    switches=False): the six units (melsense.model.units), and VPROC(T) of state 0 (the
+    sense diode is outside the DEM group). Each point's SEL pattern must be its state's,
+    as the dem bench checks it."""
     dem = load("melsense_dem_bench", ROOT / "benches" / "dem.py")
     folder.mkdir(parents=True, exist_ok=True)
     temps, states = trim.SWEEP, tuple(range(model.UNITS))
     vddd = dem.vddd_of(header)
     reads = ("v(e_l)", "v(e_h)", "v(vproc)") + dem.SEL_READS
-    pts = dem.run(dem.deck("* front end in its six DEM states", header, netlist, temps, states), "dem", folder,
+    pts = dem.run(dem.deck("* front end in its six DEM states", header, netlist, temps, states, switches), "dem", folder,
                   tuple(t for _ in states for t in temps), reads, swept=True)
     vbe, dvbe = [[0.0] * len(temps) for _ in states], [[0.0] * len(temps) for _ in states]
     for k in states:

@@ -86,10 +86,15 @@ def controls(samp: int, h: int, vl: int, vp: int, state: int = 0) -> str:
     return "\n".join(lines)
 
 
-def circuit(title: str, header: str, netlist: str, samp: int, h: int, vl: int, vp: int, state: int = 0) -> str:
+def circuit(title: str, header: str, netlist: str, samp: int, h: int, vl: int, vp: int, state: int = 0,
+            switches: bool = True) -> str:
     """The deck without its control block: frontend (SEL in DEM state `state`) loaded by
-    cdac_switches in a clock-0 state, E_L, E_H and VPROC through 0 V sense sources."""
+    cdac_switches in a clock-0 state, E_L, E_H and VPROC through 0 V sense sources.
+    switches=False leaves the switch block out (the front end alone, unloaded)."""
     bits = lambda p, r: " ".join(f"{p}{i}" for i in r)   # noqa: E731
+    load = (f"Xsw VDDA 0 PD ELS EHS VPS SAMP {bits('H', range(10))} {bits('VL', range(10))} "
+            f"{bits('VP', range(4, 10))} AZ {bits('BH', range(10))} {bits('BV', range(10))} TP TN S cdac_switches"
+            if switches else "* no switch block: E_L, E_H and VPROC unloaded")
     return f"""{title}
 .include "{header}"
 .include "{netlist}"
@@ -104,7 +109,7 @@ XMPIBP IBP IBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.5
 Vsel E_L ELS 0
 Vseh E_H EHS 0
 Vsvp VPROC VPS 0
-Xsw VDDA 0 PD ELS EHS VPS SAMP {bits('H', range(10))} {bits('VL', range(10))} {bits('VP', range(4, 10))} AZ {bits('BH', range(10))} {bits('BV', range(10))} TP TN S cdac_switches
+{load}
 {controls(samp, h, vl, vp, state)}
 """
 

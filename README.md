@@ -6,11 +6,16 @@ analog array processor whose row currents drift with die temperature and
 global process. Supply 1.62–1.98 V, −20 to 110 °C, a 1.2 MHz clock and a
 10 µA bias current from outside, twelve clocks a conversion, a PD pin.
 
-A pnp pair at 10 and 50 µA gives VBE (E_L) and ΔVBE (E_H − E_L); a
-charge-balance SAR finds µ = α·ΔVBE / (VBE + α·ΔVBE), α = 16, on one floating
-top plate, with the pnp nodes switched straight onto the bottom plates of an
-array of square `cap_mim_m3_1` units (no buffer). In process mode a
-near-minimum nfet diode (VPROC) is converted against the same reference.
+A pnp pair (eight `pnp_05v5` a side) at 10 and 50 µA gives VBE (E_L) and
+ΔVBE (E_H − E_L); a charge-balance SAR finds µ = α·ΔVBE / (VBE + α·ΔVBE),
+α = 16, on one floating top plate, with the pnp nodes switched straight onto
+the bottom plates of an array of square `cap_mim_m3_1` units (no buffer). In
+process mode a near-minimum nfet diode (VPROC) is converted against the same
+reference. The six 10 µA mirror units that feed the pair rotate (dynamic
+element matching): with FINE high the macro sums fine words of 24 conversions,
+four cycles of the six states, on DSUM[14:0] with DSVALID, which averages the
+units' mismatch, the comparator's noise and the quantisation. The reading is
+trimmed with a fixed curvature term, T = A·µ + B + C·(µ − µ1)(µ − µ2).
 
 ## Block diagram
 
@@ -19,19 +24,21 @@ near-minimum nfet diode (VPROC) is converted against the same reference.
                |                                   |      |
         +------v-------+  E_L (10 uA pnp)   +------------------+          +-----------+
  PD --->|   frontend   |------------------->|  cdac_switches   |  BH0..9  |           |
-        | mirror x1/x5 |  E_H (50 uA pnp)   |  TGs, BBM a bit, |--------->| cdac_array|
-        | pnp pair     |------------------->|  ordered release,|  BV0..9  | 1023 u dVBE|
+        | 6 DEM units  |  E_H (50 uA pnp)   |  TGs, BBM a bit, |--------->| cdac_array|
+        | pnp 8 + 8    |------------------->|  ordered release,|  BV0..9  | 1023 u dVBE|
         | sense diode  |  VPROC             |  TP/TN/S resets, |--------->| 63+15/16 u |
         |              |------------------->|  PD header       |          |  VBE, TN  |
-        +------+-------+                    +--^-------^-------+          +--+-----+--+
-               | IBP (preamp bias)             |       | AZ                  TP|     |TN
-               |                      H,VL,VP  |       +---------------+       |     |
-               |                      SAMP     |                       v       v     v
-               |                    +----------+---+  CLKC    +----------+  +---------+
-               +------------------->|   sar_logic  |--------->| strongarm|<-|  preamp  |
-   CLK, PD, MODE ------------------>|  (sc_hd cells)|<---------|  + SR    |  | 2 stages,|
-   DOUT0..9, DVALID, DMODE <--------|              |   CMP    +----------+  | OOS      |
-                                    +--------------+                        +---------+
+        +--^---+-------+                    +--^-------^-------+          +--+-----+--+
+   SEL0..5 |   | IBP (preamp bias)             |       | AZ                  TP|     |TN
+           |   |                      H,VL,VP  |       +---------------+       |     |
+           |   |                      SAMP     |                       v       v     v
+           |   |                    +----------+---+  CLKC    +----------+  +---------+
+           |   +------------------->|   sar_logic  |--------->| strongarm|<-|  preamp  |
+           +------------------------|  DEM pointer,|<---------|  + SR    |  | 2 stages,|
+   CLK, PD, MODE, FINE ------------>|  fine word   |   CMP    +----------+  | OOS      |
+   DOUT0..9, DVALID, DMODE <--------|              |                        +---------+
+   DSUM0..14, DSVALID <-------------|              |
+                                    +--------------+
 ```
 
 ## Results
