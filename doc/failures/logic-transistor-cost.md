@@ -9,14 +9,18 @@ one core, against 10.35 minutes for the tree before DEM on the same loaded
 machine (about 7.7 in the last CI run). At that cost the sign-off run
 (seventeen whole-circuit runs) would pass its 180 CPU-minute budget.
 
-**Cause.** Not the transient: ngspice's subcircuit expansion. Each kit MOS is a
-subcircuit that carries its own copy of its binned model cards (the kit's
-mismatch parameters make them instance-dependent), and the expansion time
-grows with the square of the instance count. In a 6 µs cut of the same deck
-(`rusage all`): 937 268 deck lines, 603 s of "Subckt and Param expansion" and
-153 s of parsing with the new logic; 565 086 lines, 201 s and 49 s with the
-old one; the transient itself 175 s against 127 s. A scratch deck of plain
-nfet_01v8 instances took 24.7 s to expand for 1000 and 85 s for 2000.
+**Cause.** The logic's transistors: 4191 of the circuit's ~5200 kit MOS,
+against 1844 of ~2900 before, every one evaluated at every time step although
+the fine-word sum toggles once a conversion. Cut runs of the same deck (6 µs)
+run outside signoff, without its ngspice start-up file, spent most of their
+time in ngspice's subcircuit expansion, which grows with the square of the
+kit-MOS count (937 268 deck lines and 603 s with the new logic, 565 086 lines
+and 201 s with the old; a scratch deck of plain nfet_01v8 took 24.7 s to
+expand 1000 and 85 s for 2000); signoff's start-up file sets
+`ng_nomodcheck`, with which the same expansion takes seconds, so in the
+sign-off runs the cost is the transient's device evaluation. The same cut
+runs with signoff's start-up file were stopped before they ended; the figures
+of this note that judge the fix are the two whole runs through signoff.
 
 **Fix.** In the whole-circuit runs the logic is the RTL itself, co-simulated in
 ngspice through XSPICE `d_cosim` with Icarus Verilog (`tools/sar_cosim.py`),
