@@ -15,6 +15,14 @@ the extracted one (RUN below). Plots are made from that run's folders by
 Only the capacitor array is drawn. The other blocks have no layout yet: their
 figures carry estimated wire loads, and the macro's area is not known.
 
+Since that run the front end has gained dynamic element matching (six
+rotating mirror units, eight pnp a side), the logic the fine word, and the
+whole-circuit runs take the logic as its RTL co-simulated in ngspice inside
+kit buffers on its pins. Sections 4 to 9 still give the figures of the run of
+08486e7, before these changes; section 10 gives the fine word, the trim and
+their figures from the runs that it names. The sign-off table of the present
+tree is the README's.
+
 ## 1. What it is
 
 melsense converts the die temperature, or a process-sensitive voltage, to a
@@ -56,12 +64,12 @@ processor whose row currents drift with die temperature and global process.
 
 | block | file | what it is |
 |---|---|---|
-| frontend | spice/frontend.spice | cascoded PMOS mirror ×1/×5 from IBIAS, two `pnp_05v5_W3p40L3p40`, process sense diode (64 near-minimum nfets), preamp bias |
+| frontend | spice/frontend.spice | cascoded PMOS mirror from IBIAS: six 10 µA DEM units (one on E_L, five on E_H, chosen by SEL through level shifters and break-before-make cascode gates), `pnp_05v5_W3p40L3p40` eight a side, process sense diode (64 near-minimum nfets), preamp bias |
 | cdac_switches | spice/cdac_switches.spice | a transmission gate and break-before-make generator a bottom plate, ordered release (resets, then auto-zero, then plates), TP/TN/S resets, PD header |
 | cdac_array | build from tools/draw_cdac_array.py | 1023-unit ΔVBE bank and 63 + 15/16-unit VBE bank on one top plate TP, square 2.5 µm `cap_mim_m3_1` units, common centroid, TN dummy |
 | preamp | spice/preamp.spice | two stages with cascaded output offset storage (auto-zero while sampling) |
 | strongarm | spice/strongarm.spice | StrongARM latch with an SR latch that holds CMP |
-| sar_logic | rtl/sar_logic.sv | sequencer, SAR register, per-bit decoder, PD synchroniser, output register (sky130_fd_sc_hd cells) |
+| sar_logic | rtl/sar_logic.sv | sequencer, SAR register, per-bit decoder, PD synchroniser, output register, DEM pointer, fine-word sum (sky130_fd_sc_hd cells through the flow; co-simulated RTL with kit pin buffers in the whole-circuit runs) |
 
 ## 3. Pins
 
@@ -77,6 +85,9 @@ processor whose row currents drift with die temperature and global process.
 | DOUT0..9 | output | VDDD CMOS | code, valid while DVALID is high |
 | DVALID | output | VDDD CMOS | one clock high when a new code stands on DOUT |
 | DMODE | output | VDDD CMOS | the mode of the code on DOUT |
+| FINE | input | VDDD CMOS | 1 = fine words (DEM on, 24 conversions summed); taken at the start of each word |
+| DSUM0..14 | output | VDDD CMOS | sum of a fine word's 24 codes, valid from DSVALID until the next word ends; 0 after plain words |
+| DSVALID | output | VDDD CMOS | one clock high, with the 24th DVALID of a fine word |
 
 ## 4. Timing
 
@@ -241,7 +252,60 @@ tt): one unit 14.47 fF as extracted, each BV line's coupling to TP ≤ 0.058 fF,
 each BH line's ≤ 0.22 fF, S to TP besides the bridge 0.013 fF, S to ground
 3.73 fF; crossings of bit lines under TP: none.
 
-## 10. What is not covered
+## 10. Fine word and trim
+
+**Fine word.** With FINE high at the start of a word, the logic rotates the
+six 10 µA units that feed the pnp pair: in state k unit k feeds E_L and the
+other five E_H. A word is 24 conversions, conversion j in state j mod 6, four
+cycles; SEL moves at the edge that starts clock 11, so the emitters settle
+through clocks 11 and 0 (1.67 µs) before the next sample. MODE and FINE hold
+through a word. Every conversion still gives its code on DOUT with DVALID and
+DMODE; with the 24th, DSUM holds the sum S of the word's codes and DSVALID is
+high for that clock; read D = S/24 (µ = D/1023). The first word after PD
+release runs 25 conversions and does not sum the first (design review R21):
+its DSVALID comes 301 rising CLK edges after PD falls (250.5 µs; logic bench).
+PD inside a word drops it. FINE low keeps unit 0 on E_L (plain words, as
+before) and DSUM, DSVALID at 0. Wake-up is specified with FINE low.
+
+**Trim.** Each kind of word is trimmed on its own words (design review R17):
+plain words carry unit 0's error, fine words the six-state mean, up to
+±1.7 °C apart on a die (dem bench, `s0_offset_c`, 30 samples, schematic).
+
+- Two-point, with the curvature term: measure µ1 and µ2 at 1.67 and 88.33 °C
+  (average words there), then T = A·µ + B + C·(µ − µ1)(µ − µ2), A and B the
+  line through (µ1, 1.67 °C) and (µ2, 88.33 °C), C = 20.81 °C for every die
+  (fitted once on the nominal tt front end, `melsense/trim.py`).
+- One-point, at 45 °C: the nominal tt reading f(µ) (µ1 = 0.4582959,
+  µ2 = 0.5909481, C as above) applied to µ' with 1/µ' = 1/µ − r, r chosen so
+  that the die's µ at 45 °C reads 45 °C: an offset of VBE against α·ΔVBE, the
+  way a spread of the pnp's saturation current moves the reading.
+
+**Accuracy.** Front-end ratio at the seven temperatures, fixed-seed mismatch,
+10 samples at each of tt, ss_cold, ff_hot (schematic; the kit's pnp card
+carries local mismatch, which the samples include):
+
+| figure | bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| plain words' ratio, two-point with curvature (row `temperature_curvature`, ≤ 0.2 °C) | temperature | 0.047 – 0.073 | 0.059 – 0.093 | 0.049 – 0.075 |
+| plain words' ratio, straight two-point (row `temperature`, ≤ 2 °C) | temperature | 0.152 – 0.189 | 0.174 – 0.208 | 0.128 – 0.166 |
+| plain words' ratio before trim (printed) | temperature | 0.52 – 1.85 | 0.40 – 2.56 | 1.07 – 3.31 |
+| six-state mean, two-point with curvature (row `dem_trim`, ≤ 0.2 °C) | dem | 0.046 – 0.063 | 0.062 – 0.084 | 0.050 – 0.077 |
+| six-state mean, one-point at 45 °C (row `dem_one_point`, ≤ 0.5 °C) | dem | 0.033 – 0.359 | 0.036 – 0.332 | 0.033 – 0.382 |
+| fine words on the model, two-point with curvature (row `fine_error`, ≤ 0.5 °C) | fine | 0.075 – 0.282 | 0.080 – 0.251 | 0.120 – 0.275 |
+| fine words, −20…110 °C in 1 °C steps, nominal die (row `fine_sweep`, ≤ 0.5 °C) | fine | 0.273 | 0.241 | 0.351 |
+| a fine word's noise at 27 °C, nominal die | fine | 0.066 °C rms | 0.085 | 0.075 |
+| plain words, −20…110 °C in 1 °C steps, nominal die (printed) | fine | 1.57 | 1.62 | 1.56 |
+
+Runs: `signoff sim signoff/melsense.toml BENCH --corner CORNER` on the tree of
+this section (2026-12-26), one bench at one corner each; the fine bench's words
+come from the model (`model/`, the real RTL in Icarus) with each run's own
+parameters from block runs (front end in its six states, the extracted
+array, the comparator; the comparator's .noise and kT/C on TP and TN are
+estimates). A plain word is one conversion: its ±0.6 LSB rms of comparator
+noise and kT/C is what the plain sweep's error shows; average plain words for
+a reading as good as a fine word's.
+
+## 11. What is not covered
 
 - Only the capacitor array is drawn; the macro has no layout, so its area, the
   wiring between blocks (estimated loads in spice/melsense.spice) and the
@@ -249,4 +313,3 @@ each BH line's ≤ 0.22 fF, S to TP besides the bridge 0.013 fF, S to ground
 - The comparator's noise is an estimate; it stands over the architecture's
   35 µV budget (signoff/pending), and the preamp draws more than its 30 µA
   budget (signoff/pending); both are within the specification's rows.
-- Dynamic element matching of the bipolar current ratio is later work.
