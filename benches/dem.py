@@ -1,14 +1,22 @@
 """DEM bench: the front end in its six DEM states at seven temperatures, one run.
 
-Command bench (cell frontend, cdac_switches), run once per corner and mismatch
-sample. One ngspice run holds all six states, so every state sees the same
-mismatch draw (the same die): the deck of the temperature bench (frontend
-loaded by cdac_switches in clock 0 of a temperature conversion, controls
-through 1 kOhm), SEL[5:0] at VDDD levels through 1 kOhm, and in its control
-block, for each state k = 0..5: `alter` of the six SEL sources to state k
-(SEL[k] at vddd, the others at 0 V), then one DC sweep of the temperature
-over the seven of the specification (-20, 1.67, 23.33, 45, 66.67, 88.33,
-110 C), each point starting from the one before.
+Command bench (cell frontend), run once per corner and mismatch sample. One
+ngspice run holds all six states, so every state sees the same mismatch draw
+(the same die): the front end of the temperature bench's deck, SEL[5:0] at
+VDDD levels through 1 kOhm, and in its control block, for each state
+k = 0..5: `alter` of the six SEL sources to state k (SEL[k] at vddd, the
+others at 0 V), then one DC sweep of the temperature over the seven of the
+specification (-20, 1.67, 23.33, 45, 66.67, 88.33, 110 C).
+
+The front end runs without the switch block that loads it in the temperature
+bench: that load is leakage (0.13 nA from E_L at 110 C, ff_hot; temperature
+bench, row el_leakage), and on the ff_hot sample 1 die it moved mu by at most
+4.6e-6 (0.003 C) at any state and temperature, err_trim_mean_c from 0.0651
+to 0.0666 C and err_1pt_mean_c from 0.191 to 0.193 C (the same deck run with
+and without it, 2026-12-26). With it a run cost ~58 s of a loaded 8-core
+machine (the switch block's latches send most operating points through
+ngspice's gmin stepping), 29 CPU-minutes over the rows' 30 runs and as much
+again for the planted fault that reruns them.
 Every point also prints the six SEL nodes, and the bench refuses a point
 whose SEL pattern is not its state's (an alter that missed).
 
@@ -42,10 +50,10 @@ from melsense.bench import BenchError, env  # noqa: E402
 
 STATES = dem.STATES
 SEL_READS = tuple(f"v(sel{k})" for k in range(STATES))
-# The first point of each state reaches its operating point through ngspice's gmin
-# stepping (the gate drivers' latches and cdac_switches' are hard for Newton
-# from its first guess; lone operating points needed it at every temperature,
-# 21 s of analysis a run against 3 s for the sweeps); once in 40 runs a step met a singular matrix at a pnp's
+# Most points reach their operating point through ngspice's gmin stepping (the
+# gate drivers' and cdac_switches' latches are hard for Newton from its first
+# guess, and ngspice starts each temperature of a sweep afresh); once in 40 runs
+# a step met a singular matrix at a pnp's
 # inner emitter node, which voids the run. 1 TOhm from every node to ground keeps
 # the matrix regular; it moves E_L by ~0.1 nV (scratch run against the deck
 # without it) and the emitters carry 10 and 50 uA.
@@ -84,12 +92,13 @@ def deck(title: str, header: str, netlist: str, temps: tuple[float, ...] = trim.
 
 
 def simulate(header: str, netlist: str, folder: Path, temps: tuple[float, ...] = trim.SWEEP,
-             states: tuple[int, ...] = tuple(range(STATES)), name: str = "dem") -> dict[int, dict[float, tuple[float, float]]]:
+             states: tuple[int, ...] = tuple(range(STATES)), name: str = "dem",
+             switches: bool = False) -> dict[int, dict[float, tuple[float, float]]]:
     """Run the deck in `folder`: {state: {T: (VBE, dVBE)}} with VBE = V(E_L), dVBE = V(E_H) - V(E_L)."""
     folder.mkdir(parents=True, exist_ok=True)
     vddd = vddd_of(header)
     flat = tuple(t for _ in states for t in temps)
-    points = run(deck(f"* {name}: front end in DEM states {list(states)}", header, netlist, temps, states),
+    points = run(deck(f"* {name}: front end in DEM states {list(states)}", header, netlist, temps, states, switches),
                  name, folder, flat, READS + SEL_READS, swept=True)
     out: dict[int, dict[float, tuple[float, float]]] = {}
     for i, k in enumerate(states):

@@ -401,7 +401,9 @@ def main() -> int:
 
 
 def judge(runs: Runs, header: str, netlist: str, folder: Path, corner: str, vdd: float) -> int:
-    units, _, _ = dem_units(header, netlist, folder / "dem")
+    # the six states of the front end alone (benches/dem.py: the switch block's leakage
+    # load moves mu by < 0.003 C); the base curves below come from the loaded front end
+    units, _, _ = dem_units(header, netlist, folder / "dem", switches=False)
     runs.fill(busy=1)
     fe = frontend(header, netlist, folder / "frontend", units)
     runs.fill(busy=1)

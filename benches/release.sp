@@ -93,7 +93,10 @@ xcaz az 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 save v(samp) v(pd) v(az) v(vdda) i(vdda) v(bh9) v(bh8) v(bv9) v(x1.rst) v(x1.vr)
 + v(x1.xbh9.ghn) v(x1.xbh9.ghp) v(x1.xbh9.gln) v(x1.xbh9.glp)
 + v(x1.xbv9.gen) v(x1.xbv9.gep) v(x1.xbv9.gpn) v(x1.xbv9.gpp) v(x1.xbv9.gsn)
-tran 1n 4u
+* print step 1 ns; largest step 5 ns between edges (the truncation-error control
+* takes sub-ns steps through every edge): against a 1 ns largest step at tt every
+* gap and delay moved by at most 4 ps, in half the run time (2026-12-26)
+tran 1n 4u 0 5n
 let vr = v(x1.vr)
 let samp_n = v(samp) / v(vdda)
 let pd_n = v(pd) / v(vdda)
