@@ -1,6 +1,7 @@
 # melsense: build, the main job, tests and sign-off.
 #   make convert       one conversion run of the whole macro at the typical corner
-#                      (transistors, about 8 CPU-minutes), with its progress
+#                      (analog blocks as transistors, the logic co-simulated,
+#                      about 8 CPU-minutes), with its progress
 #   make model-sweep   a full temperature sweep of the conversion on the model (seconds)
 #   make test          build, unit tests, RTL bench and `signoff run` on both
 #                      configurations (CI calls this)
@@ -49,10 +50,11 @@ layout-png: build/gds/cdac_array.gds tools/plot_cdac_array.py
 # the main job: one whole-circuit run at tt (two conversions: temperature, then
 # process) on the extracted array, then its summary
 # (ngspice prints nothing until a transient ends: tools/progress.py shows each
-# run's CPU time against the recorded run's, 7.4-8.1 CPU-minutes in CI)
+# run's CPU time against the recorded run's, 8.4 CPU-minutes at tt in the CI run
+# of 5ea1659 on a loaded 8-core machine)
 convert: build
 	signoff sim $(CONFIG) temperature --corner tt --samples 0 --out build/convert/temperature > build/temperature_tt.log
-	$(PYTHON) tools/progress.py --watch build/convert/conversion --expect 7.7 -- \
+	$(PYTHON) tools/progress.py --watch build/convert/conversion --expect 8.4 -- \
 	  signoff sim $(CONFIG) conversion --corner tt --at temp=27 --samples 0 --out build/convert/conversion | tee build/conversion_tt.log
 	$(PYTHON) tools/convert_summary.py build/convert/conversion build/convert/temperature
 
