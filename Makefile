@@ -12,6 +12,10 @@ export PDK_ROOT
 export TMPDIR := /tmp
 HD_LIB    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG    := signoff/melsense.toml
+# ngspice runs side by side in `signoff run`: on 8 cores, eight at once shared the
+# 8 MB L3 so that each conversion run took 9.0 CPU-minutes against ~7.3 with five
+# or six at once; leave three cores out where there are six or more
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); if [ $$n -ge 6 ]; then echo $$((n - 3)); else echo $$n; fi)
 
 .PHONY: all build convert model-sweep model-params flow datasheet test pytest rtl-test signoff tables clean layout-png crossings
 
@@ -94,8 +98,8 @@ rtl-test:
 # macro (kind models, every bench on the extracted array)
 signoff: build
 	@echo "--- signoff/pending (open items):"; cat signoff/pending
-	signoff run signoff/cdac_array.toml
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) signoff/cdac_array.toml
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 test: build pytest rtl-test signoff
 
