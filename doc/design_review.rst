@@ -157,7 +157,7 @@ clone of the commit named in the README's results. Open items stand in
        trims plain words, the fine bench fine words; A is shared, B is kept
        for each kind); the datasheet's trim section says so.
      - ``dem`` prints ``s0_offset_c``, state 0 against the six-state mean, per
-       sample (up to 1.7 C at 45 C over 30 samples, schematic); rows
+       sample (up to 1.73 C at 45 C over 30 samples, schematic); rows
        ``fine_error`` and ``temperature_curvature`` trim each kind on its own.
    * - R18
      - With equal units at every corner no transistor row sees a DEM slip
@@ -168,15 +168,17 @@ clone of the commit named in the README's results. Open items stand in
        fine-word rows run with mismatch samples.
      - Planted fault ``dem_pointer_held`` fails row ``logic_bench`` (218
        failures); rows ``dem_trim``, ``dem_one_point``, ``fine_error`` with 10
-       samples at each corner.
+       samples at each corner (CI run of fb9cd31).
    * - R19
      - A swap kicks VCP by ~0.2 V at ss_cold, past the mirror's margin.
      - medium
      - VCP kept under 1 pF (counted 0.57 pF); gates switched break-before-make;
        the swap at the start of clock 11 leaves clocks 11 and 0 to settle.
      - ``conversion_dem`` at ss_cold (rows ``conversion_dem`` and
-       ``conversion_dem_settled``): code against its own sampled ratio, the
-       sampled ratio against the settled one, V(VCP) and the units' VSD.
+       ``conversion_dem_settled``): 0 LSB and 0.00018 LSB; VCP kicked by
+       169 mV and back within 1 mV in 87 ns; the swapping unit's VSD dips to
+       0.019 V in the break-before-make gap, 0.321 V before it (CI run of
+       fb9cd31).
    * - R20
      - CI past 180 CPU-minutes with the DEM transient, six DC runs and the
        fine sweeps.

@@ -44,110 +44,122 @@ trimmed with a fixed curvature term, T = A·µ + B + C·(µ − µ1)(µ − µ2)
 ## Results
 
 The reference manual, with pins, timing, operating conditions, the
-electrical characteristics at min / typ / max and the main curves, is
-[doc/datasheet.md](doc/datasheet.md).
+electrical characteristics and the main curves, is
+[doc/datasheet.md](doc/datasheet.md); its section on the fine word and the
+trim gives their procedure and accuracy.
 
-Every figure below comes from one whole `make signoff` run (both
-configurations, every bench, corner, mismatch sample and planted fault) on
-the tree of commit 08486e7; it ended SIGNOFF PASS for `cdac_array` and
-SIGNOFF PASS for `melsense`. The blocks are simulated as transistors from
-their schematics (the SAR logic as the kit's sc_hd cell transistors), with
-the capacitor array **as drawn and extracted** (capacitance only,
-`tools/draw_cdac_array.py`); no other block is drawn yet. Figures marked
-*model* come from the real-number model (`model/`, with `rtl/sar_logic.sv` in
-Icarus), whose parameters the `model` bench takes from block runs at the same
-corner. Conversions run at 27 °C at each corner (tt 1.8 V; ss_cold ss 1.62 V;
+Every figure below comes from the CI run (`.ci/run`, a clean clone, both
+configurations whole: every bench, corner, mismatch sample and planted fault)
+of commit fb9cd31; it ended SIGNOFF PASS for `cdac_array` and SIGNOFF PASS for
+`melsense`. The analog blocks are simulated as transistors from their
+schematics, with the capacitor array **as drawn and extracted** (capacitance
+only, `tools/draw_cdac_array.py`); no other block is drawn yet. In the
+whole-circuit runs the SAR logic is its RTL co-simulated in ngspice (XSPICE
+`d_cosim` with Icarus) inside a kit `sky130_fd_sc_hd__buf_1` on each of its
+pins, so the analog blocks see kit cells' drive and load; its timing is the
+flow's STA (doc/failures/logic-transistor-cost.md says why: as 4191 kit
+transistors it doubled every run). Figures marked *model* come from the
+real-number model (`model/`, with `rtl/sar_logic.sv` in Icarus), whose
+parameters its bench takes from block runs at the same corner and sample.
+Conversions run at 27 °C at each corner (tt 1.8 V; ss_cold ss 1.62 V;
 ff_hot ff 1.98 V) and once more hot (ff_hot at 110 °C); wake-up runs at
-ss_cold at −20 °C; mismatch rows use the kit's fixed-seed local mismatch.
+ss_cold at −20 °C; mismatch rows use the kit's fixed-seed local mismatch,
+which draws the MOS and each pnp (the kit's pnp card carries its own local
+mismatch).
 
 | figure | limit | tt | ss_cold | ff_hot | mismatch | status |
 |---|---|---|---|---|---|---|
-| conversion.code_err_lsb, each code against its own sampled ratio | ≤ 3 LSB | 1 | 0 | 1 (1 at 110 °C) | 0 – 1 in 5 samples (tt) | met |
-| conversion.power_uw, active power at 100 kS/s | ≤ 400 µW | 234.7 | (207.2) | (263.5) | | met at tt |
-| temperature.err_trim_c, after two-point trim, −20 to 110 °C | ≤ 2 °C (stretch 1) | | | | 0.43 – 0.54, 10 samples a corner | met, stretch met |
-| temperature.err_raw_c, before trim | printed | | | | 0.63 – 3.70 | printed |
-| wakeup.wake_us, PD release to first valid code | ≤ 20 µs (stretch 13) | | 10.25 | | | met, stretch met |
-| powerdown.ivdda_ua, VDDA with PD high | ≤ 1 µA | | | 0.0051 (0.0053 with VDDD at 1.62 V, own row) | | met |
-| process.gap_codes, smallest gap slow/typical/fast at 27 °C | ≥ 20 codes | 43 | | | 29 – 60 in 10 samples | met |
+| conversion.code_err_lsb, each code against its own sampled ratio | ≤ 3 LSB | 0 | 1 | 0 (1 at 110 °C) | 0 – 1 in 5 samples (tt) | met |
+| conversion.power_uw, active power at 100 kS/s (analog supplies, the logic's pin buffers and the receivers) | ≤ 400 µW | 233.4 | (206.2) | (261.2) | | met at tt |
+| temperature.err_trim_c, front-end ratio after two-point trim, −20 to 110 °C | ≤ 2 °C (stretch 1) | | | | 0.15 – 0.19 / 0.17 – 0.21 / 0.13 – 0.17, 10 samples a corner | met, stretch met |
+| temperature.err_trim_curv_c, the same with the curvature term (own row) | ≤ 0.2 °C | | | | 0.047 – 0.073 / 0.059 – 0.093 / 0.049 – 0.075 | met |
+| temperature.err_raw_c, before trim | printed | | | | 0.40 – 3.31 | printed |
+| dem.err_trim_mean_c, six-state mean, two-point with curvature (own row) | ≤ 0.2 °C | | | | 0.046 – 0.063 / 0.062 – 0.084 / 0.049 – 0.076 | met |
+| dem.err_1pt_mean_c, six-state mean, one-point at 45 °C (own row) | ≤ 0.5 °C | | | | 0.033 – 0.359 / 0.036 – 0.333 / 0.034 – 0.382 | met |
+| conversion_dem: code after a DEM swap against its own sampled ratio; sampled against settled ratio (own rows) | ≤ 3 LSB; ≤ 0.5 LSB | | 0; 0.00018 | | | met |
+| fine.err_trim_c, fine words (*model*), two-point with curvature (own row) | ≤ 0.5 °C | | | | 0.075 – 0.282 / 0.080 – 0.251 / 0.120 – 0.275 | met |
+| fine.sweep_err_trim_c, fine words (*model*), −20 to 110 °C in 1 °C steps (own row) | ≤ 0.5 °C | 0.273 | 0.241 | 0.351 | | met |
+| wakeup.wake_us, PD release to first valid code (FINE low) | ≤ 20 µs (stretch 13) | | 10.25 | | | met, stretch met |
+| powerdown.ivdda_ua, VDDA with PD high | ≤ 1 µA | | | 0.0061 (0.0063 with VDDD at 1.62 V, own row) | | met |
+| process.gap_codes, smallest gap slow/typical/fast at 27 °C | ≥ 20 codes | 45 | | | 35 – 54 in 10 samples (own row) | met |
 | array.dnl_lsb, DNL from the extracted array | ≤ 0.5 LSB | 0.119 | 0.100 | 0.142 | | met |
 | cdac_array.area_um2 | printed | 35 324 µm² (227.1 × 155.6 µm) | | | | printed |
-| model.code_diff_lsb, model against whole-circuit transistor codes at −20 / 45 / 110 °C | ≤ 2 LSB | 0 (codes 432 / 528 / 621 on both) | | | | met |
-| model: error after two-point trim of its codes, −20 to 110 °C in 1 °C steps, quantisation included (*model*) | printed | 0.76 °C (1.43 °C with the comparator noise estimate drawn) | | | | printed |
+| model.code_diff_lsb, model against whole-circuit transistor codes at −20 / 45 / 110 °C and in process mode at 27 °C | ≤ 2 LSB | 0 (434 / 536 / 638 and 681 on both) | | | | met |
+| model.sweep_ideal_misses, model codes off the model's own ideal code over the 1 °C sweep (own row) | 0 | 0 | | | | met |
 | logic.failures, logic.reset_unknowns (Icarus, around the model) | 0; 0 | 0; 0 | | | | met |
-| flow: slack at the slow / fast corner (5 % derate), routing DRC, antenna | ≥ 0 ns; 0; 0 | +0.424 / +0.145 ns; 0; 0 | | | | met |
-| temperature.el_leak_na, E_L lost into the switches at 110 °C (own row) | ≤ 10 nA | | | 0.146 | | met |
-| release gaps RST→AZ / AZ→first plate (own rows) | ≥ 1 / ≥ 3 ns | 2.66 / 5.66 | 3.14 / 6.30 | 2.55 / 5.59 | 10 samples a corner: ≥ 2.54 / ≥ 5.49 (doc/mismatch.md) | met |
+| flow: slack slow / fast / hold at ff −40 °C (5 % derate); routing DRC, antenna, GDS DRC, slew / cap / fanout violators | ≥ 0 ns; 0 | +0.499 / +0.183 / +0.169 ns; 0, 0, 0, 0 / 0 / 0 | | | | met |
+| temperature.el_leak_na, E_L lost into the switches at 110 °C (own row) | ≤ 10 nA | | | 0.131 | | met |
+| release gaps RST→AZ / AZ→first plate (own rows) | ≥ 1 / ≥ 3 ns | 2.66 / 5.66 | 3.14 / 6.31 | 2.55 / 5.59 | | met |
 | comparator.noise_uvrms, a .noise estimate | printed (budget 35 µV) | 42.9 | 40.3 | 49.4 | | printed; over the budget |
 
-Power at ss_cold and ff_hot is shown for reference only; its row is set at
-tt. The drawn array (`doc/cdac_array.png`) passes the kit's KLayout DRC,
-Magic's full rules and LVS (1293 devices, 24 ports); from its extraction the
-`array` bench gives α = 16.0018 (+0.011 %) at tt. The SAR logic goes through
-the kit's stock OpenROAD flow (sky130hd; `flow/`, run by `benches/flow.py`):
-235 cells, slow and fast corners, an SDC with a 5 % derate that holds the
-comparator input to its window after the strobe and the controls to the
-analog blocks. Planted faults, each caught: the preamp's stage-1 tail drawn
-with two units instead of fourteen (row `model`: the transistor codes leave
-the model's by 4 LSB, as the model takes only the comparator's slow-ramp
-offset, design review R15); the ordered-release delay removed (row
-`release_az_plate`); the logic's output register cleared at once by PD (the
-RTL bench); BV9's line routed down the gaps under TP (row `array_dnl`, in
-`cdac_array.toml`); and a planted slow-settling wake-up record (E_H
-behind a 1.8 µs RC, one run at ss_cold) moves `wake_us` by one conversion,
-10.25 to 20.25 µs, where a code's own ratio alone would call the first code
-valid (`tests/test_wakeup_case.py`, design review R10). The crossings and the mismatch runs of the block benches
-are in `doc/crossings.md` and `doc/mismatch.md`. Every open item, with its
-reason, is in `signoff/pending`.
+Mismatch ranges with three parts are tt / ss_cold / ff_hot. Power at ss_cold
+and ff_hot is shown for reference only; its row is set at tt. The logic's own
+core is not simulated in these runs: as kit transistors it drew 1.35 µA more
+from VDDD at tt (2.4 µW; the failure note), which the active power above
+leaves out. The drawn array (`doc/cdac_array.png`) passes the kit's KLayout
+DRC, Magic's full rules and LVS (1293 devices, 24 ports). The SAR logic goes
+through the kit's stock OpenROAD flow (sky130hd; `flow/`, run by
+`benches/flow.py`): 540 cells and 5619 µm² of cells, slow, fast and fast-cold
+corners, an SDC with a 5 % derate.
 
-CPU count. The whole of `.ci/run` on a clean clone of commit 20197c3 (which
-holds the code of 08486e7; its sign-off table equals the one above, both
-configurations SIGNOFF PASS) used 125.9 CPU-minutes (user and system time of
-the command: pip, synthesis, unit tests and both `signoff run`s, every planted
-fault included) and took 30.1 minutes on this 8-core machine with nothing else
-running; the architecture's budget is 180 CPU-minutes with no run over 30
-minutes. Every ngspice run is one thread. By bench, from the run folders of
-that CI run (the time of each run; the model bench's three transistor runs go
-side by side, and its CPU time and the flow's were measured alone by
-`/usr/bin/time` on `signoff sim`):
+DEM and the fine word (the same CI run; schematic, the fine words on the
+*model*): the six-state spread at 45 °C is 2.6 – 7.2 °C (4 – 7 codes) and
+state 0 sits up to 1.73 °C from the six-state mean (`dem.s0_offset_c`), which
+is why each kind of word is trimmed on its own words (design review R17). In
+the swap run at ss_cold VCP kicks by 169 mV and is back within 1 mV of its
+sampled value 87 ns later (20 ns print step); the swapping unit's mirror VSD
+dips to 0.019 V during the break-before-make gap and sits at 0.321 V before
+it. A fine word's noise at 27 °C is 0.066 / 0.085 / 0.075 °C rms (nominal
+dies); plain words, one conversion each, trimmed on their own words, read
+0.27 – 1.68 °C off at the seven temperatures (samples) and 1.57 / 1.62 /
+1.56 °C over the 1 °C sweep of the nominal dies: one conversion's noise
+(≈ 0.6 LSB rms, estimates) over 131 draws.
+
+Planted faults, each caught in that run: the preamp's stage-1 tail drawn
+with two units instead of fourteen (row `model`, design review R15); the
+ordered-release delay removed (row `release_az_plate`); the logic's output
+register cleared at once by PD (the RTL bench); the DEM pointer held at state
+0 (row `logic_bench`, R18); VP left out of the logic's reset branch (row
+`logic_reset`); unit 3's E_L cascode gate wired to VCP (row `dem_trim`:
+1.08 – 1.2 °C); BV9's line routed down the gaps under TP (row `array_dnl`, in
+`cdac_array.toml`). A planted slow-settling wake-up record (E_H behind a
+1.8 µs RC, one run at ss_cold on the front end of that time) moves `wake_us`
+by one conversion, 10.25 to 20.25 µs (`tests/test_wakeup_case.py`, design
+review R10). The model's known codes fail on two planted model slips
+(`tests/test_model.py`). The crossings and the mismatch runs of the block
+benches are in `doc/crossings.md` and `doc/mismatch.md` (both from the front
+end before DEM). Only `SIGNOFF PASS` from `signoff run` is signed off; a
+run whose only failures are rows listed in `signoff/pending` ends `SIGNOFF
+OPEN`. `signoff/pending` holds the project's open items (here the preamp's two
+architecture budgets, which gate no row), each with its reason.
+
+CPU count. The whole of `.ci/run` on a clean clone of commit 4bd9355 (the
+code of fb9cd31 with `signoff run` taking five cores at once on this 8-core
+machine; the same sign-off table, both configurations SIGNOFF PASS) used
+169.1 CPU-minutes (user and system time of the command: pip, synthesis, unit
+tests, the RTL bench and both `signoff run`s, every planted fault included)
+and took 36.2 minutes with nothing else running; the budget is 180
+CPU-minutes with no run over 30 minutes. Every ngspice run is one thread. By
+bench, from the run folders of that CI run (the time of each run; the model
+bench's four whole-circuit runs go side by side inside it, so its CPU time is
+about four times its minutes):
 
 | bench | runs | minutes, all runs | each run |
 |---|---|---|---|
-| conversion (tt, ss_cold, ff_hot at 27 °C, ff_hot at 110 °C, 5 samples at tt) | 9 | 69.8 | 7.4 – 8.2 |
-| wakeup (ss_cold, 53 µs of transient) | 1 | 17.8 | 17.8 |
-| model (three 12.3 µs whole-circuit runs side by side, block runs, the model in Icarus) | 1 | 5.4 wall; 13.1 CPU-minutes | 5.4 |
-| faults (preamp_tail_starved reruns the model bench; release_delay reruns release at 3 corners; output_clear_async) | | 4.3 wall; about 14 CPU-minutes | |
-| powerdown (ff_hot; ff_hot with VDDD 1.62 V) | 2 | 5.4 | ≤ 2.9 |
-| flow (ORFS on one thread, and the timing at both corners) | 1 | 2.3 wall; 1.6 CPU-minutes | 2.3 |
-| release (3 corners) | 3 | 2.3 | ≤ 0.8 |
-| temperature (31 command runs) | 31 | 2.2 | ≤ 0.1 |
-| process (11 command runs) | 11 | 2.0 | ≤ 0.2 |
+| conversion (tt, ss_cold, ff_hot at 27 °C, ff_hot at 110 °C, 5 samples at tt) | 9 | 69.0 | 7.2 – 9.0 |
+| wakeup (ss_cold, 53 µs of transient) | 1 | 18.1 | 18.1 |
+| conversion_dem (ss_cold, 32 µs, a DEM swap) | 1 | 10.5 | 10.5 |
+| fine (3 corners, nominal die and 10 samples) | 33 | 9.6 | ≤ 1.6 |
+| model (four 12.3 µs whole-circuit runs side by side, block runs, the model) | 1 | 5.8 wall; ≈ 20 CPU | 5.8 |
+| flow (ORFS, timing at three corners) | 1 | 5.9 | 5.9 |
+| temperature | 31 | 5.1 | ≤ 0.2 |
+| powerdown (ff_hot; ff_hot with VDDD 1.62 V) | 2 | 2.9 | ≤ 1.5 |
+| dem (3 corners × 10 samples) | 30 | 2.5 | ≤ 0.1 |
+| process | 11 | 2.0 | ≤ 0.2 |
+| release (3 corners) | 3 | 1.4 | ≤ 0.5 |
 | comparator, array (3 corners each), logic | 7 | 0.1 | |
+| faults: preamp_tail_starved (reruns the model bench), dem_el_gate_on_vcp (dem_trim, 30 runs), release_delay (3 corners), dem_pointer_held, vp_reset_missing, output_clear_async | | 10.1 wall (≈ 20 CPU), 8.0, 2.6, 0.2, 0.3, 0.0 | |
 | `signoff run signoff/cdac_array.toml` (DRC, LVS, extraction, array, its fault) | | 0.2 | |
-
-Only `SIGNOFF PASS` from `signoff run` is signed off; the run ends
-`SIGNOFF OPEN` while any row stands in `signoff/pending`, and each open row is
-listed there with its reason and, where measured, its figure.
-
-DEM and the fine word on the model (single-bench runs of 2026-12-26, not
-part of the whole sign-off run above; blocks from their schematics, the array
-extracted; figures from the real-number model with each run's own
-parameters). `signoff sim signoff/melsense.toml fine -j 2`: fine words (24
-conversions over the six DEM states, noise on: the comparator's .noise
-estimate and kT/C, both estimates), two-point trim with the curvature term on
-the die's own fine words at the seven temperatures — `fine.err_trim_c`
-0.08–0.27 / 0.08–0.22 / 0.12–0.35 °C over 10 samples at tt / ss_cold /
-ff_hot (row `fine_error`, ≤ 0.5 °C); over −20…110 °C in 1 °C steps on each
-corner's nominal die 0.34 / 0.30 / 0.32 °C (row `fine_sweep`, ≤ 0.5 °C); a
-fine word's noise at 27 °C 0.070 / 0.071 / 0.087 °C rms. Plain words (one
-conversion, unit 0 on E_L), each trimmed on its own words: 0.34–1.47 /
-0.35–1.47 / 0.62–2.59 °C at the seven temperatures (samples), 1.09 / 1.98 /
-2.05 °C over the 1 °C sweep of the nominal dies — one conversion's noise
-(≈ 0.6 LSB rms) over 131 draws. The kit's `pnp_05v5` has no local mismatch
-model, so the samples' spread comes from the MOS alone (unit errors σ ≈
-0.8–1.2 %). `signoff sim signoff/melsense.toml model --corner tt --samples 0`:
-`code_diff_lsb` = 1 over three temperature conversions (432 / 528 / 621 on
-both) and one process conversion at 27 °C (transistors 638 against its own
-sampled ratio's 639, model 639); `sweep_ideal_misses` = 0.
 
 ## Set-up and use
 
@@ -181,13 +193,15 @@ in 1 °C steps, both modes, a two-point trim and its error; seconds):
 Other targets: `make build` (the generated netlists and layout: the
 capacitor array's schematic from `tools/gen_cdac_array.py` and its GDS from
 `tools/draw_cdac_array.py`, the SAR logic through Yosys and
-`tools/sar_netlist.py`), `make model-params` (regenerates
+`tools/sar_netlist.py` as kit cells, and its co-simulation subcircuit for the
+whole-circuit runs from `tools/sar_cosim.py`), `make model-params` (regenerates
 `model/params_tt.txt` from the model bench's run at tt), `make flow` (the SAR
 logic through the stock flow alone, in build/flow), `make datasheet` (the
 datasheet's plots from the run folders of the last `make signoff`),
 `make tables` (gm/ID and delay tables from ngspice sweeps), `make layout-png`
 (the array's picture), `make crossings` (the crossing corners, outside CI,
-59 simulations, about 60 CPU-minutes; writes `doc/crossings.md`). One bench
+59 simulations, about 60 CPU-minutes; writes `doc/crossings.md`; last run
+on the front end before DEM). One bench
 at one corner, while designing:
 `signoff sim signoff/melsense.toml BENCH --corner tt --out build/sim/BENCH`.
 
@@ -200,7 +214,7 @@ at one corner, while designing:
 | model/ | the real-number model (SystemVerilog, with rtl/sar_logic.sv), its sweep and logic benches, the typical corner's parameters |
 | flow/ | the SAR logic's stock OpenROAD flow: configuration, SDC, timing script |
 | benches/ | ngspice decks and command benches named in the configurations |
-| melsense/ | measurement code (ratio, codes from waveforms, trim, wake-up, the array's weights and DNL) |
+| melsense/ | measurement code (ratio, codes from waveforms, trim with the curvature term and the one-point trim, wake-up, the DEM states and the swap run, the array's weights and DNL, the model's parameters) |
 | tests/ | pytest tests of the measurement code; planted faults (`tests/faults/`) |
 | tools/ | generators (array netlist and layout, logic netlist), sizing tables, summaries, the crossings runner |
 | signoff/ | sign-off configurations (`melsense.toml`, `cdac_array.toml`), the locked limits (copies), the pending list |

@@ -269,7 +269,15 @@ before) and DSUM, DSVALID at 0. Wake-up is specified with FINE low.
 
 **Trim.** Each kind of word is trimmed on its own words (design review R17):
 plain words carry unit 0's error, fine words the six-state mean, up to
-±1.7 °C apart on a die (dem bench, `s0_offset_c`, 30 samples, schematic).
+1.73 °C apart on a die (dem bench, `s0_offset_c`, 30 samples, schematic).
+
+**Swap.** At ss_cold (−20 °C, 1.62 V), where a swap kicks VCP hardest (two
+cascode gates join it from VDDA), VCP jumps by 169 mV and is back within 1 mV
+of its sampled value 87 ns later (record printed every 20 ns); the swapping
+unit's mirror VSD dips to 0.019 V in the break-before-make gap and sits at
+0.321 V before it; the conversion after the swap reads its own sampled ratio's
+code (0 LSB off) and its sampled ratio lies 0.00018 LSB from the settled one
+(`conversion_dem`, CI run of fb9cd31, schematic).
 
 - Two-point, with the curvature term: measure µ1 and µ2 at 1.67 and 88.33 °C
   (average words there), then T = A·µ + B + C·(µ − µ1)(µ − µ2), A and B the
@@ -289,15 +297,16 @@ carries local mismatch, which the samples include):
 | plain words' ratio, two-point with curvature (row `temperature_curvature`, ≤ 0.2 °C) | temperature | 0.047 – 0.073 | 0.059 – 0.093 | 0.049 – 0.075 |
 | plain words' ratio, straight two-point (row `temperature`, ≤ 2 °C) | temperature | 0.152 – 0.189 | 0.174 – 0.208 | 0.128 – 0.166 |
 | plain words' ratio before trim (printed) | temperature | 0.52 – 1.85 | 0.40 – 2.56 | 1.07 – 3.31 |
-| six-state mean, two-point with curvature (row `dem_trim`, ≤ 0.2 °C) | dem | 0.046 – 0.063 | 0.062 – 0.084 | 0.050 – 0.077 |
-| six-state mean, one-point at 45 °C (row `dem_one_point`, ≤ 0.5 °C) | dem | 0.033 – 0.359 | 0.036 – 0.332 | 0.033 – 0.382 |
+| six-state mean, two-point with curvature (row `dem_trim`, ≤ 0.2 °C) | dem | 0.046 – 0.063 | 0.062 – 0.084 | 0.049 – 0.076 |
+| six-state mean, one-point at 45 °C (row `dem_one_point`, ≤ 0.5 °C) | dem | 0.033 – 0.359 | 0.036 – 0.333 | 0.034 – 0.382 |
+| six-state mean, one-point as a kelvin gain instead (printed) | dem | | | 0.042 – 0.543 over the 30 |
 | fine words on the model, two-point with curvature (row `fine_error`, ≤ 0.5 °C) | fine | 0.075 – 0.282 | 0.080 – 0.251 | 0.120 – 0.275 |
 | fine words, −20…110 °C in 1 °C steps, nominal die (row `fine_sweep`, ≤ 0.5 °C) | fine | 0.273 | 0.241 | 0.351 |
 | a fine word's noise at 27 °C, nominal die | fine | 0.066 °C rms | 0.085 | 0.075 |
 | plain words, −20…110 °C in 1 °C steps, nominal die (printed) | fine | 1.57 | 1.62 | 1.56 |
 
-Runs: `signoff sim signoff/melsense.toml BENCH --corner CORNER` on the tree of
-this section (2026-12-26), one bench at one corner each; the fine bench's words
+Runs: the CI run of commit fb9cd31 (`.ci/run`, the whole sign-off run; the
+same figures as the single-bench runs that preceded it); the fine bench's words
 come from the model (`model/`, the real RTL in Icarus) with each run's own
 parameters from block runs (front end in its six states, the extracted
 array, the comparator; the comparator's .noise and kT/C on TP and TN are
