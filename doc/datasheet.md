@@ -47,19 +47,21 @@ processor whose row currents drift with die temperature and global process.
                |                                   |      |
         +------v-------+  E_L (10 uA pnp)   +------------------+          +-----------+
  PD --->|   frontend   |------------------->|  cdac_switches   |  BH0..9  |           |
-        | mirror x1/x5 |  E_H (50 uA pnp)   |  TGs, BBM a bit, |--------->| cdac_array|
-        | pnp pair     |------------------->|  ordered release,|  BV0..9  | 1023 u dVBE|
+        | 6 DEM units  |  E_H (50 uA pnp)   |  TGs, BBM a bit, |--------->| cdac_array|
+        | pnp 8 + 8    |------------------->|  ordered release,|  BV0..9  | 1023 u dVBE|
         | sense diode  |  VPROC             |  TP/TN/S resets, |--------->| 63+15/16 u |
         |              |------------------->|  PD header       |          |  VBE, TN  |
-        +------+-------+                    +--^-------^-------+          +--+-----+--+
-               | IBP (preamp bias)             |       | AZ                  TP|     |TN
-               |                      H,VL,VP  |       +---------------+       |     |
-               |                      SAMP     |                       v       v     v
-               |                    +----------+---+  CLKC    +----------+  +---------+
-               +------------------->|   sar_logic  |--------->| strongarm|<-|  preamp  |
-   CLK, PD, MODE ------------------>|  (sc_hd cells)|<---------|  + SR    |  | 2 stages,|
-   DOUT0..9, DVALID, DMODE <--------|              |   CMP    +----------+  | OOS      |
-                                    +--------------+                        +---------+
+        +--^---+-------+                    +--^-------^-------+          +--+-----+--+
+   SEL0..5 |   | IBP (preamp bias)             |       | AZ                  TP|     |TN
+           |   |                      H,VL,VP  |       +---------------+       |     |
+           |   |                      SAMP     |                       v       v     v
+           |   |                    +----------+---+  CLKC    +----------+  +---------+
+           |   +------------------->|   sar_logic  |--------->| strongarm|<-|  preamp  |
+           +------------------------|  DEM pointer,|<---------|  + SR    |  | 2 stages,|
+   CLK, PD, MODE, FINE ------------>|  fine word   |   CMP    +----------+  | OOS      |
+   DOUT0..9, DVALID, DMODE <--------|              |                        +---------+
+   DSUM0..14, DSVALID <-------------|              |
+                                    +--------------+
 ```
 
 | block | file | what it is |
