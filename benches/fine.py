@@ -79,7 +79,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from melsense import array, model, ratio, trim, waves  # noqa: E402
-from melsense.bench import BenchError, env  # noqa: E402
+from melsense.bench import BenchError, emit, env  # noqa: E402
 
 SEED = 1                      # the model's noise draws of the trim and sweep words
 NOISE_AT = 27.0               # C
@@ -185,10 +185,7 @@ def main() -> int:
             ("ktc_tp_uv", 1e6 * math.sqrt(kt / c_tp), ".3f"), ("ktc_tn_uv", 1e6 * math.sqrt(kt / caps["c_tn"]), ".3f"),
             ("trim_a", f_curve.a, ".4f"), ("trim_b", f_curve.b, ".4f"),
             ("plain_trim_a", p_curve.a, ".4f"), ("plain_trim_b", p_curve.b, ".4f")]
-    for name, number, form in out:
-        if not math.isfinite(number):
-            raise BenchError(f"{name} is not a number")
-        print(f"{name} = {number:{form}}")
+    emit(out)
     return 0
 
 

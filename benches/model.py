@@ -71,7 +71,6 @@ Exits non-zero when a simulation fails or a value is missing.
 from __future__ import annotations
 
 import importlib.util
-import math
 import os
 import subprocess
 import time
@@ -81,7 +80,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from melsense import array, conversion, model, trim, waves  # noqa: E402
-from melsense.bench import BenchError, check, env, need, values  # noqa: E402
+from melsense.bench import BenchError, check, emit, env, need, values  # noqa: E402
 
 FE_TEMPS = tuple(float(t) for t in range(-20, 111, 10))
 TR_TEMPS = (-20.0, 45.0, 110.0)
@@ -454,10 +453,7 @@ def judge(runs: Runs, header: str, netlist: str, folder: Path, corner: str, vdd:
         out += [(f"p_{b}_uw_{run_tag(*key)}", power[key][b], ".3f") for b in BLOCKS]
         out.append((f"p_total_uw_{run_tag(*key)}", sum(power[key].values()), ".3f"))
     out += [(f"{k}_ff", 1e15 * v, ".4f") for k, v in caps.items()]
-    for name, number, form in out:
-        if not math.isfinite(number):
-            raise BenchError(f"{name} is not a number")
-        print(f"{name} = {number:{form}}")
+    emit(out)
     return 0
 
 

@@ -54,3 +54,11 @@ def need(found: dict[str, float], key: str, where: str) -> float:
     if key not in found or not math.isfinite(found[key]):
         raise BenchError(f"{key} missing from {where}")
     return found[key]
+
+
+def emit(rows) -> None:
+    """Print (name, number, format) rows as `name = number`; a number that is not finite is an error."""
+    for name, number, form in rows:
+        if not math.isfinite(number):
+            raise BenchError(f"{name} is not a number")
+        print(f"{name} = {number:{form}}")

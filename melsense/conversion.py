@@ -131,6 +131,12 @@ def figures(found, modes):
     return values
 
 
+def print_figures(values):
+    """Print a post's figures as `name = number` (floats to 6 significant digits, counts whole)."""
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a whole-circuit conversion run")
     parser.add_argument("--modes", required=True, help="the modes the deck converts, in order, e.g. 001")
@@ -144,8 +150,7 @@ def main(argv=None):
     except (WaveError, R.RatioError) as error:
         print(f"conversion: cannot measure: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(values)
     return 0
 
 

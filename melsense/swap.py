@@ -31,7 +31,7 @@ import sys
 from pathlib import Path
 
 from . import ratio as R
-from .conversion import PERIOD, conversions
+from .conversion import PERIOD, conversions, print_figures
 from .waves import WaveError, read
 
 UNITS = 6
@@ -105,8 +105,7 @@ def main(argv=None):
     except (WaveError, R.RatioError, KeyError, ValueError) as error:
         print(f"conversion_dem: cannot measure: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(values)
     return 0
 
 

@@ -14,7 +14,7 @@ import sys
 from pathlib import Path
 
 from . import ratio as R
-from .conversion import conversions
+from .conversion import conversions, print_figures
 from .waves import WaveError, read
 
 LIMIT_LSB = 3
@@ -54,8 +54,7 @@ def main(argv=None):
     except (WaveError, R.RatioError) as error:
         print(f"wakeup: cannot measure: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(values)
     return 0
 
 

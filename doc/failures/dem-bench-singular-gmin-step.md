@@ -17,3 +17,13 @@ singular pivot came at the last step of one of them (gmin at zero).
 **Fix.** The dem deck sets rshunt = 1e12 (1 TOhm from every node to ground),
 which keeps the matrix regular at every step; it moved E_L by 1e-10 V against
 the same point without it (scratch run). The circuit is unchanged.
+
+**Again, under the planted fault.** In the CI run of 5ea1659 the fault
+`dem_el_gate_on_vcp` reran `dem_trim`, and 2 of its 30 runs met the same
+singular matrix at a pnp's emitter in a gmin step despite the shunt, so the
+row gave no value and signoff did not count the fault as caught. The switch
+block's latches were what sent most points into gmin stepping; the dem bench
+now runs the front end alone (its leakage load moved mu by at most 4.6e-6,
+benches/dem.py), where the same faulted die converged with no singular step
+(scratch run of that deck, 3.4 s), and in the CI run of fb9cd31 all 30 fault
+runs gave values (1.08-1.2 C, caught).
