@@ -121,9 +121,9 @@ def point(index: int, temp: float, reads: tuple[str, ...] = READS) -> str:
 
 def sweep(first: int, temps: tuple[float, ...], reads: tuple[str, ...] = READS) -> str:
     """Control lines of a DC sweep of the temperature over `temps` (equal steps, rising), one
-    marked point a temperature from index `first`. Each point after the first starts from the
-    one before, where a lone operating point starts from nothing (and this circuit's latches then
-    need gmin stepping at every point); each point prints its sweep temperature as sweep_temp."""
+    marked point a temperature from index `first`; each point prints its sweep temperature as
+    sweep_temp. ngspice solves each temperature of the sweep afresh, as it does a lone
+    operating point: the sweep gives the same values and costs about the same."""
     step = (temps[-1] - temps[0]) / (len(temps) - 1)
     if len(temps) < 2 or step <= 0 or any(abs(t - (temps[0] + k * step)) > 1e-9 for k, t in enumerate(temps)):
         raise BenchError(f"a temperature sweep needs equal rising steps, not {list(temps)}")
