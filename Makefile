@@ -44,8 +44,17 @@ build/spice/cdac_array.spice: tools/gen_cdac_array.py
 	$(PYTHON) tools/gen_cdac_array.py --out $@
 
 # the drawn capacitor array (gdstk), with its count of bit-line crossings under TP
-build/gds/cdac_array.gds: tools/draw_cdac_array.py tools/gen_cdac_array.py
-	$(PYTHON) tools/draw_cdac_array.py --out $@ --crossings build/gds/cdac_array.crossings.txt
+build/gds/cdac_array.gds: layout/draw_cdac_array.py tools/gen_cdac_array.py
+	$(PYTHON) layout/draw_cdac_array.py --out $@ --crossings build/gds/cdac_array.crossings.txt
+
+# the blocks drawn with the kit's own devices: each layout/NAME.tcl is a Magic
+# batch script (the kit's device generators, hand-placed wiring) that writes
+# build/gds/NAME.gds; run from the project's root
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl < /dev/null > build/gds/$*.magic.log 2>&1 || { tail -20 build/gds/$*.magic.log; exit 1; }
+	test -s $@
 
 # the committed picture of the drawn array
 layout-png: build/gds/cdac_array.gds tools/plot_cdac_array.py

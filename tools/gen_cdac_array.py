@@ -42,7 +42,7 @@ Banks on the one top plate TP (bit i of the code):
     ring of the S cluster at the top of the matrix (5 * 6 - 15 - 2 = 13: the
     bridge and the open position over it are no dummies), the cluster's
     point mirror at the bottom (5 * 6 = 30) and the centre unit (1);
-    tools/draw_cdac_array.py checks its placement against this count.
+    layout/draw_cdac_array.py checks its placement against this count.
 Top plates (c0) face TP, S and TN; the bridge's top plate faces S, so its
 bottom plate's parasitic lands on TP (a gain term) and not on S (a ratio term).
 """

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Picture of the drawn capacitor array: doc/cdac_array.png.
 
-Reads build/gds/cdac_array.gds (typed out by tools/draw_cdac_array.py) and
+Reads build/gds/cdac_array.gds (typed out by layout/draw_cdac_array.py) and
 colours each capm by what the placement puts there: the delta-VBE bits, the
 VBE bits on TP, S's units, the bridge, the dummies and TN; TP's and S's met4
 are drawn over it. The figure is of the drawn layout, not of an extraction.
@@ -18,7 +18,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.patches import Patch, Rectangle  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
 import draw_cdac_array as D  # noqa: E402
 
 
@@ -72,7 +72,7 @@ def main():
     ], loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7, frameon=False)
     (x0, y0), (x1, y1) = bb
     ax.set_title(f"cdac_array as drawn: {x1 - x0:.1f} x {y1 - y0:.1f} um "
-                 f"(tools/draw_cdac_array.py; picture by tools/plot_cdac_array.py)", fontsize=8)
+                 f"(layout/draw_cdac_array.py; picture by tools/plot_cdac_array.py)", fontsize=8)
     fig.tight_layout()
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(args.out)

@@ -53,7 +53,7 @@ configurations whole: every bench, corner, mismatch sample and planted fault)
 of commit fb9cd31; it ended SIGNOFF PASS for `cdac_array` and SIGNOFF PASS for
 `melsense`. The analog blocks are simulated as transistors from their
 schematics, with the capacitor array **as drawn and extracted** (capacitance
-only, `tools/draw_cdac_array.py`); no other block is drawn yet. In the
+only, `layout/draw_cdac_array.py`); no other block is drawn yet. In the
 whole-circuit runs the SAR logic is its RTL co-simulated in ngspice (XSPICE
 `d_cosim` with Icarus) inside a kit `sky130_fd_sc_hd__buf_1` on each of its
 pins, so the analog blocks see kit cells' drive and load; its timing is the
@@ -192,7 +192,7 @@ in 1 °C steps, both modes, a two-point trim and its error; seconds):
 
 Other targets: `make build` (the generated netlists and layout: the
 capacitor array's schematic from `tools/gen_cdac_array.py` and its GDS from
-`tools/draw_cdac_array.py`, the SAR logic through Yosys and
+`layout/draw_cdac_array.py`, the SAR logic through Yosys and
 `tools/sar_netlist.py` as kit cells, and its co-simulation subcircuit for the
 whole-circuit runs from `tools/sar_cosim.py`), `make model-params` (regenerates
 `model/params_tt.txt` from the model bench's run at tt), `make flow` (the SAR

@@ -3,7 +3,7 @@
 Reference manual of the hard macro. Every figure names the run that made it
 and says whether it comes from the **schematic** (blocks simulated as
 transistors from their hand-written netlists), the **extracted array** (the
-capacitor array as drawn by `tools/draw_cdac_array.py` and extracted,
+capacitor array as drawn by `layout/draw_cdac_array.py` and extracted,
 capacitance only) or the **model** (the real-number SystemVerilog model in
 `model/` with the real SAR logic). Unless a row says otherwise, the figures
 come from one whole `make signoff` run (both configurations, every bench,
@@ -68,7 +68,7 @@ processor whose row currents drift with die temperature and global process.
 |---|---|---|
 | frontend | spice/frontend.spice | cascoded PMOS mirror from IBIAS: six 10 µA DEM units (one on E_L, five on E_H, chosen by SEL through level shifters and break-before-make cascode gates), `pnp_05v5_W3p40L3p40` eight a side, process sense diode (64 near-minimum nfets), preamp bias |
 | cdac_switches | spice/cdac_switches.spice | a transmission gate and break-before-make generator a bottom plate, ordered release (resets, then auto-zero, then plates), TP/TN/S resets, PD header |
-| cdac_array | build from tools/draw_cdac_array.py | 1023-unit ΔVBE bank and 63 + 15/16-unit VBE bank on one top plate TP, square 2.5 µm `cap_mim_m3_1` units, common centroid, TN dummy |
+| cdac_array | build from layout/draw_cdac_array.py | 1023-unit ΔVBE bank and 63 + 15/16-unit VBE bank on one top plate TP, square 2.5 µm `cap_mim_m3_1` units, common centroid, TN dummy |
 | preamp | spice/preamp.spice | two stages with cascaded output offset storage (auto-zero while sampling) |
 | strongarm | spice/strongarm.spice | StrongARM latch with an SR latch that holds CMP |
 | sar_logic | rtl/sar_logic.sv | sequencer, SAR register, per-bit decoder, PD synchroniser, output register, DEM pointer, fine-word sum (sky130_fd_sc_hd cells through the flow; co-simulated RTL with kit pin buffers in the whole-circuit runs) |
@@ -244,7 +244,7 @@ ff_hot (hand estimate, design review).
 
 ![cdac_array](cdac_array.png)
 
-Drawn by `tools/draw_cdac_array.py` (gdstk), pictured by
+Drawn by `layout/draw_cdac_array.py` (gdstk), pictured by
 `tools/plot_cdac_array.py`: 227.1 × 155.6 µm, a 31 × 37 matrix of 2.5 µm
 square `cap_mim_m3_1` units: 1086 on TP, 15 on S and the bridge, 8 large TN
 squares, 183 dummies, common centroid; the S cluster at the top edge of the
