@@ -1,13 +1,13 @@
 * wakeup: PD release to the first valid code, whole macro on transistors
 * PD is high from the start (the operating point is the powered-down state)
-* and falls at 2.2 T; five temperature conversions follow. The deck writes
-* wakeup.txt; melsense.wakeup (the bench's post) prints wake_us: from PD's
-* falling edge to the rising DVALID of the first code that lies within 3 LSB of
-* the settled code (mean of conversions 3 to 5) and of its own sampled ratio.
+* and falls at 2.2 T; two temperature conversions follow. The deck writes
+* wakeup.txt; benches/wakeup.py runs it beside the powered-up macro's own
+* operating point, which gives the settled code, and prints wake_us
+* (melsense.wakeup).
 *
 * Timing: CLK period T = 833.33 ns, rising edges at (k + 0.5) T; conversion n
 * samples in [(3.5 + 12n) T, (4.5 + 12n) T] and shows its code in
-* [(14.5 + 12n) T, (15.5 + 12n) T]; the fifth ends at 63.5 T = 52.9 us.
+* [(14.5 + 12n) T, (15.5 + 12n) T]; the second ends at 27.5 T = 22.9 us.
 
 .include ../spice/melsense.spice
 .param tclk = {1/1.2e6}
@@ -73,7 +73,7 @@ XLSV dsvalid 0 0 vddd vddd rsv sky130_fd_sc_hd__inv_1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 53.0u
+tran 20n 23.0u
 let dout0 = v(d0)
 let dout1 = v(d1)
 let dout2 = v(d2)

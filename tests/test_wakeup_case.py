@@ -7,7 +7,12 @@ applied: E_H is decoupled through a resistor, so it still comes up when the
 first conversion samples. Its .about sidecar names the run.
 
 The first code then lies within 3 LSB of the code of its own sampled ratio but
-more than 3 LSB from the settled code. A figure that took "within 3 LSB of its
+more than 3 LSB from the settled code. The record comes from the bench of
+that time, which ran five conversions (53 us) and took the mean of the third
+to fifth codes as the settled code (430); the bench now takes the settled
+ratio from the powered-up macro's operating point. Here the settled ratio is
+the record's last sampled one, 42 us after release (SETTLED), whose code is
+431: the first code is 7 LSB from it, the rest within 1 LSB. A figure that took "within 3 LSB of its
 own sampled ratio" alone would call it valid; melsense.wakeup must not, and its
 wake_us must come one conversion (12 clocks, 10 us) later.
 """
@@ -23,11 +28,17 @@ from melsense.wakeup import LIMIT_LSB, wake
 CASE = Path(__file__).parent / "cases" / "wakeup_slow_settling.txt"
 VDD = 1.62                  # ss_cold: 1.62 V, -20 C
 ROWS = 84                   # rows of the record (header excluded), as generated
-# As the patched run's post (python3 -m melsense.wakeup) printed them:
-PRINTED = {"wake_us": 20.2485, "first_valid": 2, "settled_code": 430,
+# As the patched run's post (python3 -m melsense.wakeup) printed them, less its
+# settled code (430, the mean of the third to fifth codes under the rule of that time):
+PRINTED = {"wake_us": 20.2485, "first_valid": 2,
            "code_0": 424, "ideal_0": 426, "code_1": 431, "ideal_1": 431,
            "code_2": 430, "ideal_2": 431, "code_3": 430, "ideal_3": 431,
            "code_4": 430, "ideal_4": 431}
+
+
+def settled_mu(waves):
+    """The settled ratio: the last conversion's sampled nodes, 42 us after PD release."""
+    return conversions(waves, VDD)[-1].ideal_ratio()
 
 
 def case():
@@ -60,7 +71,8 @@ def test_the_record_is_whole():
 
 
 def test_figures_as_printed_by_the_run():
-    values = wake(case(), VDD)
+    values = wake(case(), VDD, settled_mu(case()))
+    assert values["settled_code"] == 431
     for key, value in PRINTED.items():
         if key == "wake_us":
             assert values[key] == pytest.approx(value, abs=1e-4), key
@@ -71,7 +83,7 @@ def test_figures_as_printed_by_the_run():
 def test_the_first_code_sits_on_its_own_ratio_but_off_the_settled_code():
     waves = case()
     found, first, _ = naive(waves)
-    settled = wake(waves, VDD)["settled_code"]
+    settled = wake(waves, VDD, settled_mu(waves))["settled_code"]
     assert abs(found[0].code - found[0].ideal) <= LIMIT_LSB
     assert abs(found[0].code - settled) > LIMIT_LSB
     for c in found[1:]:
@@ -81,7 +93,7 @@ def test_the_first_code_sits_on_its_own_ratio_but_off_the_settled_code():
 
 def test_wake_us_is_one_conversion_later_than_the_naive_rule():
     waves = case()
-    values = wake(waves, VDD)
+    values = wake(waves, VDD, settled_mu(waves))
     _, first, naive_us = naive(waves)
     assert first == 0
     assert values["first_valid"] == 2
@@ -91,13 +103,13 @@ def test_wake_us_is_one_conversion_later_than_the_naive_rule():
 def test_a_truncated_record_fails(tmp_path):
     lines = CASE.read_text().splitlines() if CASE.is_file() else []
     assert lines, f"{CASE} is missing or empty"
-    # cut before the last DVALID pulse ends: too few conversions or a pulse that never ends
+    # cut inside the second code's DVALID pulse: one conversion, and a pulse that never ends
     cut = tmp_path / "cut.txt"
-    ends = [k for k, line in enumerate(lines[1:], start=1) if float(line.split()[0]) > 52.0e-6]
-    assert ends, f"{CASE} ends before 52 us"
+    ends = [k for k, line in enumerate(lines[1:], start=1) if float(line.split()[0]) > 22.5e-6]
+    assert ends, f"{CASE} ends before 22.5 us"
     cut.write_text("\n".join(lines[:ends[0]]) + "\n")
     with pytest.raises(WaveError):
-        wake(read(cut), VDD)
+        wake(read(cut), VDD, settled_mu(case()))
     # a last line cut in the middle
     torn = tmp_path / "torn.txt"
     torn.write_text("\n".join(lines[:-1] + [" ".join(lines[-1].split()[:7])]) + "\n")
