@@ -4,7 +4,8 @@
 Reads build/gds/NAME.gds (written by layout/NAME.tcl) with every cell
 flattened, and fills the shapes of the layers that show a block's plan:
 wells, diffusion, poly, the metals and the MIM plate, each in its own colour
-with some transparency, labelled ports on top. The figure is of the drawn
+with some transparency, and the top cell's own labels (ports and probed
+nets) on top. The figure is of the drawn
 layout, not of an extraction.
 
     python3 tools/plot_layout.py --gds build/gds/frontend.gds --out doc/layout_frontend.png
@@ -59,7 +60,7 @@ def main():
             continue
         ax.add_collection(PolyCollection(polys, facecolors=colour, edgecolors="none", alpha=alpha))
         handles.append(Patch(color=colour, alpha=min(1.0, alpha + 0.2), label=name))
-    for label in flat.labels:
+    for label in cell.labels:                # the block's own labels (ports, probed nets), not its devices'
         if (label.layer, label.texttype) in LABEL_LAYERS:
             ax.annotate(label.text, label.origin, fontsize=5, color="black", ha="center", va="center")
     ax.set_xlim(x0, x1)
