@@ -65,6 +65,12 @@ proc v3 {x y} {
     rect metal4 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
     rect via3   [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
+# via1 on a horizontal met1 bar: its met1 0.03 beyond it left/right instead
+proc v1h {x y} {
+    rect metal1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+    rect metal2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+    rect via1   [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
 proc v12 {x y} { v1 $x $y; v2 $x $y }
 
 # One kit device from Magic's generator, its gate (channel) centred at x, y;
@@ -115,11 +121,11 @@ proc portlab {name layer x0 y0 x1 y1} {
 # ---- geometry ----
 set AXIS  6.0          ;# the core's mirror axis
 set WB   21.9          ;# block width
-set HB   11.9          ;# block height
+set HB   12.3          ;# block height
 set yT    2.2          ;# tail row (and the SR latch's and buffer's NMOS)
 set yI    4.6          ;# input pair row (and the output inverters' NMOS)
 set yN    7.2          ;# NMOS cross pair row
-set yP    9.8          ;# PMOS row
+set yP   10.2          ;# PMOS row: 3 um over the NMOS cross pair, so that the precharge gates (CK) stand 0.8 um off the output lanes
 set yVSS  0.4          ;# VSS strap centre
 set yVDD [expr {$HB - $RAIL_H/2}]
 set yNW  [expr {$yP - 1.5}]   ;# nwell bottom: below the generator's own nwell of every PMOS (no notch: nwell.2a), 0.6 above the NMOS row's diffusion (nwell.7: 0.34)
@@ -127,7 +133,7 @@ set yNW  [expr {$yP - 1.5}]   ;# nwell bottom: below the generator's own nwell o
 # The plate cell first (design review R24: met5 VSS plate over the latch, in
 # a cell of its own): met5 over the whole block, its via4 on a met4 pad that
 # the block's VSS strap reaches through a via stack at (PLATE_X, yVSS).
-set PLATE_X [expr {$AXIS - 3.0}]
+set PLATE_X $AXIS             ;# on the axis: the stack adds equal metal to both halves
 load strongarm_vss_plate
 rect metal5 0 0 $WB $HB
 rect metal4 [expr {$PLATE_X-0.7}] 0.2 [expr {$PLATE_X+0.7}] 2.2
@@ -194,7 +200,6 @@ set pIv [pady n 1 $yI top]       ;# inverter NMOS
 set pIp [pady p 0.42 $yP bot]    ;# inverter PMOS
 hline metal1 [X -0.8] [X 0.8] $pT $M1_W                    ;# tail gates: CK
 hline metal1 [X -1.8] [X 1.8] $pP $M1_W                    ;# precharge gates: CK
-vline metal1 [X 0] $pT $pP $M1_W                           ;# CK, on the axis
 foreach s {-1 1} {
     hline metal1 [X [expr {$s*3.555}]] [X [expr {$s*1.265}]] $pI $M1_W   ;# input gates
     hline metal1 [X [expr {$s*3.845}]] [X [expr {$s*2.555}]] $pN $M1_W   ;# cross NMOS gates
@@ -217,16 +222,43 @@ vline metal2 [X 0] $yT [expr {$yI-0.7}] $M2_W
 hline metal2 [X -3.7] [X 3.7] [expr {$yI-0.7}] $M2_W
 foreach dx {-3.7 -1.12 1.12 3.7} { v1 [X $dx] [expr {$yI-0.7}] }
 
-# ---- inputs: INP and INN run side by side from the left edge over the same
-# length (INP's line goes on past its gate), each taking its gate by an equal
-# met1 stub, so that both inputs see the same metal ----
-set yINP [expr {$yI+1.45}]
-set yINN [expr {$yI+1.89}]
-hline metal2 0 [X 5.1] $yINP $M2_W
-hline metal2 0 [X 5.1] $yINN $M2_W
-foreach s {-1 1} { vline metal1 [X [expr {$s*1.765}]] $pI [expr {$yINN+0.17}] $M1_W }
-v1 [X -1.765] $yINP
-v1 [X 1.765] $yINN
+# ---- the lane swap on the axis, for INP/INN and for OA/OB: two lines in
+# lanes lo and hi (met2) trade lanes between x = -SW and +SW. The one going
+# from lo (left) to hi (right) steps over in met3, the other, from hi (left)
+# to lo (right), under in met1 along the mirror image of the same Z; so the
+# lanes themselves are mirror images, and the two Zs differ in layer only.
+set SW 0.35                     ;# half the swap: via pads 0.355 apart (met2.2)
+proc swap {ylo yhi} {
+    global SW M1_W M2_W M3_W
+    set ym [expr {($ylo+$yhi)/2.0}]
+    v2 [X [expr {-$SW}]] $ylo
+    vline metal3 [X [expr {-$SW}]] $ylo $ym $M3_W
+    hline metal3 [X [expr {-$SW-$M3_W/2}]] [X [expr {$SW+$M3_W/2}]] $ym $M3_W
+    vline metal3 [X $SW] $ym $yhi $M3_W
+    v2 [X $SW] $yhi
+    v1 [X $SW] $ylo
+    vline metal1 [X $SW] $ylo $ym $M1_W
+    hline metal1 [X [expr {-$SW-$M1_W/2}]] [X [expr {$SW+$M1_W/2}]] $ym $M1_W
+    vline metal1 [X [expr {-$SW}]] $ym $yhi $M1_W
+    v1 [X [expr {-$SW}]] $yhi
+}
+
+# ---- inputs: INP and INN come from the left edge in two lanes, L (low)
+# and H (high), and swap lanes at the axis: each input is in lane L over its
+# own half, where an equal short met1 stub takes its gate, and in lane H over
+# the other half, so that both inputs see the same metal (the P/N tracks lie
+# next to lane H). Both lines end at the same place right of the core. ----
+set yL [expr {$yI+1.45}]
+set yH [expr {$yI+1.89}]
+hline metal2 0 [X [expr {-$SW}]] $yL $M2_W                      ;# INP, lane L, left
+hline metal2 [X $SW] [X 5.1] $yH $M2_W                           ;# INP, lane H, right
+hline metal2 0 [X [expr {-$SW}]] $yH $M2_W                      ;# INN, lane H, left
+hline metal2 [X $SW] [X 5.1] $yL $M2_W                           ;# INN, lane L, right
+swap $yL $yH
+foreach s {-1 1} {
+    vline metal1 [X [expr {$s*1.765}]] $pI [expr {$yL+0.16}] $M1_W
+    v1 [X [expr {$s*1.765}]] $yL
+}
 
 # ---- P and N: pair drain, cross NMOS sources, precharge; mirrored spines ----
 foreach s {-1 1} {
@@ -244,13 +276,12 @@ foreach s {-1 1} {
 
 # ---- OA and OB: cross-pair drains, precharge, inverter gates, and the
 # cross-coupling to the other side's gates. Each output has a spine over
-# its own half; the two cross lines run in lanes A and B of the gap between
-# the NMOS and PMOS rows and change lanes at the axis (OA over a short met3
-# bridge, OB in met2), so each output spends half its cross line in each
-# lane: equal length, equal neighbours. ----
+# its own half; the two cross lines run in lanes A (low) and B (high) of the
+# gap between the NMOS and PMOS rows and swap lanes at the axis, so that each
+# output runs lane A over its own half (to its inverter) and lane B over the
+# other (to the other side's gates): equal length, equal neighbours. ----
 set yA [expr {$yN+0.8}]
 set yB [expr {$yN+1.24}]
-set yC [expr {$yN+0.36}]
 foreach s {-1 1} {
     set xo [X [expr {$s*3.2}]]
     v12 $xo [expr {$yN+0.22}]
@@ -259,24 +290,20 @@ foreach s {-1 1} {
     v1 [X [expr {$s*0.77}]] [expr {$yP-0.22}]
     hline metal2 $xo [X [expr {$s*0.77}]] [expr {$yP-0.22}] $M2_W
     v2 $xo [expr {$yP-0.22}]
-    v2 $xo $yA
 }
-# OA: lane A on the left (inverter gate to the bridge), lane B on the right
-hline metal2 [X -4.9] [X -0.85] $yA $M2_W
+v2 [X -3.2] $yA                 ;# OA spine to lane A
+v2 [X 3.2] $yA                  ;# OB spine to lane A
+# OA: lane A on the left (its inverter's gate), lane B on the right (the
+# right side's gates); OB the mirror image
+hline metal2 [X -4.9] [X [expr {-$SW}]] $yA $M2_W
 v1 [X -4.9] $yA
-v2 [X -0.85] $yA
-vline metal3 [X -0.85] $yC $yA $M3_W
-hline metal3 [X [expr {-0.85-$M3_W/2}]] [X [expr {0.85+$M3_W/2}]] $yC $M3_W   ;# square corners (met3.1)
-vline metal3 [X 0.85] $yC $yB $M3_W
-v2 [X 0.85] $yB
-hline metal2 [X 0.85] [X 3.595] $yB $M2_W
+hline metal2 [X $SW] [X 3.595] $yB $M2_W
 v1 [X 3.595] $yB
-# OB: lane B on the left, lane A on the right (to its inverter gate)
-hline metal2 [X -3.595] [X 0.3] $yB $M2_W
+hline metal2 [X -3.595] [X [expr {-$SW}]] $yB $M2_W
 v1 [X -3.595] $yB
-vline metal2 [X 0.3] $yA $yB $M2_W
-hline metal2 [X 0.3] [X 4.9] $yA $M2_W
+hline metal2 [X $SW] [X 4.9] $yA $M2_W
 v1 [X 4.9] $yA
+swap $yA $yB
 
 # ---- S and R: inverter outputs, spines at the outer ends ----
 foreach s {-1 1} {
@@ -299,10 +326,10 @@ vline metal3 [X 6.3] $yS 4.0 $M3_W
 v2 [X 6.3] 4.0
 hline metal2 [X 6.3] $cS 4.0 $M2_W
 v1 $cS 4.0
-# R to the SR latch's R column
-v2 [X 5.6] 5.2
-hline metal2 [X 5.6] $cR 5.2 $M2_W
-v1 $cR 5.2
+# R to the SR latch's R column, straight on from the inverter's R stub
+# (below the OB inverter's gate link, as S's stub is below OA's)
+hline metal2 [X 5.6] $cR $yI $M2_W
+v1 $cR $yI
 
 # ---- SR latch ----
 hline metal1 [X 7.42] [X 8.23] $yT 0.32          ;# QB: XBn1, XBn2 drains (as tall as the via1 landing)
@@ -351,7 +378,19 @@ hline metal2 [X 14.42] $xCK $yT $M2_W
 v2 $xCK $yT
 vline metal3 $xCK $yT $yCK $M3_W
 v2 $xCK $yCK
+# CK reaches the core twice, from above (precharge gates, through the axis
+# between XR1 and XR2) and from below (tail gates); no CK wire crosses the
+# core's middle, where the input and output lines change lanes.
+v2 $xCK $pT
+hline metal2 [X 0.6] $xCK $pT $M2_W
+v1h [X 0.6] $pT
+# ... and with no load, the mirror of the lower line over the left half
+hline metal2 [X -5.9] [X -0.6] $pT $M2_W
+v1h [X -0.6] $pT
 hline metal2 [X 0] $xCK $yCK $M2_W
+# CK's line above the PMOS row runs on to the left end of the core with no
+# load: both halves of the core see the same CK metal
+hline metal2 [X -5.9] [X 0] $yCK $M2_W
 vline metal2 [X 0] $pP $yCK $M2_W
 v1 [X 0] $pP
 
@@ -368,8 +407,8 @@ select clear
 # ---- ports and probed nets ----
 portlab VSS  metal1 0 0 $WB $RAIL_H
 portlab VDDA metal1 0 [expr {$HB-$RAIL_H}] $WB $HB
-portlab INP  metal2 0 [expr {$yINP-0.15}] 0.3 [expr {$yINP+0.15}]
-portlab INN  metal2 0 [expr {$yINN-0.15}] 0.3 [expr {$yINN+0.15}]
+portlab INP  metal2 0 [expr {$yL-0.15}] 0.3 [expr {$yL+0.15}]
+portlab INN  metal2 0 [expr {$yH-0.15}] 0.3 [expr {$yH+0.15}]
 portlab QB   metal3 [expr {$xQB-0.17}] 0 [expr {$xQB+0.17}] 0.3
 portlab Q    metal3 [expr {$xQ-0.17}] 0 [expr {$xQ+0.17}] 0.3
 portlab CLKC metal3 [expr {$xCLKC-0.17}] 0 [expr {$xCLKC+0.17}] 0.3
