@@ -119,8 +119,8 @@ proc portlab {name layer x0 y0 x1 y1} {
 }
 
 # ---- geometry ----
-set AXIS  6.0          ;# the core's mirror axis
-set WB   21.9          ;# block width
+set AXIS  6.6          ;# the core's mirror axis
+set WB   22.5          ;# block width
 set HB   12.3          ;# block height
 set yT    2.2          ;# tail row (and the SR latch's and buffer's NMOS)
 set yI    4.6          ;# input pair row (and the output inverters' NMOS)
@@ -154,8 +154,11 @@ foreach {nm dx} {XMI1 -2.41 XMI2 2.41} { dev $nm n 2 1 2 [X $dx] $yI top }
 # Cross pairs: two fingers of 1/0.5 um; NMOS drain OA/OB in the middle.
 foreach {nm dx} {XMN1 -3.2 XMN2 3.2} { dev $nm n 1 0.5 2 [X $dx] $yN top }
 foreach {nm dx} {XMP1 -3.2 XMP2 3.2} { dev $nm p 1 0.5 2 [X $dx] $yP bot }
-# Precharge: XR1/XR2 on OA/OB next to the axis, XR3/XR4 on P/N beside them.
-foreach {nm dx} {XR1 -0.55 XR2 0.55 XR3 -1.6 XR4 1.6} { dev $nm p 1 0.15 1 [X $dx] $yP bot }
+# Precharge: XR1/XR2 on OA/OB next to the axis, XR3/XR4 on P/N beside them;
+# their gates (CK) contacted above, under the CK line, away from the output
+# lanes, and their sources taken down to a VDDA bar that screens the lanes
+# from the PMOS row.
+foreach {nm dx} {XR1 -0.55 XR2 0.55 XR3 -1.6 XR4 1.6} { dev $nm p 1 0.15 1 [X $dx] $yP top }
 # Output inverters at the outer ends: equal gate loads on OA and OB.
 foreach {nm dx} {XSIn -4.9 XRIn 4.9} { dev $nm n 1 0.15 1 [X $dx] $yI top }
 foreach {nm dx} {XSIp -4.9 XRIp 4.9} { dev $nm p 0.42 0.3 1 [X $dx] $yP bot }
@@ -185,7 +188,15 @@ foreach x [mirror 0.82] { tovss $x [expr {$yT-0.5}] }            ;# tail sources
 foreach x [mirror 5.12] { tovss $x [expr {$yI-0.5}] }            ;# inverter NMOS sources
 foreach dx {6.98 8.67 9.48 11.17 11.98} { tovss [X $dx] [expr {$yT-0.21}] }
 tovss [X 13.98] [expr {$yT-0.84}]
-foreach x [concat [mirror 3.99] [mirror 2.41] [mirror 0.33] [mirror 1.38]] { tovdd $x [expr {$yP+0.5}] }
+foreach x [concat [mirror 3.99] [mirror 2.41]] { tovdd $x [expr {$yP+0.5}] }
+# precharge sources down to the VDDA bar, which rises to the strap on met3 on the axis
+set yVB [expr {$yP-1.0}]
+foreach x [concat [mirror 0.33] [mirror 1.38]] { rect metal1 [expr {$x-0.115}] [expr {$yVB-0.05}] [expr {$x+0.115}] [expr {$yP-0.45}] }
+hline metal1 [X -1.495] [X 1.495] $yVB $M1_W
+v1h [X 0] $yVB
+v2 [X 0] $yVB
+vline metal3 [X 0] $yVB [expr {$HB-$RAIL_H/2}] $M3_W
+v12 [X 0] [expr {$HB-$RAIL_H/2}]
 foreach x [mirror 5.195] { tovdd $x [expr {$yP+0.21}] }
 foreach dx {6.905 11.245} { tovdd [X $dx] [expr {$yP+0.63}] }
 tovdd [X 11.98] [expr {$yP+0.42}]
@@ -199,7 +210,7 @@ set pP  [pady p 1 $yP bot]       ;# PMOS cross pair and precharge
 set pIv [pady n 1 $yI top]       ;# inverter NMOS
 set pIp [pady p 0.42 $yP bot]    ;# inverter PMOS
 hline metal1 [X -0.8] [X 0.8] $pT $M1_W                    ;# tail gates: CK
-hline metal1 [X -1.8] [X 1.8] $pP $M1_W                    ;# precharge gates: CK
+hline metal1 [X -1.8] [X 1.8] [pady p 1 $yP top] $M1_W    ;# precharge gates: CK
 foreach s {-1 1} {
     hline metal1 [X [expr {$s*3.555}]] [X [expr {$s*1.265}]] $pI $M1_W   ;# input gates
     hline metal1 [X [expr {$s*3.845}]] [X [expr {$s*2.555}]] $pN $M1_W   ;# cross NMOS gates
@@ -320,11 +331,11 @@ vline metal3 [X -5.6] $yS $yP $M3_W
 vline metal3 [X 5.6] $yI $yP $M3_W
 # S under the core to the SR latch's S column
 v2 [X -5.6] $yS
-hline metal2 [X -5.6] [X 6.3] $yS $M2_W
-v2 [X 6.3] $yS
-vline metal3 [X 6.3] $yS 4.0 $M3_W
-v2 [X 6.3] 4.0
-hline metal2 [X 6.3] $cS 4.0 $M2_W
+hline metal2 [X -5.6] [X 7.0] $yS $M2_W
+v2 [X 7.0] $yS
+vline metal3 [X 7.0] $yS 4.0 $M3_W
+v2 [X 7.0] 4.0
+hline metal2 [X 7.0] $cS 4.0 $M2_W
 v1 $cS 4.0
 # R to the SR latch's R column, straight on from the inverter's R stub
 # (below the OB inverter's gate link, as S's stub is below OA's)
@@ -378,8 +389,8 @@ hline metal2 [X 14.42] $xCK $yT $M2_W
 v2 $xCK $yT
 vline metal3 $xCK $yT $yCK $M3_W
 v2 $xCK $yCK
-# CK reaches the core twice, from above (precharge gates, through the axis
-# between XR1 and XR2) and from below (tail gates); no CK wire crosses the
+# CK reaches the core twice, from above (precharge gates, under the CK
+# line) and from below (tail gates); no CK wire crosses the
 # core's middle, where the input and output lines change lanes.
 v2 $xCK $pT
 hline metal2 [X 0.6] $xCK $pT $M2_W
@@ -391,8 +402,36 @@ hline metal2 [X 0] $xCK $yCK $M2_W
 # CK's line above the PMOS row runs on to the left end of the core with no
 # load: both halves of the core see the same CK metal
 hline metal2 [X -5.9] [X 0] $yCK $M2_W
-vline metal2 [X 0] $pP $yCK $M2_W
-v1 [X 0] $pP
+v1 [X 0] [expr {[pady p 1 $yP top]+0.1}]      ;# CK line onto the precharge gates
+
+# ---- walls: VSS-tied met1/met2/met3 walls on both sides of the core, so
+# that each side's nets see the same surroundings within the extraction's
+# side halo (8 um): on the left the block's edge (the preamp beyond it), on
+# the right the SR latch and the clock buffer. Met2 is open where a line
+# crosses; both walls have the same openings. ----
+set WALL_X 6.3
+set yCKb $pT
+set gaps [lsort -real [list $yS $yCKb $yI $yL $yH $yCK]]
+set wb [expr {$RAIL_H-0.1}]
+set wt [expr {$HB-$RAIL_H-0.3}]
+foreach s {-1 1} {
+    set xw [X [expr {$s*$WALL_X}]]
+    vline metal1 $xw $wb $wt $M1_W
+    vline metal3 $xw [expr {$wb+0.3}] $wt $M3_W
+    set y0 [expr {$wb+0.3}]
+    foreach g $gaps {
+        set y1 [expr {$g-0.29}]
+        if {$y1 - $y0 > 0.6} {
+            vline metal2 $xw $y0 $y1 $M2_W
+            v12 $xw [expr {($y0+$y1)/2.0}]
+        }
+        set y0 [expr {$g+0.29}]
+    }
+    if {$wt - $y0 > 0.6} {
+        vline metal2 $xw $y0 $wt $M2_W
+        v12 $xw [expr {($y0+$wt)/2.0}]
+    }
+}
 
 # ---- VSS to the plate ----
 v1 $PLATE_X $yVSS
