@@ -316,6 +316,13 @@ hline metal2 [X $SW] [X 4.9] $yA $M2_W
 v1 [X 4.9] $yA
 swap $yA $yB
 
+# Trim: the lane swap steps OA over in met3 and OB under in met1; OA's step
+# sees the screens and the plate, and adds ~0.15 fF to ground that OB's does
+# not (extraction). A met1 stub on OB's inverter gate link, toward the right
+# wall, gives OB the same (TRIM_L, sized on the extracted block).
+set TRIM_L 1.05
+hline metal1 [X 4.9] [X [expr {4.9+$TRIM_L}]] $yN $M1_W
+
 # ---- S and R: inverter outputs, spines at the outer ends ----
 foreach s {-1 1} {
     set xs [X [expr {$s*5.6}]]
@@ -403,6 +410,16 @@ hline metal2 [X 0] $xCK $yCK $M2_W
 # load: both halves of the core see the same CK metal
 hline metal2 [X -5.9] [X 0] $yCK $M2_W
 v1 [X 0] [expr {[pady p 1 $yP top]+0.1}]      ;# CK line onto the precharge gates
+
+# ---- screens: VSS met3 lines at +-SCR_X, from the VSS strap up past the
+# output lanes, between the two lane swaps (whose met3 steps see only the
+# screens) and the P/N spines. ----
+set SCR_X 1.1
+foreach s {-1 1} {
+    set xs [X [expr {$s*$SCR_X}]]
+    v12 $xs $yVSS
+    vline metal3 $xs $yVSS [expr {$yB+0.5}] $M3_W
+}
 
 # ---- walls: VSS-tied met1/met2/met3 walls on both sides of the core, so
 # that each side's nets see the same surroundings within the extraction's
