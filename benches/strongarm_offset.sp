@@ -10,7 +10,7 @@ strongarm offset: trip point of the latch alone on a slow differential ramp, no 
 * the first half (20 ns: twice the slowest decision at the trip point, at
 * ss_cold); Q and QB each drive an inverter (an hd flop input).
 * The differential input ramps from -3.5 mV to +3.5 mV over 280 strobes,
-* 25 uV a strobe, read at each CLKC rise (0.4 uV of lag in the 20 kOhm input
+* 25 uV a strobe, read at each CLKC rise (1 uV of lag in the 20 kOhm input
 * RC). Without mismatch the trip point is the latch's systematic offset: what
 * the layout's wiring leaves unequal between the two sides (capacitance on
 * OA/OB and P/N, coupling from CK, and the kick it returns to INP/INN). The
@@ -52,14 +52,17 @@ XLQp ql q vddq vddq sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd
 XLBn qbl qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XLBp qbl qb vddq vddq sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 
-.tran 1n {t0+nstep*T+T}
+* 0.1 ns steps at most: with 1 ns the trip point of the schematic moved by
+* up to 0.5 mV (ss_cold) with the integration's step choice; at 0.1 and
+* 0.05 ns it agrees within the resolution
+.tran 0.1n {t0+nstep*T+T}
 .save v(vdda) v(q) v(clkc) v(xsa.s) v(xsa.r)
 
 .control
 run
 let half = 0.5*v(vdda)[0]
 set hv = "$&half"
-* full-resolution S/R for the decision time, then Q on a 1 ns grid
+* full-resolution S/R for the decision time, then Q on a 0.1 ns grid
 let sr = v(xsa.s) + v(xsa.r)
 linearize v(q)
 let half = $hv
@@ -72,7 +75,7 @@ let dt = time[1]-time[0]
 let kq = -1
 let k = 0
 while k < nst
-  let is = floor((tz + k*tper + tper/2 - 1n)/dt)
+  let is = floor((tz + k*tper + tper/2 - 1n)/dt + 0.5)
   if (kq < 0) & (v(q)[is] > half)
     let kq = k
   end
