@@ -3,26 +3,31 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/strongarm.tcl
 # from the project's root (make build/gds/strongarm.gds); writes build/gds/strongarm.gds.
 #
-# Plan (x from the block's left edge, y from its bottom, um):
-#   the latch core is mirrored about the axis x = AXIS: the input pair, the
-#   cross-coupled pairs, the precharge devices and the two output inverters
-#   each sit at mirrored places, and every wire of OA, OB, P and N has its
-#   mirror image in the other net, so that both outputs and both pair drains
-#   see the same metal. Rows from the bottom: VSS strap, tail, input pair,
-#   NMOS cross pair, PMOS row (cross pair, precharge, inverter PMOS), VDDA
-#   strap. The SR latch and the clock buffer stand beside the core on the
-#   right, one gate a column (NMOS low, PMOS in the PMOS row).
-#   Layers: met1 inside devices, gate bars and straps; met2 horizontal tracks
-#   and lines; met3 vertical spines; met5 VSS plate (own cell) over all.
+# Plan (x from the block's left edge, y from its bottom, um; 22.5 x 12.3):
+#   the latch core is mirrored about the axis x = AXIS: the tail, the input
+#   pair, the cross-coupled pairs, the precharge devices and the two output
+#   inverters sit at mirrored places, and every wire of OA, OB, P, N, INP and
+#   INN has its mirror image in the other net of the pair; lines that cross
+#   the axis trade lanes there (proc swap), and CK reaches the core from above
+#   and from below with an unloaded mirror of each line over the other half.
+#   The StrongARM turns fractions of a femtofarad of difference between its
+#   sides into millivolts of offset (see the failure notes on the drawn
+#   latch), so the core is closed by VSS walls on both sides (the extraction
+#   couples over 8 um) and VSS screens around the lane swaps.
+#   Rows from the bottom: VSS strap, tail, input pair, NMOS cross pair, PMOS
+#   row (cross pair, precharge, inverter PMOS), VDDA strap. The SR latch and
+#   the clock buffer stand beside the core on the right, one gate a column
+#   (NMOS low, PMOS in the PMOS row). Layers: met1 inside devices, gate bars
+#   and straps; met2 horizontal tracks and lines; met3 vertical spines;
+#   met5 VSS plate (own cell, design review R24) over the whole block.
 # Ports: INP, INN on the left edge (met2); CLKC, Q, QB on the bottom edge
-# (met3); VSS (bottom) and VDDA (top) straps on met1.
+# (met3); VSS (bottom) and VDDA (top) straps on met1. Probed nets carry
+# labels: OA, OB, P, N, TL, CK, S, R.
 
 drc off
 
 
 # Layout rules (sky130, um)
-set DIFF_SPACE   0.27   ;# difftap.3: diffusion to diffusion
-set NWELL_ENC    0.18   ;# nwell.5 (and a margin): nwell around p+ diffusion
 set M1_W         0.26   ;# via.5a: met1 under a 0.26 via1 landing, and met1.1
 set M2_W         0.30   ;# met2.1 with via.4a/met2.5 around via1
 set M3_W         0.34   ;# met3.1 (0.30) with via2's met3.4 (0.025) around 0.28
@@ -74,8 +79,8 @@ proc v1h {x y} {
 proc v12 {x y} { v1 $x $y; v2 $x $y }
 
 # One kit device from Magic's generator, its gate (channel) centred at x, y;
-# side = top (nfet: poly contact above, source/drain columns free below) or
-# bot (pfet: contact below, columns free above to the VDDA strap).
+# side = top (poly contact above, source/drain columns free below: NMOS to
+# the VSS strap) or bot (contact below, columns free above: PMOS to VDDA).
 proc dev {name kind w l nf x y side} {
     global GATE_DY
     set type [expr {$kind eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
@@ -125,7 +130,7 @@ set HB   12.3          ;# block height
 set yT    2.2          ;# tail row (and the SR latch's and buffer's NMOS)
 set yI    4.6          ;# input pair row (and the output inverters' NMOS)
 set yN    7.2          ;# NMOS cross pair row
-set yP   10.2          ;# PMOS row: 3 um over the NMOS cross pair, so that the precharge gates (CK) stand 0.8 um off the output lanes
+set yP   10.2          ;# PMOS row: 3 um over the NMOS cross pair, room for the output lanes and the VDDA bar that screens them from the PMOS row
 set yVSS  0.4          ;# VSS strap centre
 set yVDD [expr {$HB - $RAIL_H/2}]
 set yNW  [expr {$yP - 1.5}]   ;# nwell bottom: below the generator's own nwell of every PMOS (no notch: nwell.2a), 0.6 above the NMOS row's diffusion (nwell.7: 0.34)
@@ -162,8 +167,8 @@ foreach {nm dx} {XR1 -0.55 XR2 0.55 XR3 -1.6 XR4 1.6} { dev $nm p 1 0.15 1 [X $d
 # Output inverters at the outer ends: equal gate loads on OA and OB.
 foreach {nm dx} {XSIn -4.9 XRIn 4.9} { dev $nm n 1 0.15 1 [X $dx] $yI top }
 foreach {nm dx} {XSIp -4.9 XRIp 4.9} { dev $nm p 0.42 0.3 1 [X $dx] $yP bot }
-# SR latch, one gate a column (pitch: 0.88 um PMOS diffusion + DIFF_SPACE and
-# room for the via stacks): S, Q, QB, R.
+# SR latch, one gate a column (pitch 1.25 um: 0.88 um of PMOS diffusion,
+# 0.27 um to the next (difftap.3) and room for the via stacks): S, Q, QB, R.
 set cS [X 7.2]; set cQ [X 8.45]; set cQB [X 9.7]; set cR [X 10.95]
 dev XBn1 n 0.42 0.15 1 $cS  $yT top; dev XBp1 p 1.26 0.3 1 $cS  $yP bot
 dev XBn2 n 0.42 0.15 1 $cQ  $yT top; dev XBp2 p 1.26 0.3 1 $cQ  $yP bot
@@ -206,7 +211,7 @@ foreach dx {13.02 14.2 15.38} { tovdd [X $dx] [expr {$yP+0.84}] }
 set pT  [pady n 1 $yT top]       ;# tail
 set pI  [pady n 2 $yI top]       ;# input pair
 set pN  [pady n 1 $yN top]       ;# NMOS cross pair
-set pP  [pady p 1 $yP bot]       ;# PMOS cross pair and precharge
+set pP  [pady p 1 $yP bot]       ;# PMOS cross pair
 set pIv [pady n 1 $yI top]       ;# inverter NMOS
 set pIp [pady p 0.42 $yP bot]    ;# inverter PMOS
 hline metal1 [X -0.8] [X 0.8] $pT $M1_W                    ;# tail gates: CK
@@ -237,7 +242,8 @@ foreach dx {-3.7 -1.12 1.12 3.7} { v1 [X $dx] [expr {$yI-0.7}] }
 # lanes lo and hi (met2) trade lanes between x = -SW and +SW. The one going
 # from lo (left) to hi (right) steps over in met3, the other, from hi (left)
 # to lo (right), under in met1 along the mirror image of the same Z; so the
-# lanes themselves are mirror images, and the two Zs differ in layer only.
+# lanes themselves are mirror images, and the two Zs differ in layer only
+# (a trim on OB, below, balances what that leaves).
 set SW 0.35                     ;# half the swap: via pads 0.355 apart (met2.2)
 proc swap {ylo yhi} {
     global SW M1_W M2_W M3_W
@@ -318,8 +324,9 @@ swap $yA $yB
 
 # Trim: the lane swap steps OA over in met3 and OB under in met1; OA's step
 # sees the screens and the plate, and adds ~0.15 fF to ground that OB's does
-# not (extraction). A met1 stub on OB's inverter gate link, toward the right
-# wall, gives OB the same (TRIM_L, sized on the extracted block).
+# not (extraction: OA 7.11 fF, OB 6.97 fF without the trim). A met1 stub on
+# OB's inverter gate link, toward the right wall, gives OB the same (TRIM_L,
+# sized on the extracted block: it centres the offset row's three corners).
 set TRIM_L 1.05
 hline metal1 [X 4.9] [X [expr {4.9+$TRIM_L}]] $yN $M1_W
 
