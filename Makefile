@@ -3,8 +3,8 @@
 #                      (analog blocks as transistors, the logic co-simulated,
 #                      about 8 CPU-minutes), with its progress
 #   make model-sweep   a full temperature sweep of the conversion on the model (seconds)
-#   make test          build, unit tests, RTL bench and `signoff run` on both
-#                      configurations (CI calls this)
+#   make test          build, unit tests, RTL bench and `signoff run` on every
+#                      configuration (CI calls this)
 PYTHON    ?= python3
 PDK_ROOT  ?= /opt/pdk
 export PDK_ROOT
@@ -21,7 +21,13 @@ SIGNOFF_JOBS ?= $(shell n=$$(nproc); if [ $$n -ge 6 ]; then echo $$((n - 3)); el
 
 all: build
 
-build: build/spice/cdac_array.spice build/gds/cdac_array.gds build/spice/sar_logic.spice build/spice/sar_logic_cells.spice
+# the blocks drawn with the kit's devices by Magic batch scripts (layout/NAME.tcl)
+DRAWN     := strongarm
+# every configuration, whole, in this order: the drawn blocks alone, then the macro
+CONFIGS   := cdac_array $(DRAWN) melsense
+
+build: build/spice/cdac_array.spice build/gds/cdac_array.gds build/spice/sar_logic.spice build/spice/sar_logic_cells.spice \
+       $(DRAWN:%=build/gds/%.gds)
 
 # a run-time copy of the kit's typical Liberty, for synthesis
 build/lib/hd_tt.lib: $(HD_LIB)
@@ -56,9 +62,10 @@ build/gds/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl < /dev/null > build/gds/$*.magic.log 2>&1 || { tail -20 build/gds/$*.magic.log; exit 1; }
 	test -s $@
 
-# the committed picture of the drawn array
-layout-png: build/gds/cdac_array.gds tools/plot_cdac_array.py
+# the committed pictures of the drawn blocks
+layout-png: build/gds/cdac_array.gds tools/plot_cdac_array.py tools/plot_layout.py $(DRAWN:%=build/gds/%.gds)
 	$(PYTHON) tools/plot_cdac_array.py --gds build/gds/cdac_array.gds --out doc/cdac_array.png
+	for b in $(DRAWN); do $(PYTHON) tools/plot_layout.py --gds build/gds/$$b.gds --out doc/layout_$$b.png || exit 1; done
 
 # the main job: one whole-circuit run at tt (two conversions: temperature, then
 # process) on the extracted array, then its summary
@@ -103,12 +110,14 @@ rtl-test:
 	vvp -n build/rtl/sar_logic_tb | tee build/rtl/sar_logic_tb.log
 	grep -q "^[1-9][0-9]* passed, 0 failed$$" build/rtl/sar_logic_tb.log
 
-# both configurations, whole: the drawn array alone (kind analog), then the
-# macro (kind models, every bench on the extracted array)
+# every configuration, whole: each drawn block alone (kind analog: DRC, LVS,
+# extraction, its own row and layout fault), then the macro (kind models, every
+# bench on the extracted blocks); all are run, and any that fails fails the target
 signoff: build
 	@echo "--- signoff/pending (open items):"; cat signoff/pending
-	signoff run -j $(SIGNOFF_JOBS) signoff/cdac_array.toml
-	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
+	@failed=""; for c in $(CONFIGS); do \
+	  signoff run -j $(SIGNOFF_JOBS) signoff/$$c.toml || failed="$$failed $$c"; \
+	done; if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 test: build pytest rtl-test signoff
 
