@@ -585,9 +585,9 @@ foreach d $NST {
         VCP   { hw m2 $xd 113.15 $yd 0.4; via2_at 113.0 $yd }
     }
 }
-# IBIAS: bus to a met4 line along the bottom into the MIM's top plate
+# IBIAS: bus to a met4 line along the bottom, on to the pin and the MIM
 stack14 [expr {$BX-9.6}] 5.0
-hw m4 [expr {$BX-9.9}] 118.5 5.0 0.6
+hw m4 [expr {$BX-9.9}] 116.0 5.0 0.6
 
 # ---- power-down devices and MPB (row cell fe_pdbias) beside the bias stack
 set PXc 96.0
@@ -622,14 +622,17 @@ vw m3 [expr {$PXc-0.6}] 3.0 [expr {$PYc+4.5}] 0.3
 via2_at [expr {$PXc-0.6}] [expr {$PYc+4.5}]
 hw m2 [expr {$PXc-0.6}] [expr {$PXc+1.2}] [expr {$PYc+4.5}] 0.3
 
-# ---- IBIAS decoupling MIM (XC0, 20 x 20): top plate (met4) IBIAS, bottom (met3) VSS
-set CXc 128.0
-set CYc 14.0
+# ---- IBIAS decoupling MIM (XC0, 20 x 20) beside the VCP and IBP lines: its top
+# plate (met4) takes a tab from the IBIAS line, its bottom plate (met3) joins
+# the VSS straps; the IBIAS pin hangs off the line at the bottom edge
+set CXc 128.5
+set CYc 15.0
 place cap XC0 $CXc $CYc
-rect m3 118.0 1.5 138.0 4.2
-rect m3 138.5 10.0 141.5 12.0
-rect m4 124.0 0 126.0 [expr {$CYc-9.5}]
-pin IBIAS m4 124.0 0 126.0 0.6
+rect m3 118.0 1.5 139.0 5.2
+rect m3 139.0 10.0 141.5 12.0
+rect m4 115.5 4.7 118.5 5.3
+rect m4 110.0 0 112.0 5.3
+pin IBIAS m4 110.0 0 112.0 0.6
 
 # IBP up the right side to the top edge
 vw m3 114.5 [expr {12.0-0.35}] $H 0.4
