@@ -168,6 +168,7 @@ proc draw_rowcell {cols tracks ttop yN yP top w} {
     array unset ::TRK
     array unset ::TRKX
     set i 0
+    # 0.6 um track pitch: 0.3 um met2 lines and 0.4 um via1 pads keep met2.2 (0.14 um)
     foreach t $tracks { set ::TRK($t) [expr {$ttop - 0.6*$i}]; set ::TRKX($t) {}; incr i }
     set ::RC(top) $top
     foreach col $cols {
@@ -261,16 +262,16 @@ tapstrip nsd nsc 0.3 8.49 10.7 8.81
 load frontend
 set W $::W
 # ---- vertical plan (um) ----
-set yC 76.0                   ;# cascode row
+set yC 72.5                   ;# cascode row
 set yA [expr {$yC - 10.5}]    ;# mirror row A (upper)
 set yB [expr {$yA - 11.5}]    ;# mirror row B (lower, mirrored about x)
-set Ydt [expr {$yC + 41.5}]   ;# top of the gate drivers
+set Ydt [expr {$yC + 40.5}]   ;# top of the gate drivers
 set H [expr {$Ydt + 8.2}]
 set ::H $H
 # x of driver k (turned 90 degrees clockwise: its original y runs along x)
 proc Xd {k} { return [expr {16.0 + 14.4*$k}] }
-# mirror positions: ten halves a row at 8.64 um, one under every 1.44 um of the
-# drivers' pitch; 0 and 9 are the dummies
+# mirror positions: ten halves a row at 8.64 um (six tenths of the drivers' 14.4 um
+# pitch), so that the row spans the drivers and the cascodes; 0 and 9 are the dummies
 proc Xm {i} { return [expr {20.32 + 8.64*$i}] }
 
 # ---- power straps on the block's edges: VSS on met3 along the bottom edge,
@@ -316,15 +317,17 @@ via3_at 142.0 [expr {$Ydt-34.4}]
 via3_at 113.0 [expr {$Ydt+1.0}]
 vw m3 113.0 23.85 [expr {$Ydt+1.0}] 0.3
 
-# ---- cascode row: unit k's E_L cascode under driver k's GL exit side, its E_H
-# cascode under the GH exit; MPRC and MPPC in the gaps after units 2 and 3.
+# ---- cascode row: unit k's two cascodes under driver k (the E_H cascode right
+# under the GH exit, the E_L cascode a met2 jog from the GL exit); MPRC and MPPC
+# in the gaps after units 2 and 3, on VCP.
 # Each cascode: four 4/0.5 fingers, gates joined on top, sources on a met1 bar
 # below (met4 riser down to its NU track), drains on met2 down to its E track.
 set ::ETRK(E_L) [expr {$yC-4.0}]
 set ::ETRK(E_H) [expr {$yC-4.8}]
 set ::ETRK(VPROC) [expr {$yC-5.6}]
 set ::ETRK(VGP) [expr {$yC-6.4}]
-# mirror channel tracks (met3), bottom to top
+# mirror channel tracks (met3), bottom to top: 0.8 um pitch, 0.3 um lines and
+# 0.6 um via pads keep met3.2 (0.3 um)
 set ::MTRK_NETS {NU0 NU1 NU2 NP NU5 NU4 NU3 NR}
 set i 0
 foreach n $::MTRK_NETS { set ::MTRK($n) [expr {$yB + 2.9 + 0.8*$i}]; set ::MTRKX($n) {}; incr i }
@@ -399,8 +402,8 @@ via3_at 12.0 $::ETRK(VGP)
 # U0 U1 U2 P R U3 U4 U5 and row B the reverse, so every device's two halves sit
 # at positions i and 9 - i: all eight share one centroid (common centroid), and
 # row B is row A mirrored about x. A dummy half (gate, source, drain on VDDA)
-# ends each row. Gate contacts face the channel between the rows, where one
-# met1 plate is VGP; each half's drain drops on met2 to its net's met3 track.
+# ends each row. Gate contacts face the channel between the rows, where a met1
+# ladder is VGP; each half's drain drops on met2 to its net's met3 track.
 set ROWA {D NU0 NU1 NU2 NP NR NU3 NU4 NU5 D}
 set MUNAME {NU0 XMU0 NU1 XMU1 NU2 XMU2 NU3 XMU3 NU4 XMU4 NU5 XMU5 NP XMPP NR XMPR}
 array set MUN $MUNAME
