@@ -8,10 +8,10 @@ the design sets, so the planted fault (`mim_on_vcp`) is one that LVS sees too.
 **Measured** (`signoff sim signoff/frontend.toml vcp_load`, extracted block
 against `--schematic`, tt / ss_cold / ff_hot): VCP's charge-based capacitance
 from its operating point to VDDA, c_pf, 0.160 / 0.160 / 0.160 pF on the
-schematic and 0.271 / 0.265 / 0.269 pF drawn (+70 %, the wiring across the six
+schematic and 0.270 / 0.264 / 0.268 pF drawn (+70 %, the wiring across the six
 drivers, the cascode row and the bias), against the architecture's ~1 pF.
 In a DEM swap (state 0 to 1) VCP is back within 1 mV after 96 / 96 / 100 ns on
-the schematic and 145 / 141 / 158 ns drawn, E_H - E_L within 10 uV after
+the schematic and 145 / 141 / 157 ns drawn, E_H - E_L within 10 uV after
 67 / 80 / 60 and 105 / 105 / 112 ns, against the 1.67 us of clocks 11 and 0.
 Slips tried on the extracted netlist at ss_cold (a scratch copy of the
 netlist, hand-edited, run with the bench's deck):
@@ -35,6 +35,7 @@ of a device's fingering moves the figures by tens of per cent, never past a limi
 **Decision.** The row is the budget the architecture states for VCP (c_pf
 <= 1 pF, which the drawn wiring moves most of all the block's figures); the
 planted fault draws the IBIAS decoupling MIM's top-plate tab to the VCP line
-beside it: c_pf 1.12 pF at tt, 1.02 pF at ff_hot (VCP then kicks by 45 mV and
-settles in 430-440 ns). LVS reports XC0 on the wrong net too. A slip that LVS
+beside it: c_pf 1.02-1.22 pF over the three corners (`signoff run
+signoff/frontend.toml`; VCP then kicks by 43-45 mV and settles in 430-440 ns
+at tt and ff_hot). LVS reports XC0 on the wrong net too. A slip that LVS
 misses and the row catches would need a tighter limit than the design has.
