@@ -45,7 +45,10 @@ devices take the kit's model bins of their finger widths (4 um for the mirror
 and the cascodes, 2 um for the NMOS bias), which moves VCP 26-47 mV down and
 widens the mirror's VSD (scratch operating-point deck, state 0: 0.371 against
 0.323 V at ss_cold, 0.437 against 0.393 V at tt, 0.527 against 0.490 V at
-ff_hot) while E_L, E_H - E_L and VPROC stay within 10 uV of the schematic's.
+ff_hot) while E_L, E_H - E_L and VPROC stay within 10 uV of the schematic's. The DEM
+bench at tt (nominal die, six states at seven temperatures, the same scratch
+configuration as below) gives the same VBE and dVBE to 10 uV at every point and
+err_trim_mean_c 0.0466 C on both.
 
 Whole circuit at ss_cold with the drawn front end (a scratch copy of
 `signoff/melsense.toml` that gives frontend its layout key, run
