@@ -16,9 +16,13 @@ Figures of the conversion after the swap:
                      nodes 2 ns before the sampling clock starts
 and of the swap itself, from the edge at which SEL1 rises:
   vcp_kick_mv        the largest |V(VCP) - V(VCP) 2 ns before the swap| after it
-  vcp_settle_ns      from the swap to the last time V(VCP) lies more than 1 mV
-                     from its value at the sample instant (print step of the
-                     record: 20 ns)
+  vcp_settle_ns      the swap's own recovery: from the swap to the last time,
+                     before the sampling clock begins, that V(VCP) lies more
+                     than 1 mV from its value 2 ns before that clock (print
+                     step of the record: 20 ns)
+  vcp_sample_mv      |V(VCP) at the sample instant - V(VCP) 2 ns before the
+                     sampling clock|: what the sampling clock's own plate
+                     switching leaves on VCP (sample_err_lsb shows its effect)
   vsd_min_v          the smallest mirror VSD of the six units from the swap to
                      the sample instant
   vsd_before_v       the same in the clock before the swap (to 2 ns before it)
@@ -72,9 +76,11 @@ def figures(waves, vdd):
         raise WaveError("the record has too few points around the swap")
     vcp = waves["vcp"]
     v0 = waves.at("vcp", t_swap - 2e-9)
-    v_end = waves.at("vcp", conv.t_sample)
+    t_pre = conv.t_sample - PERIOD - 2e-9              # 2 ns before the sampling clock begins
+    v_pre = waves.at("vcp", t_pre)
     kick = float(abs(vcp[window] - v0).max())
-    off = time[window][abs(vcp[window] - v_end) > SETTLE_V]
+    recovery = (time >= t_swap) & (time <= t_pre)
+    off = time[recovery][abs(vcp[recovery] - v_pre) > SETTLE_V]
     settle = float(off[-1] - t_swap) if off.size else 0.0
     vsd = [waves[f"vsd{k}"] for k in range(UNITS)]
     values = {
@@ -83,6 +89,7 @@ def figures(waves, vdd):
         "presample_err_lsb": abs(conv.sample_error),
         "vcp_kick_mv": 1e3 * kick,
         "vcp_settle_ns": 1e9 * settle,
+        "vcp_sample_mv": 1e3 * abs(waves.at("vcp", conv.t_sample) - v_pre),
         "vsd_min_v": float(min(v[window].min() for v in vsd)),
         "vsd_before_v": float(min(v[before].min() for v in vsd)),
         "swap_us": 1e6 * t_swap,

@@ -13,10 +13,20 @@ NODES = [dict(e_l=0.8200, e_h=0.8575, vproc=1.0)] * 3
 CODE = R.code(R.mu(0.8200, 0.0375))
 T_SWAP = 25.5 * T + 0.4e-9
 T_SAMPLE3 = 27.5 * T
+T_PRE3 = T_SAMPLE3 - T - 2e-9       # 2 ns before the third conversion's sampling clock begins
 
 
-def record(tmp_path, codes=(CODE, CODE, CODE), kick=0.2, tau=100e-9, late=None, sel=True, settle_shift=0.0):
+def recovery_ns(kick, tau):
+    """When kick * exp(-t / tau) last lies 1 mV off its value at T_PRE3 (it only falls)."""
+    rest = kick * np.exp(-(T_PRE3 - T_SWAP) / tau)
+    return 1e9 * tau * np.log(kick / (1e-3 + rest))
+
+
+def record(tmp_path, codes=(CODE, CODE, CODE), kick=0.2, tau=100e-9, late=None, sel=True, settle_shift=0.0,
+           clock0_step=0.0):
     """Three conversions; SEL moves at clock 11 of the second; VCP kicked by `kick` V, recovering with tau.
+
+    clock0_step: (volts) VCP steps by this at the start of the third conversion's sampling clock and stays.
 
     late: (volts) E_H lowered by this from the swap to 100 ns after the third conversion samples and
     back afterwards, so the sampled ratio differs from the settled one.
@@ -26,6 +36,7 @@ def record(tmp_path, codes=(CODE, CODE, CODE), kick=0.2, tau=100e-9, late=None, 
     cols["sel1"] = _ramp_train(time, [T_SWAP] if sel else [], [], VDD)
     dt = np.clip(time - T_SWAP, 0, None)
     cols["vcp"] = 0.6 + np.where(time >= T_SWAP, kick * np.exp(-dt / tau), 0.0)
+    cols["vcp"] = cols["vcp"] + np.where(time >= T_SAMPLE3 - T, clock0_step, 0.0)
     for k in range(6):
         cols[f"vsd{k}"] = 0.32 - np.where(time >= T_SWAP, 0.5 * kick * np.exp(-dt / tau), 0.0) + 0.001 * k
     if late is not None:
@@ -40,11 +51,24 @@ def test_settled_swap_gives_zero_errors_and_known_kick(tmp_path):
     assert values["code_err_lsb"] == 0
     assert values["sample_err_lsb"] == pytest.approx(0, abs=1e-6)
     assert values["vcp_kick_mv"] == pytest.approx(200, rel=1e-2)
-    # 0.2 V * exp(-t / 100 ns) falls below 1 mV after 100 ns * ln(200) = 530 ns (20 ns print grid of the record: 2 ns)
-    assert values["vcp_settle_ns"] == pytest.approx(100 * np.log(200), abs=3)
+    # 0.2 V * exp(-t / 100 ns) comes within 1 mV of its value 2 ns before the sampling clock after
+    # ~525 ns (the synthetic record's grid: 2 ns)
+    assert values["vcp_settle_ns"] == pytest.approx(recovery_ns(0.2, 100e-9), abs=3)
     assert values["vsd_min_v"] == pytest.approx(0.32 - 0.1, abs=1e-3)
     assert values["vsd_before_v"] == pytest.approx(0.32, abs=1e-6)
     assert values["swap_us"] == pytest.approx(T_SWAP * 1e6, abs=1e-3)
+
+
+def test_the_sampling_clocks_own_kick_is_not_the_swaps_recovery(tmp_path):
+    # 2 mV left on VCP by the sampling clock: vcp_settle_ns keeps the swap's ~525 ns, vcp_sample_mv reads 2
+    values = swap.figures(record(tmp_path, clock0_step=2e-3), VDD)
+    assert values["vcp_settle_ns"] == pytest.approx(recovery_ns(0.2, 100e-9), abs=3)
+    # less what of the swap's kick is still left 2 ns before the sampling clock (~0.05 mV)
+    assert values["vcp_sample_mv"] == pytest.approx(2.0 - 200 * np.exp(-(T_PRE3 - T_SWAP) / 100e-9), abs=0.005)
+    # a slower recovery (tau 150 ns) reads longer, by the same rule
+    slow = swap.figures(record(tmp_path, tau=150e-9), VDD)
+    assert slow["vcp_settle_ns"] == pytest.approx(recovery_ns(0.2, 150e-9), abs=3)
+    assert slow["vcp_settle_ns"] > values["vcp_settle_ns"] + 150
 
 
 def test_slow_recovery_shows_in_sample_error_with_sign_free_size(tmp_path):
