@@ -12,9 +12,9 @@ supplies apart at the power-down row's corner).
 Every run is `signoff sim tools/crossings.toml BENCH --corner C --samples 0
 -j 1 --out build/crossings/BENCH/C`, one ngspice thread, at most --jobs of them
 at once (2 by default, 3 at most); the whole-circuit conversions are started
-first. The netlists are the configuration's (block schematics; the capacitor
-array extracted from its layout once the configuration names one); the
-document says which each run simulated. The script reads each run's logs for the printed
+first. The netlists are the configuration's: each drawn block extracted from
+its layout, the others their schematics (frontend_dc runs on the schematics,
+SCHEMATIC below); the document says which each run simulated. The script reads each run's logs for the printed
 figures ("name = number"), judges them against the design targets and limits
 in TARGETS below and writes doc/crossings.md. It exits non-zero when a run
 fails or a figure that TARGETS names is missing; a miss of a target is a
@@ -70,8 +70,8 @@ class Run:
     cpu_s: float = 0.0
     figures: dict[str, float] = field(default_factory=dict)
     netlist: str = ""
-    array: str = ""                   # the capacitor array: schematic, extracted or "" (not in the bench)
     versions: dict[str, str] = field(default_factory=dict)   # cell -> hash of the netlist simulated
+    extracted: list[str] = field(default_factory=list)        # cells simulated from their layouts' extraction
     missed_rows: list[str] = field(default_factory=list)      # signoff's lines for rows missed in this run
 
     @property
@@ -89,6 +89,8 @@ class Run:
                "-j", "1", "--out", str(self.folder)]
         if self.at:
             cmd += ["--at", self.at]
+        if self.bench in SCHEMATIC:
+            cmd += ["--schematic"]
         return cmd
 
 
@@ -98,8 +100,12 @@ class Run:
 BENCHES = {
     "conversion": ("whole macro at 100 kS/s: a temperature and a process conversion after PD release",
                    ["ff_hot_lv", "tt_vdda_lo", "tt_vdda_hi"]),
-    "frontend_dc": ("frontend: operating point, mirror margins, power-down, wake-up, DAC kicks",
+    "frontend_dc": ("frontend (its schematic: the bench reads device parameters by the schematic's names): "
+                    "operating point, mirror margins, power-down, wake-up, DAC kicks",
                     NAMED + CROSSINGS),
+    "vcp_load": ("frontend as drawn and extracted: VCP's load over its wake-up swing, and a DEM swap "
+                 "(state 0 to 1) with the converter's sampling loads",
+                 NAMED + CROSSINGS),
     "temperature": ("frontend loaded by cdac_switches: ratio at seven temperatures -20..110 C, two-point trim",
                     NAMED + CROSSINGS),
     "release": ("cdac_switches: release order, break-before-make, rail wake-up, power-down",
@@ -111,6 +117,9 @@ BENCHES = {
     "powerdown": ("whole macro with PD high: VDDA current by block, IBIAS pin",
                   NAMED + CROSSINGS + SPLIT_HOT),
 }
+# Benches that run on the schematics (--schematic): frontend_dc probes devices by
+# their schematic names (@m.xdut.xmu0...[vdsat]), which an extraction renumbers.
+SCHEMATIC = {"frontend_dc"}
 # The conversion runs at its corner's own temperature: without --at, its rows
 # would add runs at 27 C (conversion) and 110 C (conversion_hot).
 TEMP = {"ff_hot_lv": 110, "tt_vdda_lo": 27, "tt_vdda_hi": 27}
@@ -147,6 +156,14 @@ TARGETS = {
         ("kick_el_mv", "max", 0.2, "mV", "the bench's band on E_L, 400 ns after a kick"),
         ("ipd_ua", "max", 0.3, "uA", "Budgets, PD current: preamp, mirror and latch together 0.3 uA"),
         ("ibias_pd_v", "max", 0.1, "V", "design review R5: IBIAS pin in PD"),
+    ],
+    "vcp_load": [
+        ("c_pf", "max", 1.0, "pF", "project row vcp_load (signoff/frontend.toml); VCP budget, design review R19"),
+        ("c_op_pf", "print", None, "pF", "small-signal capacitance at the operating point"),
+        ("vcp_kick_mv", "print", None, "mV", "VCP's kick in a swap (R19: about 0.2 V)"),
+        ("vcp_settle_ns", "max", 1667, "ns", "R19: VCP back within 1 mV inside clocks 11 and 0"),
+        ("dvbe_settle_ns", "max", 1667, "ns", "E_H - E_L back within 10 uV inside clocks 11 and 0"),
+        ("dvbe_sample_uv", "print", None, "uV", "E_H - E_L at the sample against 0.43 us later"),
     ],
     "temperature": [
         ("err_trim_c", "max", 2.0, "C", "specification row temperature (limit); budget and stretch 1.0 C"),
@@ -227,11 +244,9 @@ def read(run: Run) -> None:
     nets = run.folder / "netlists"
     for net in sorted(nets.glob("*.spice")):
         run.versions[net.name.split(".")[0]] = hashlib.sha256(net.read_bytes()).hexdigest()[:10]
-    if (nets / "cdac_array.spice").exists():
-        head = (nets / "cdac_array.spice").read_text(errors="replace")[:200]
-        run.array = "extracted" if "extracted" in head else "unknown"
-    elif (nets / "cdac_array.schematic.spice").exists():
-        run.array = "schematic"
+    for net in sorted(nets.glob("*.spice")):
+        if "extracted" in net.read_text(errors="replace")[:200]:
+            run.extracted.append(net.name.split(".")[0])
     meta = run.folder.parent / f"{run.corner}.meta"
     if meta.exists():
         rc, cpu = meta.read_text().split()
@@ -324,8 +339,9 @@ def report(all_runs: list[Run]) -> tuple[str, list[str]]:
         "specification set at one corner is shown at all of them as a reference.",
         "",
         "Not run here: switch_ron, comparator_offset (the mismatch runs, in their own",
-        "document), wakeup, process (it sets its own process and supply), the array and",
-        "the model (not built). The block benches drive their controls from ideal sources",
+        "document), wakeup, process (it sets its own process and supply), the array, dem,",
+        "fine and the model (command benches with their own rows at the three corners).",
+        "The block benches drive their controls from ideal sources",
         "at VDDA, so at tt_vdda_lo and tt_vdda_hi only the decks that take VDDD (the",
         "conversions and power-down) see the two supplies apart; power-down also runs with",
         "the two apart at its own corner (ff, 110 C): ff_hot_vddd_lo and ff_hot_vddd_hi.",
@@ -379,17 +395,14 @@ def report(all_runs: list[Run]) -> tuple[str, list[str]]:
                               f"build/crossings/{bench}/{corner}.log.")
         cpu = sum(by[(bench, c)].cpu_s for c in corners) / 60
         lines.append(f"Runs: `build/crossings/{bench}/<corner>/`, {len(corners)} runs, {cpu:.1f} CPU-minutes.")
-        arrays = {}
+        kinds: dict[str, list[str]] = {}
         for c in corners:
-            arrays.setdefault(by[(bench, c)].array, []).append(c)
-        for kind, where in arrays.items():
+            r = by[(bench, c)]
+            drawn = (f"extracted from their layouts (Magic, capacitance only): {', '.join(r.extracted)}"
+                     if r.extracted else "no block extracted")
+            kinds.setdefault(f"{drawn}; signoff: {r.netlist or 'netlists not reported'}", []).append(c)
+        for text, where in kinds.items():
             place = "At every corner" if len(where) == len(corners) > 1 else f"At {', '.join(where)}"
-            first = by[(bench, where[0])].netlist or "netlists not reported"
-            text = {"extracted": "the capacitor array extracted from its layout (Magic, capacitance only), "
-                                 "every other block its schematic",
-                    "schematic": "the capacitor array as its generated schematic, every block its schematic",
-                    "unknown": "a capacitor array netlist of unknown kind",
-                    "": "no capacitor array in the bench; signoff: " + first}[kind]
             lines.append(f"{place}: {text}.")
         lines.append("")
     lines += ["## Misses", ""]
