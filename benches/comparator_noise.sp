@@ -28,7 +28,8 @@ comparator noise: input-referred noise of the preamp, an estimate from .noise
 VDDA vdda 0 {vdd}
 VSS vss 0 0
 VPD pd 0 0
-IBP ibp 0 10u
+* the front end's 2.5 uA sink on IBP
+IBP ibp 0 2.5u
 VAZ az 0 0
 VCK clkc 0 0
 

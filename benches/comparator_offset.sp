@@ -33,7 +33,8 @@ comparator offset: trip point of preamp + StrongARM after auto-zero, by slow ram
 VDDA vdda 0 {vdd}
 VSS vss 0 0
 VPD pd 0 0
-IBP ibp 0 10u
+* the front end's 2.5 uA sink on IBP
+IBP ibp 0 2.5u
 
 * resets (1 = on) and AZ, from 1 kOhm with 0.2 ns edges (flop-driven)
 VRST rst0 0 PWL(0 {vdd} {tr1} {vdd} {tr1+0.2n} 0 {tr2-1u} 0 {tr2-1u+0.2n} {vdd} {tr2} {vdd} {tr2+0.2n} 0)

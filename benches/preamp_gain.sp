@@ -1,12 +1,12 @@
 preamp gain: gain, settling, decisions, overload recovery and power-down current of the comparator
-* The preamp as in the converter: bias diode on IBP with the front end's 10 uA
+* The preamp as in the converter: bias diode on IBP with the front end's 2.5 uA
 * sink (none in PD), inputs at 0 V through 2 kOhm (the TP/TN reset switch)
 * with 15 pF each (the DAC's top plates); the StrongARM on its outputs, its
 * Q/QB each driving an inverter (~ an hd flop input).
 * Sequence (T = 833 ns, one clock):
 *   0 - 1 us      PD = 1, AZ = 1, CLKC low: i_pd_na, the static current of
 *                 preamp + latch from VDDA (transient average 0.5-0.95 us)
-*   1 us          PD released, the 10 uA sink on; AZ = 1 for one clock only
+*   1 us          PD released, the 2.5 uA sink on; AZ = 1 for one clock only
 *                 (the sampling clock): the auto-zero settles from power-down
 *   t0 = 1u + T   AZ falls (1.5 ns after t0); az_res_uv = the output left
 *                 after auto-zero, referred to the input through the gain
@@ -38,7 +38,7 @@ preamp gain: gain, settling, decisions, overload recovery and power-down current
 *                 reached 410 ns after the step (at the strobe); tau_ns from
 *                 the 63 % point (the input RC of 30 ns included).
 * Supply current i_vdda_ua: VDDA in AZ (0.2 us before t0), the bias diode's
-* 10 uA included; i_vdda_cmp_ua: averaged over trials 0..4 (with the strobes).
+* 2.5 uA included; i_vdda_cmp_ua: averaged over trials 0..4 (with the strobes).
 
 .param T = 833.333n
 .param t0 = {1u+T}
@@ -46,8 +46,8 @@ preamp gain: gain, settling, decisions, overload recovery and power-down current
 VDDA vdda 0 {vdd}
 VSS vss 0 0
 VPD pd 0 PWL(0 {vdd} 1u {vdd} 1.0002u 0)
-* the front end's 10 uA sink on IBP, off in PD
-IBP ibp 0 PWL(0 0 1u 0 1.0002u 10u)
+* the front end's 2.5 uA sink on IBP, off in PD
+IBP ibp 0 PWL(0 0 1u 0 1.0002u 2.5u)
 
 * inputs: 0 V through the reset switch's ~2 kOhm, 15 pF of top plate each;
 * half of the differential input on each side

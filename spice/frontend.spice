@@ -140,8 +140,8 @@ XC0 IBIAS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * at ss_cold, still 0.18 V above vdsat (frontend_dc). Its VDS differs from MN0's,
 * which moves all PMOS branches alike and not their ratio.
 XMN1 VGP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* MN2: 10 uA sunk from the preamp's IBP node (copy of MN0).
-XMN2 IBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* MN2: 2.5 uA sunk from the preamp's IBP node (W/4 of MN0, same L, as MN3).
+XMN2 IBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MN3: 2.5 uA (W/4, same L) for the cascode bias diode.
 XMN3 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
