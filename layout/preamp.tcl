@@ -395,7 +395,10 @@ foreach n {XMIP1 XMIN3} s {XS1P XS1N} {
 # S1P/S1N: TAIL1 on stripe 0 (the row's TAIL1 bus), G2P/G2N on stripe 1
 set XG2N 43.9
 set XG2P 44.7
-set XAZB 40.0
+# AZB's trunk left of the S1 switches: AZB's 1.8 V edge at the end of
+# auto-zero must reach G2P and G2N (and OUTP, OUTN) alike; 0.4 fF more on one
+# side is ~0.1 mV at the input (preamp_kick, extracted)
+set XAZB 36.6
 sd XS1P 0 $PY(1,tl)
 sd XS1N 0 $PY(2,tl)
 sd XS1P 1 $PY(1,tl)
@@ -441,11 +444,14 @@ v123 $XVSS $D(XMCA,rt)
 
 # Rows Q1/Q2: buses TAIL2 / E2N / E2P; G2P on the A devices' top bars, G2N
 # on the B devices' bottom bars; all run right to the channel's trunks
+# the channel's trunks, left to right: G2N G2P E2N OUTN OUTP E2P (each OUT
+# beside its own stage-2 output, which only adds to its C2)
 set XE2N 45.5
-set XE2P 46.3
+set XE2P 47.9
 foreach r {1 2} dt [list $Q1DT $Q2DT] as [list {XM2P1 XM2P2} {XM2P3 XM2P4}] bs [list {XM2N1 XM2N2} {XM2N3 XM2N4}] {
-    set yt2 [expr {$dt-0.2}]
-    set yen [expr {$dt-0.75}]
+    # E2N and E2P each as far from G2P as from G2N (their coupling alike)
+    set yen [expr {$dt-0.2}]
+    set yt2 [expr {$dt-0.75}]
     set yep [expr {$dt-1.3}]
     foreach n [concat $as $bs] { sd $n 0 $yt2 }
     foreach n $as { sd $n 1 $yen }
@@ -530,21 +536,29 @@ ringline [expr {$D(XMC2A,cx)-$D(XMC2A,hx)}] [expr {$D(XMRP,cx)+$D(XMRP,hx)}] $D(
 tostrap [expr {$D(XMRP,cx)+$D(XMRP,hx)}] $D(XMC2A,rt) $XVDD
 
 # S2P/S2N: OUTP on S2P's stripe 0 (low bus), VR between, OUTN on S2N's stripe 1
-set XOUTN 47.1
-set XOUTP 47.9
+set XOUTN 46.3
+set XOUTP 47.1
+# (OUTP and OUTN on the outer stripes at one height, the gate bus above
+# them on the top bars: both see AZB alike; OUTP turns left and rises)
 set ys2a [expr {$B2DT-0.2}]
-set ys2b [expr {$B2DT-0.8}]
-sd XS2P 1 $ys2a; sd XS2N 0 $ys2a; sd XS2N 1 $ys2a
-sd XS2P 0 $ys2b
-m2h [sx XS2P 1] [sx XS2N 0] $ys2a
-v2 $XVR $ys2a
-m3v $XVR $ys2a $yvr
+set ys2b [expr {$B2DT-0.75}]
+sd XS2P 0 $ys2a; sd XS2N 1 $ys2a
+sd XS2P 1 $ys2b; sd XS2N 0 $ys2b
+m2h [sx XS2P 1] [sx XS2N 0] $ys2b
+v2 $XVR $ys2b
+m3v $XVR $ys2b $yvr
 m2h [sx XS2N 1] $XOUTN $ys2a
 v2 $XOUTN $ys2a
-m2h [sx XS2P 0] $XOUTP $ys2b
-v2 $XOUTP $ys2b
-set ys2g [gv XS2P bot]; gv XS2N bot
-m2h $D(XS2P,cx) $XAZB $ys2g
+set xol [expr {[sx XS2P 0]-0.85}]
+set yor [expr {$D(XS2P,rt)+0.87}]
+m2h [sx XS2P 0] $xol $ys2a
+v2 $xol $ys2a
+m3v $xol $ys2a $yor
+v2 $xol $yor
+m2h $xol $XOUTP $yor
+v2 $XOUTP $yor
+set ys2g [gv XS2P top]; gv XS2N top
+m2h $D(XS2P,cx) $D(XS2N,cx) $ys2g
 v2 $XAZB $ys2g
 ringline [expr {$D(XS2P,cx)-$D(XS2P,hx)}] [expr {$D(XS2N,cx)+$D(XS2N,hx)}] $D(XS2P,rt)
 v123 $XVDD $D(XS2P,rt)
@@ -593,7 +607,7 @@ set ymf [expr {$D(XMF,dbot)+0.3}]
 sd XMF 1 $ymf
 v2 $XSLF $ymf
 set yvss [expr {$D(XIPDn,rb)}]
-set xv0 [expr {$D(XIPDn,cx)+0.5}]
+set xv0 [expr {$D(XIPDn,cx)+0.62}]
 m2h $xv0 $XVSS $yvss
 v1 $xv0 $yvss
 v1 $D(XIAZn,cx) $yvss
@@ -604,9 +618,11 @@ rect metal2 [expr {$xm-0.13}] $yvss [expr {$xm+0.13}] $D(XMF,rt)
 # inverter PMOS rings on VDDA: met1 line, then met2 to the strap
 ringline [expr {$D(XIPDp,cx)-$D(XIPDp,hx)}] [expr {$D(XIAZp,cx)+$D(XIAZp,hx)}] $D(XIPDp,rt)
 set xi [expr {$D(XIAZp,cx)+$D(XIAZp,hx)+0.3}]
+set yiv [expr {$D(XS2P,rt)+0.37}]
 v1 $xi $D(XIPDp,rt)
-m2h $xi $XVDD $D(XIPDp,rt)
-rect metal2 [expr {$XVDD-0.185}] $D(XIPDp,rt) [expr {$XVDD+0.185}] $D(XS2P,rt)
+rect metal2 [expr {$xi-0.13}] $D(XIPDp,rt) [expr {$xi+0.13}] $yiv
+m2h $xi $XVDD $yiv
+rect metal2 [expr {$XVDD-0.185}] $D(XS2P,rt) [expr {$XVDD+0.185}] $yiv
 rect metal1 [expr {$D(XIAZp,cx)+$D(XIAZp,hx)}] [expr {$D(XIPDp,rt)-0.115}] [expr {$D(XIAZp,cx)+$D(XIAZp,hx)+0.45}] [expr {$D(XIPDp,rt)+0.115}]
 
 # ---- the offset-storage capacitors ---------------------------------------------
@@ -713,7 +729,7 @@ m3v $XG2P $QY(2,g2p) $ytop4
 m3v $XE2N $yb1n $yten
 m3v $XE2P $yb1p $ytep
 m3v $XOUTN $ys2a $D(XC2N,cy)
-m3v $XOUTP $ys2b $yg2e
+m3v $XOUTP $yor $yg2e
 
 # met5 VSS plate over the capacitors (design review R24: their floating top
 # plates G2P/G2N and OUTP/OUTN face no wire of the chip), on the VSS strap
