@@ -18,12 +18,10 @@ comparator noise: input-referred noise of the preamp, an estimate from .noise
 * offset of about the same size that stays constant through one conversion.
 * Also printed: f3db_mhz, the -3 dB frequency of v(OUTP,OUTN)/v(VIP) (.ac),
 * and noise_gain_db, the gain at 10 kHz.
-* Over the plan's 35 uV: 42.9 uV at tt, 40.3 ss_cold, 49.4 ff_hot (this
-* bench, schematic, no mismatch). Stage 1's NMOS loads give ~60 % of the
-* output noise power, its input pair ~30 %, the 2 kOhm sources here ~11 %.
-* Longer or larger loads, or a narrower band, cut it to 32-38 uV at tt but
-* slow the recovery from a full-scale trial, which already sets the limit
-* (see the note on the noise over target); left as it is.
+* Within the plan's 35 uV at tt: 33.4 uV (31.7 ss_cold, 38.2 ff_hot; this
+* bench, schematic, no mismatch), with the preamp at 27.8 uA. Before the
+* preamp's budget rework: 42.9 / 40.3 / 49.4 uV at 46 uA (see the note on
+* the preamp's budgets).
 
 VDDA vdda 0 {vdd}
 VSS vss 0 0

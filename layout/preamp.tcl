@@ -459,7 +459,7 @@ foreach r {1 2} dt [list $Q1DT $Q2DT] as [list {XM2P1 XM2P2} {XM2P3 XM2P4}] bs [
     set xl [expr {$AX-5.0}]
     m2h [sx XM2P1 0] [sx XM2P2 0] $yt2
     v2 $AX $yt2
-    m2h [expr {min([sx [lindex $as 0] 1],[sx [lindex $as 1] 1])}] $XE2N $yen
+    m2h [expr {min([sx [lindex $as 0] 1],[sx [lindex $as 1] 1])}] [expr {$XE2P+0.3}] $yen
     v2 $XE2N $yen
     m2h [expr {min([sx [lindex $bs 0] 1],[sx [lindex $bs 1] 1])}] $XE2P $yep
     v2 $XE2P $yep
@@ -515,7 +515,7 @@ diode XMC2A 0 bot; diode XMC2A 2 bot; diode XMC2B 0 bot; diode XMC2B 2 bot
 diode XMRP 0 bot
 m2h [sx XMC2A 0] $XE2P $yb1p
 v2 $XE2P $yb1p
-m2h [sx XMC2A 1] $XE2N $yb1n
+m2h [sx XMC2A 1] [expr {$XE2P+0.3}] $yb1n
 v2 $XE2N $yb1n
 # ML2XP's gate (E2N): straight up to the E2N bus
 set y [gv XML2XP bot]
@@ -657,8 +657,11 @@ mim XC1N 14 $XCN 52.4
 mim XC1P 14 $XCP 52.4
 mim XC2N 12 $XCN 37.8
 mim XC2P 12 $XCP 37.8
-mim XCEN 5 $XCN 26.5
-mim XCEP 5 $XCP 26.5
+# CE: both beside the channel, one over the other, so that E2N's and
+# E2P's wiring is of one length (their parasitics to VSS set the latch's
+# kick into an offset: 6 fF apart read 18.7 uV at ff_hot, preamp_kick)
+mim XCEN 5 53.0 26.0
+mim XCEP 5 53.0 19.3
 set XRIGHT [expr {$XCP + 7 + $CAP_MET3_R + 0.45}]
 
 # bottom plates: via2 beside each capacitor's via column, met2 to the net
@@ -684,12 +687,15 @@ set ytep 35.4
 v2 $XE2N $yten
 v2 $XE2P $ytep
 m2h $XE2N [botpick XC2N $yten] $yten
-m2h $XE2P [botpick XC2P $ytep] $ytep
+# E2P to C2P's near side (a met3 tab, via2 0.14 from capm): E2N's and
+# E2P's tracks of about one length
+set xt [expr {$D(XC2P,x1) - $CAP_VIA2}]
+rect metal3 [expr {$xt-0.3}] [expr {$ytep-0.35}] $D(XC2P,x1) [expr {$ytep+0.35}]
+v2 $xt $ytep
+m2h $XE2P $xt $ytep
 # CEN, CEP bottoms on VSS
-set ytvs $D(XMN2D,rt)
-set xr [botpick XCEP $ytvs]
-botpick XCEN $ytvs
-m2h $XVSS $xr $ytvs
+# CE bottoms on VSS through their via columns' met4 and via4 to the plate
+foreach n {XCEN XCEP} { v4 [expr {$D($n,x2) + 0.73 + 1.62}] $D($n,cy) }
 
 # top plates: met4
 proc topleft {name y xfrom} {
@@ -707,7 +713,7 @@ m4v [expr {$D(XC1P,x1)+2.0}] $ytop4 [expr {$D(XC1P,y2)-1.0}] $M4S
 # C2N (OUTN): out on the left to the S2 switches' trunk, and through the
 # C1/C2 gap to the right edge; C2P (OUTP): through the C2/CE gap to both
 set yg12 [expr {($D(XC1N,y1)+$D(XC2N,y2))/2}]
-set yg2e [expr {($D(XC2N,y1)+$D(XCEN,y2))/2}]
+set yg2e [expr {($D(XC2N,y1)+$D(XCEN,y2))/2 + 0.2}]
 v3 $XOUTN $D(XC2N,cy)
 topleft XC2N $D(XC2N,cy) $XOUTN
 m4v [expr {$D(XC2N,x1)+2.0}] $yg12 [expr {$D(XC2N,y2)-1.0}] $M4S
@@ -715,13 +721,12 @@ m4h [expr {$D(XC2N,x1)+2.0}] $XRIGHT $yg12 $M4S
 v3 $XOUTP $yg2e
 m4h $XOUTP $XRIGHT $yg2e $M4S
 m4v [expr {$D(XC2P,x1)+2.0}] $yg2e [expr {$D(XC2P,y1)+1.0}] $M4S
-# CEN (E2N) out on the left; CEP (E2P) under the CE row
+# CEN (E2N) and CEP (E2P) out on the left to their trunks
 v3 $XE2N $D(XCEN,cy)
 topleft XCEN $D(XCEN,cy) $XE2N
-set ybe [expr {$D(XCEN,y1)-1.1}]
-v3 $XE2P $ybe
-m4h $XE2P [expr {$D(XCEP,x1)+1.5}] $ybe $M4S
-m4v [expr {$D(XCEP,x1)+1.5}] $ybe [expr {$D(XCEP,y1)+1.0}] $M4S
+v3 $XE2P $D(XCEP,cy)
+topleft XCEP $D(XCEP,cy) $XE2P
+set ybe [expr {$D(XCEP,y1)}]
 
 # the channel's trunks
 m3v $XG2N $QY(2,g2n) $D(XC1N,cy)
@@ -733,7 +738,7 @@ m3v $XOUTP $yor $yg2e
 
 # met5 VSS plate over the capacitors (design review R24: their floating top
 # plates G2P/G2N and OUTP/OUTN face no wire of the chip), on the VSS strap
-set YPL1 [expr {$ybe - 0.8}]
+set YPL1 [expr {$ybe - 1.0}]
 rect metal5 [expr {$XVSS-0.8}] $YPL1 $XRIGHT $YTOP
 foreach y [list [expr {$YPL1+1.0}] 40.0 57.0] { v4 $XVSS $y }
 

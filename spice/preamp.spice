@@ -142,13 +142,20 @@ XMN2D NB2 NB2 SLF VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.7
 XMT2A TAIL2 NB2 SLF VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMT2B TAIL2 NB2 SLF VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
-* input pair: standard-Vt NMOS
-* Its offset is stored on C2, and its noise is divided by A1.
-* nfet_01v8 L=1: 1.25 uA a side in W = 3.1 um is 0.4 uA/um, gm/ID ~ 20,
-* gm2 ~ 25 uS; input capacitance ~20 fF against C1.
+* input pair: standard-Vt NMOS, four 1.55/1 um instances a side
+* Its offset is stored on C2, and its noise is divided by A1. 1.25 uA a side
+* in W = 6.2 um at L = 1 (0.2 uA/um): weak inversion, gm/ID ~ 22, gm2 ~ 27
+* uS; input capacitance ~40 fF against C1 (0.9 of the signal passes). Four
+* instances a side for the drawn common-centroid quad (ABBA/BAAB).
 * G2P up (INP > INN) pulls E2N down and lets E2P rise: OUTP follows INP.
-XM2P E2N G2P TAIL2 VSS sky130_fd_pr__nfet_01v8 w=3.1 l=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
-XM2N E2P G2N TAIL2 VSS sky130_fd_pr__nfet_01v8 w=3.1 l=1 ad=0.899 as=0.899 pd=6.78 ps=6.78
+XM2P1 E2N G2P TAIL2 VSS sky130_fd_pr__nfet_01v8 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+XM2P2 E2N G2P TAIL2 VSS sky130_fd_pr__nfet_01v8 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+XM2P3 E2N G2P TAIL2 VSS sky130_fd_pr__nfet_01v8 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+XM2P4 E2N G2P TAIL2 VSS sky130_fd_pr__nfet_01v8 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+XM2N1 E2P G2N TAIL2 VSS sky130_fd_pr__nfet_01v8 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+XM2N2 E2P G2N TAIL2 VSS sky130_fd_pr__nfet_01v8 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+XM2N3 E2P G2N TAIL2 VSS sky130_fd_pr__nfet_01v8 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
+XM2N4 E2P G2N TAIL2 VSS sky130_fd_pr__nfet_01v8 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
 
 * load: low-Vt PMOS diode + cross-coupled, 1.25 uA a side
 * pfet_01v8_lvt L=2 at 0.62 uA/um: W_d + W_x = 2.0 um; W_x/W_d = 0.68:
