@@ -1,8 +1,9 @@
 * preamp: the comparator's gain, two stages with cascaded output offset storage.
 *
 *   INP/INN -> stage 1 (PMOS pair, low-Vt NMOS diode + cross-coupled load,
-*              ~12 V/V) -> C1 -> stage 2 (NMOS pair, low-Vt PMOS diode +
-*              cross-coupled load, ~14 V/V) -> C2 -> OUTP/OUTN (the latch)
+*              ~24 V/V) -> C1 (0.89 passes) -> stage 2 (NMOS pair, low-Vt
+*              PMOS diode + cross-coupled load, ~13 V/V) -> C2 -> OUTP/OUTN
+*              (the latch); 48.8 dB in all (preamp_gain, tt)
 * Why two stages (the plan, Blocks in the architecture, asks one stage with
 * output offset storage): with one stage the latch's kick (~0.5 V common mode
 * at each strobe) went through the storage capacitors into the stage's
@@ -16,7 +17,9 @@
 * Budgets (architecture, Budgets): supply current <= 30 uA with the bias
 * diode, .noise estimate <= 35 uV at tt. The current: 2.5 uA bias diode + 20
 * uA stage 1 + 1.25 uA NB2 + 2.5 uA stage 2 + 1.25 uA VR = 27.5 uA (the front
-* end sinks 2.5 uA from IBP). The noise: input-referred noise of such a stage
+* end sinks 2.5 uA from IBP); preamp_gain reads 27.8 uA at tt, 26.7 ss_cold,
+* 29.0 ff_hot. The noise (comparator): 33.4 uV at tt, 31.7 ss_cold, 38.2
+* ff_hot (46 uA and 42.9 uV before). Input-referred noise of such a stage
 * goes as kT/(A C), i.e. 1/sqrt(gm1 tau); with the current cut, gm1 fell, so
 * the noise came down by the loads (long low-Vt devices at low gm/ID: less
 * thermal and 1/f noise against gm1) and a wider input pair (more gm1 per
@@ -46,7 +49,7 @@ XIAZp AZB AZ VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 
 * With IBP at VDDA the low-Vt PMOS units still leak a few nA each at ff,
 * 110 C through the pairs and loads to VSS; the footer cuts every such path
 * in PD. In operation it carries a constant 25 uA (stage-1 loads, NB2, stage
-* 2's tail, VR), so SLF is a quiet DC node ~15 mV above VSS; the loads'
+* 2's tail, VR), so SLF is a quiet DC node ~12 mV above VSS; the loads'
 * differential behaviour does not see it. W/L = 4/0.5: R_on ~ 0.5 kOhm at
 * ss, -20 C; off, ~0.1 nA.
 XMF SLF PDB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -97,28 +100,31 @@ XMIN4 DB INN TAIL1 VDDA sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 * ff, 110 C) at gm/ID ~ 4, so the loads' gm is a small part of gm1: their
 * thermal and 1/f noise against the signal fall together. A standard-Vt load
 * of the same W/L sat at 0.97 V and put the pair in triode at ff, 110 C
-* (gain 36 dB). W_x/W_d = 0.8: differential conductance ~0.2 gm_d, A1 ~ 12;
-* once stage 1 has clipped, the side that went low charges back on
-* (1 - 0.8) of its current, twice the 0.9 load's. Margin against the load
-* latching: 20 % of gm, many sigma of these 9-11 um^2 devices' mismatch.
+* (gain 36 dB). W_x/W_d = 0.8: differential conductance ~0.2 gm_d, and gm_d
+* is small against gm1, so A1 ~ 24 (preamp_gain, tt); once stage 1 has
+* clipped, the side that went low charges back on (1 - 0.8) of its current,
+* twice the 0.9 load's. Margin against the load latching: 20 % of gm, many
+* sigma of these 9-11 um^2 devices' mismatch.
 XMLDA DA DA SLF VSS sky130_fd_pr__nfet_01v8_lvt w=1.8 l=6 ad=0.522 as=0.522 pd=4.18 ps=4.18
 XMLXA DA DB SLF VSS sky130_fd_pr__nfet_01v8_lvt w=1.45 l=6 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
 XMLDB DB DB SLF VSS sky130_fd_pr__nfet_01v8_lvt w=1.8 l=6 ad=0.522 as=0.522 pd=4.18 ps=4.18
 XMLXB DB DA SLF VSS sky130_fd_pr__nfet_01v8_lvt w=1.45 l=6 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
 * clamp: two low-Vt NMOS diodes across DA/DB, one each way
-* Without it an overloaded stage 1 swings DA/DB ~0.9 V apart (the low side
-* to ~0.15 V) and takes ~200 ns to slew back; the clamp holds the swing to
-* ~0.5 V. Off (< 1 nA) within the ~+/-50 mV that the stored offset puts
-* across DA/DB. W/L = 10/1: it carries the whole tail (20 uA) at ~0.5 V; at
-* L = 0.5 its leakage at ff, 110 C took 3 dB of gain.
+* Without it an overloaded stage 1 swung DA/DB 0.88 V apart (the low side
+* to 0.15 V) and took ~200 ns to slew back; with it they sit 0.55 V apart
+* (preamp_gain, tt, -50 mV trial). Far below its knee at the tens of mV
+* that the stored offset puts across DA/DB. W/L = 10/1: it carries the
+* whole tail (20 uA) at ~0.55 V; at L = 0.5 its leakage at ff, 110 C took
+* ~2.5 dB of gain.
 XMCA DA DA DB VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMCB DB DB DA VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * C1: stage 1's output offset storage
-* Bottom plate on the stage-1 output, top plate on stage 2's gates (~20 fF:
-* 0.95 of the signal passes). 14 x 14 um ~ 0.39 pF: in AZ stage 1 drives C1
-* with tau = C1*A1/gm1 ~ 30 ns, 28 tau in the 833 ns sampling clock; kT/C1
-* at G2P/G2N is ~140 uV rms differential, ~12 uV at the input.
+* Bottom plate on the stage-1 output, top plate on stage 2's gates (~40 fF
+* and the wiring: 0.89 of the signal passes). 14 x 14 um ~ 0.39 pF: in AZ
+* stage 1 drives C1 with tau = C1*A1/gm1 ~ 55 ns, 15 tau in the 833 ns
+* sampling clock; kT/C1 at G2P/G2N is ~140 uV rms differential, ~6 uV at
+* the input.
 * DB rises when INP > INN, so DB drives G2P.
 * Ports: top, bottom.
 XC1P G2P DB sky130_fd_pr__cap_mim_m3_1 w=14 l=14
@@ -126,7 +132,7 @@ XC1N G2N DA sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * AZ switches to TAIL1 (0.9-1.3 V over the corners, stage 2's input common
 * mode): low-Vt PMOS (an NMOS would be off at ss, -20 C), minimum size for
 * the least charge. With the clamp, G2P/G2N swing ~0.5 V about TAIL1 at
-* most: inside the rails, no junction and no off switch conducts.
+* most (0.81 to 1.34 V at tt): inside the rails, no switch conducts.
 XS1P G2P AZB TAIL1 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS1N G2N AZB TAIL1 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -159,7 +165,7 @@ XM2N4 E2P G2N TAIL2 VSS sky130_fd_pr__nfet_01v8 w=1.55 l=1 ad=0.4495 as=0.4495 p
 
 * load: low-Vt PMOS diode + cross-coupled, 1.25 uA a side
 * pfet_01v8_lvt L=2 at 0.62 uA/um: W_d + W_x = 2.0 um; W_x/W_d = 0.68:
-* conductance (1-r)/(1+r)*gm_load + gds, A2 ~ 14. Margin against latching
+* conductance (1-r)/(1+r)*gm_load + gds, A2 ~ 13. Margin against latching
 * 32 %. Low-Vt: the output common mode VDDA - 0.68 V leaves stage 2's pair
 * saturated at ss, -20 C (a standard-Vt load would sit ~1.1 V below VDDA).
 XML2DP E2P E2P VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.19 l=2 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
@@ -168,10 +174,10 @@ XML2DN E2N E2N VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.19 l=2 ad=0.3451 as=0.3
 XML2XN E2N E2P VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.81 l=2 ad=0.2349 as=0.2349 pd=2.2 ps=2.2
 * clamp: two low-Vt PMOS diodes across E2P/E2N (body on VDDA)
 * An overloaded stage 2 swung ~0.9 V (one side at VDDA, and ~0.15 V above it
-* at the strobe's end); the clamp holds it to ~0.5 V, so the recovery spans
-* less, and the C2 top plate no longer rests at VDDA, where its AZ switch
-* leaks. W/L = 4/1: carries stage 2's tail at ~0.5 V; at L = 0.5 its leakage
-* at ff, 110 C cost gain.
+* at the strobe's end); with the clamp 0.57 V (preamp_gain, tt), so the
+* recovery spans less, and the C2 top plate no longer rests at VDDA (1.55 V
+* at tt), where its AZ switch leaks. W/L = 4/1: carries stage 2's tail at
+* ~0.6 V; at L = 0.5 its leakage at ff, 110 C cost gain.
 XMC2A E2P E2P E2N VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC2B E2N E2N E2P VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -191,7 +197,7 @@ XC2N OUTN E2N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * latch's gate charge at the strobe's end (see the note on the AZ switch
 * leak) and sets the band: the noise goes as 1/sqrt(tau); 7 x 7 um read 32.7
 * uV but a -50 mV trial left -55 uV in the next (comparator, preamp_gain,
-* tt); 5 x 5 um leaves ~-15 uV.
+* tt); 5 x 5 um leaves -22 uV.
 XCEP E2P VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCEN E2N VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * AZ switches to VR: low-Vt PMOS (VR is 0.8 V at ss, -20 C: a standard-Vt

@@ -1,4 +1,4 @@
-# comparator: .noise estimate over its 35 uV target (open)
+# comparator: .noise estimate over its 35 uV target (closed)
 
 **What failed.** comparator (comparator_noise.sp), an estimate from .noise,
 10 kHz - 1 GHz, schematic. Two-stage preamp (28 uA in stage 1, 46 uA in
@@ -39,3 +39,10 @@ LSB of noise. What would buy both: a clamp or a short equalisation of the
 stage outputs at each trial's start, so that the recovery no longer spans
 the full swing; then the band can be narrowed (noise ~ 1/sqrt(tau)) and the
 loads made longer for their 1/f noise.
+
+**Closed.** What the fix above names, in part: clamps across both stages'
+outputs (the recovery no longer spans the full swing) and loads at low gm/ID
+(long, low-Vt, small W/L) rather than large ones, with a wider input pair;
+the supply current came down to 27.8 uA at the same time. comparator reads
+33.4 uV at tt (31.7 ss_cold, 38.2 ff_hot) with ovl2_err_uv -22 uV. The
+attempts and figures are in the note on the preamp's budgets.
