@@ -3,7 +3,7 @@
 # Run from the project's root by `make build/gds/preamp.gds`; writes
 # build/gds/preamp.gds. Every length in um.
 #
-# Floor plan (about 80 x 62 um, band 3 on the right, under the array's
+# Floor plan (82.2 x 61.3 um, band 3 on the right, under the array's
 # TP/TN corner): devices on the left (x < 44), the offset-storage
 # capacitors on the right under a met5 VSS plate (design review R24).
 # Ports: INP, INN top edge (TP/TN come down from the array); AZ, PD left
@@ -16,7 +16,12 @@
 # group is placed about one axis, x = AX: the stage-1 tail units, the
 # stage-1 input pair (common-centroid quad ABBA/BAAB), its loads and clamp,
 # the stage-2 pair (ABBA/BAAB), its tail, loads and clamp. The storage
-# capacitors of each pair are equal cells side by side, each wired alike.
+# capacitors of each pair are equal cells side by side in one orientation;
+# their floating top plates (G2P/G2N, OUTP/OUTN) are routed so that AZB's
+# edge and the latch's kick reach both alike (row preamp_layout_offset).
+# Open: the capacitors' distance from the devices adds about a third to the
+# signal nodes' capacitance, and the extracted block's recovery from a
+# full-scale trial falls short (see the note on the extracted recovery).
 
 set AX 22.0
 
@@ -449,10 +454,13 @@ v123 $XVSS $D(XMCA,rt)
 set XE2N 45.5
 set XE2P 47.9
 foreach r {1 2} dt [list $Q1DT $Q2DT] as [list {XM2P1 XM2P2} {XM2P3 XM2P4}] bs [list {XM2N1 XM2N2} {XM2N3 XM2N4}] {
-    # E2N and E2P each as far from G2P as from G2N (their coupling alike)
-    set yen [expr {$dt-0.2}]
+    # each gate bus beside the output that moves with it (G2P beside E2P,
+    # G2N beside E2N): a gate bus beside the inverted output (G2P by E2N, 6.6
+    # fF over the run to the channel) is Miller capacitance x A2 on the
+    # floating G2: it took 2 dB of the extracted block's gain (preamp_gain)
+    set yep [expr {$dt-0.2}]
     set yt2 [expr {$dt-0.75}]
-    set yep [expr {$dt-1.3}]
+    set yen [expr {$dt-1.3}]
     foreach n [concat $as $bs] { sd $n 0 $yt2 }
     foreach n $as { sd $n 1 $yen }
     foreach n $bs { sd $n 1 $yep }
