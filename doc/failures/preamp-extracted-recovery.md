@@ -12,6 +12,14 @@ with the preamp's layout key, tt, no mismatch) against the schematic:
 | gain_db | 48.8 | 48.2 |
 | comparator noise_uvrms, -3 dB | 33.4 uV, 2.38 MHz | 26.7 uV, 1.62 MHz |
 
+At the other corners, extracted: ovl2_err_uv -399 (ss_cold) and -152 uV
+(ff_hot), dec_ok 0 at all three; noise 26.0 and 30.3 uV; gain 47.2 and
+46.4 dB. The crossings' criterion for these figures (tools/crossings.py) is
+|ovl2_err_uv| <= 40 uV. One whole conversion at tt with the extracted
+preamp (the same copy of the configuration) still read code_err_lsb 0
+(codes 508 and 681, as on the schematic): its two conversions met no small
+residue right after a large one.
+
 The first extraction also read 46.2 dB: G2P's and G2N's buses ran beside
 the inverted stage-2 outputs (G2P-E2N 6.6 fF) to the channel, Miller
 capacitance x A2 on the floating G2 nodes; the buses now run beside the
@@ -42,5 +50,8 @@ beside their stages (C1 over the input quad, C2 and CE over stage 2, their
 trunks local), so that the wiring adds well under a third; then CE and
 stage 2's share of the 30 uA chosen on the extracted block (NB2 and VR can
 give ~1.7 uA to stage 2). Until then the block's layout key in the project's
-configuration would put the +100 uV-after-overload decision wrong at tt
-(conversion on the extracted preamp: see the report of this change).
+configuration would put the +100 uV-after-overload decision wrong
+at every corner; the project's configuration keeps the schematic for now.
+A short equalisation of the stage outputs at each trial's start would take
+the recovery out of the question, but needs a clock into the preamp (a port
+the architecture does not give it).
