@@ -17,8 +17,10 @@ At the other corners, extracted: ovl2_err_uv -399 (ss_cold) and -152 uV
 46.4 dB. The crossings' criterion for these figures (tools/crossings.py) is
 |ovl2_err_uv| <= 40 uV. One whole conversion at tt with the extracted
 preamp (the same copy of the configuration) still read code_err_lsb 0
-(codes 508 and 681, as on the schematic): its two conversions met no small
-residue right after a large one.
+(codes 508 and 681, as on the schematic), and one at ss_cold (27 C) 1 LSB
+(506 and 742; the schematic 506 and 741): their four codes met no small
+residue right after a large one. Each of those runs took ~4.1 minutes, as
+on the schematic.
 
 The first extraction also read 46.2 dB: G2P's and G2N's buses ran beside
 the inverted stage-2 outputs (G2P-E2N 6.6 fF) to the channel, Miller
