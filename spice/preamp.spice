@@ -30,7 +30,8 @@
 * of 0.9). See the notes on the preamp budget.
 * No loop anywhere: the cross-coupled loads take their common mode from their
 * diodes, the AZ bias points are replica/bias nodes.
-* Sizes from the gm/ID tables of tools/gmid.py (tt, 27 C, |VDS| = 0.9 V).
+* gm/ID and VGS figures are estimates from the gm/ID tables of tools/gmid.py
+* (tt, 27 C, |VDS| = 0.9 V); a figure with a bench's name was measured.
 * Every MOS: one finger, ad = as = W*0.29 um, pd = ps = 2*(W+0.29) um.
 
 .subckt preamp VDDA VSS PD IBP INP INN AZ OUTP OUTN
