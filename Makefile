@@ -22,7 +22,7 @@ SIGNOFF_JOBS ?= $(shell n=$$(nproc); if [ $$n -ge 6 ]; then echo $$((n - 3)); el
 all: build
 
 # the blocks drawn with the kit's devices by Magic batch scripts (layout/NAME.tcl)
-DRAWN     := strongarm
+DRAWN     := frontend preamp strongarm
 # every configuration, whole, in this order: the drawn blocks alone, then the macro
 CONFIGS   := cdac_array $(DRAWN) melsense
 

@@ -106,7 +106,7 @@ mkdef pB  sky130_fd_pr__pfet_01v8 w 0.42 l 1 topc 0 botc 1
 mkdef pC  sky130_fd_pr__pfet_01v8 w 0.42 l 0.5 topc 0 botc 1
 # mirror half (16/2 unit as two 8/2 halves, each two fingers of 4/2), cascode
 # (lvt 16/0.5 as four fingers of 4/0.5), NMOS bias (8/4 as four fingers of 2/4;
-# MN3 one finger of 2/4), bias and power-down devices, sense string (eight
+# MN2 and MN3 one finger of 2/4), bias and power-down devices, sense string (eight
 # fingers of 0.42/0.15 in series: the inner diffusions are the string's nodes)
 mkdef mu  sky130_fd_pr__pfet_01v8 w 4 l 2 nf 2 topc 0 botc 1
 mkdef cas sky130_fd_pr__pfet_01v8_lvt w 4 l 0.5 nf 4 topc 1 botc 0
@@ -542,13 +542,13 @@ via1_at [expr {$SX-2.75}] 8.2
 hw m2 8.0 [expr {$SX-2.75}] 8.2 0.3
 via2_at 8.0 8.2
 
-# ---- NMOS bias: MN0 (reference diode), MN1 (VGP), MN2 (IBP, four fingers of
-# 2/4 so that a lower IBP takes one change of its finger count), MN3 (VCP),
+# ---- NMOS bias: MN0 (reference diode), MN1 (VGP), MN2 (IBP, 2.5 uA: one
+# finger of 2/4 as MN3), MN3 (VCP),
 # stacked with MN0 between its two 10 uA copies and a dummy (2/4, all VSS) at
 # each end. Gates on an IBIAS bus at the left, sources on a VSS bus over a
 # ptap strip at the right, drains out on met2.
 set BX 84.0
-set NST [list {8 DUMN1 n3 D} {12 XMN2 nb IBP} {16 XMN0 nb IBIAS} {20 XMN1 nb VGP} {24 XMN3 n3 VCP} {28 DUMN2 n3 D}]
+set NST [list {8 DUMN1 n3 D} {12 XMN2 n3 IBP} {16 XMN0 nb IBIAS} {20 XMN1 nb VGP} {24 XMN3 n3 VCP} {28 DUMN2 n3 D}]
 rect m1 [expr {$BX-9.8}] 4.6 [expr {$BX-9.4}] 34.1
 tapstrip psd psc [expr {$BX+9.3}] 6.5 [expr {$BX+9.9}] 30.5
 rect m1 [expr {$BX+9.4}] 2.2 [expr {$BX+9.8}] 6.5
