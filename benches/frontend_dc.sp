@@ -41,7 +41,7 @@ Rs5 s5_src SEL5 1k
 
 Xdut VDDA VDDD 0 IBIAS PD SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 E_L E_H VPROC IBP frontend
 
-* IBP load: the preamp's PMOS diode from its supply to IBP (10 uA)
+* IBP load: a preamp-like PMOS diode from its supply to IBP (the front end sinks 2.5 uA)
 XMPIBP IBP IBP VDDP VDDP sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * DAC loads (kit MIMs; top plates on VSS stand for the low-impedance TP side)

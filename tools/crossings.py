@@ -195,7 +195,7 @@ TARGETS = {
         ("t_dec4_ns", "max", 417, "ns", "the same, after overload"),
         ("settle_pct", "print", None, "%", "step settled at the strobe"),
         ("kick_in_uv", "print", None, "uV", "latch kick referred to the input"),
-        ("i_vdda_ua", "max", 30, "uA", "Budgets, active power: preamp 30 uA (bias diode's 10 uA included here)"),
+        ("i_vdda_ua", "max", 30, "uA", "Budgets, active power: preamp 30 uA (its bias diode's 2.5 uA included)"),
         ("i_pd_na", "max", 300, "nA", "Budgets, PD current: preamp, mirror and latch together 0.3 uA"),
     ],
     "comparator": [
