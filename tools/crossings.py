@@ -243,10 +243,12 @@ def read(run: Run) -> None:
                            if line.startswith("row ") and ", missed on " in line]
     nets = run.folder / "netlists"
     for net in sorted(nets.glob("*.spice")):
-        run.versions[net.name.split(".")[0]] = hashlib.sha256(net.read_bytes()).hexdigest()[:10]
-    for net in sorted(nets.glob("*.spice")):
-        if "extracted" in net.read_text(errors="replace")[:200]:
-            run.extracted.append(net.name.split(".")[0])
+        cell = net.name.split(".")[0]
+        drawn = "extracted" in net.read_text(errors="replace")[:200]
+        if drawn:
+            run.extracted.append(cell)
+        kind = "extracted" if drawn else "schematic"
+        run.versions[f"{cell} ({kind})"] = hashlib.sha256(net.read_bytes()).hexdigest()[:10]
     meta = run.folder.parent / f"{run.corner}.meta"
     if meta.exists():
         rc, cpu = meta.read_text().split()
