@@ -58,3 +58,9 @@ XMN3); the comparator benches feed IBP 2.5 uA.
 What it costs: ~2 dB less gain (latch offset and kick divided by ~277
 instead of ~335), the offset's sigma 15 uV against 9.4 uV before, and two
 pairs of clamp diodes.
+
+**Later.** Stage 2's share of the current and CE were set again on the
+drawn block, whose wiring the schematic lacks (NB2 0.42/2 um on MB6 1.15/2,
+the tail 2 x 1.8/2 um at 5.2 uA, VR 1.4/2.8 on 0.9/2 um, CE 2 x 2 um); the
+figures above are of the schematic before that. See the note on the
+extracted recovery.

@@ -1,4 +1,4 @@
-# preamp: the drawn block recovers from a full-scale trial too slowly (open)
+# preamp: the drawn block recovers from a full-scale trial too slowly (closed)
 
 **What failed.** preamp_gain and comparator with the preamp extracted from
 layout/preamp.tcl (capacitance only; a copy of the project's configuration
@@ -47,13 +47,96 @@ runs come from the capacitors sitting right of the devices (tracks of
 no CE 39.4 uV (over 35): the schematic, without its wiring, needs the CE that
 the drawn block has in its wiring already.
 
-**Fix (not done).** A floor plan in which the storage capacitors sit over or
-beside their stages (C1 over the input quad, C2 and CE over stage 2, their
-trunks local), so that the wiring adds well under a third; then CE and
-stage 2's share of the 30 uA chosen on the extracted block (NB2 and VR can
-give ~1.7 uA to stage 2). Until then the block's layout key in the project's
-configuration would put the +100 uV-after-overload decision wrong
-at every corner; the project's configuration keeps the schematic for now.
-A short equalisation of the stage outputs at each trial's start would take
-the recovery out of the question, but needs a clock into the preamp (a port
-the architecture does not give it).
+**Attempts (drawn).** preamp_gain and comparator with the preamp extracted
+from layout/preamp.tcl (the same copy of the configuration), no mismatch;
+the criterion |ovl2_err_uv|, |ovl4_err_uv| <= 40 uV with dec_ok 1 at tt,
+ss_cold and ff_hot. The block's own wiring was read from the extraction,
+and, to find where it sits, from Magic's extraction (as signoff runs it) of
+copies of the layout with pieces cut away.
+
+1. *Floor plan.* The capacitors in one column right beside the devices, each
+   level with the stage it serves: C1P and C1N beside the quad's two rows,
+   whose DB and DA buses run on to their bottom plates (no trunks and no
+   tracks over the tail row); C2N beside stage 2, C2P below it, CE right of
+   C2; every trunk only as far as its own plate. 73.3 x 61.0 um. Wiring:
+   DA/DB 83 -> 75 fF, G2P/G2N 61/56 -> 56/54 fF, E2P/E2N 59 -> 55/54 fF.
+   tt: ovl2/ovl4 -236/+245 uV (from -297/+298 with this configuration),
+   dec_ok 0. Cause: the long tracks were the smaller part. Of G2's ~25 fF to
+   VSS, ~17 fF is the met5 VSS plate over C1's top plates (cut away: 25 ->
+   8-10 fF), which design review R24 keeps; of DA's ~57 fF (beside the 18 fF
+   DA-G2N of C1's own edge, in parallel with C1), ~25 fF sat in the
+   stage-1 load row, whose SLF, DA and DB buses run 0.5 um apart over the
+   whole row with DA between SLF and DB (10 fF DA-DB); the rest is the
+   rows' own stripes, gate bars and buses.
+2. *Attempt 1 and stage 2's share of the current.* NB2's diode 1.6 -> 0.42
+   um wide (MB6 3 -> 1.2 um), so that the two 1.6 um tail units mirror it
+   ~8x; VR's sink 1.6 -> 1.12 um and its replica 2/2 -> 1.4/2 um; CE 5 x 5
+   -> 3 x 3 um. ovl2/ovl4 -48/+53 uV at tt, -19/+26 ss_cold, -58/+53
+   ff_hot, dec_ok 1 at all three; 28.9 / 28.0 / 29.8 uA; noise 31.5 uV at
+   tt. Missed at tt and ff_hot. Cause: still the wiring, now at the fast
+   corner most: halving every wiring capacitor of DA/DB, or of E2P/E2N, in
+   a copy of the extracted netlist (through the configuration's extracted
+   key, on the block of attempt 3 before its last step) read -28.6 and
+   -30.8 uV at ff_hot against -42.5: both stages share what is left.
+3. *Attempt 2 and the rest of the wiring, CE and the share again.* The load
+   row's buses ordered DB / SLF / DA (DA-DB 13.3 -> 8.6 fF): -41/+46 tt,
+   -52/+48 ff_hot; CE 2 x 2 um: -30/+34, -44/+39; G2P's trunk 2.6 um from
+   G2N's instead of 0.8 (G2P-G2N 3.0 -> 2.0 fF): ff_hot -42.5/+37; tail
+   units 1.8 um, MB6 1.15 um, VR's sink 0.9 um (1.9 of stage 2's 7.2 uA is
+   bias, was 2.5 of 5): -22/+24 tt, -38/+33 ff_hot; VR's replica 1.4/2.8
+   um so that VR follows the outputs' common mode again (at 1.4/2 it sat
+   52 mV above it at tt); E2N picked up on its load row's bus, E2P and OUTP
+   at C2P's upper edge. Met.
+
+**Fix (as drawn).** Attempt 3: layout/preamp.tcl with the capacitor column
+beside the stages, 70.3 x 61.0 um; spice/preamp.spice with NB2 0.42/2 um
+on MB6 1.15/2 um, the tail 2 x 1.8/2 um (5.2 uA at tt), VR 1.4/2.8 um on a
+0.9/2 um sink, CE 2 x 2 um. The drawn block's wiring (~50 fF a side on
+E2P/E2N) now does most of what CE's 45 fF did on the schematic. Wiring
+left on the six nodes: DA/DB 70/72 fF (18 of it C1's edge), G2P/G2N 55/53
+fF (~17 the plate), E2P/E2N 51/49 fF.
+
+**Result** (block extracted, no mismatch; preamp_gain, comparator;
+preamp_layout_offset from `signoff run signoff/preamp.toml`):
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ovl2_err_uv / ovl4_err_uv | -21.6 / +24.1 | -4.3 / +6.6 | -37.6 / +33.3 |
+| dec_ok | 1 | 1 | 1 |
+| gain_db | 49.7 | 48.5 | 48.2 |
+| tau_ns, settle_pct | 118, 99.90 | 106, 99.89 | 126, 99.88 |
+| t_dec2_ns (+100 uV after -50 mV) | 1.75 | 7.41 | 1.20 |
+| i_vdda_ua | 28.9 | 28.1 | 29.8 |
+| comparator noise_uvrms | 33.0 | 33.7 (see below) | 36.4 |
+| preamp_layout_offset | 5.9 uV | 2.3 uV | 10.4 uV |
+
+The schematic (no wiring): ovl2/ovl4 -1.2/+4.2, -1.2/+2.9, -1.7/+5.5 uV;
+gain 49.7 / 48.6 / 48.8 dB; 28.9 / 28.1 / 29.8 uA; noise 40.0 uV at tt.
+One whole conversion at tt, 27 C with the preamp extracted: code_err_lsb 0
+(codes 508 and 681), sample_err_lsb 0.0003, power 194.4 uW (~3.7 CPU
+minutes). comparator_offset at tt, 5 samples, block extracted: offset_up
+-22.5 to +4.2 uV, offset_down -25.5 to +5.1 uV, dec35_ok 1 in all (20
+samples not run). DRC and LVS clean; the planted fault
+preamp_azb_beside_g2n (its patch regenerated against the new script) reads
+-23.2 to -34.2 uV and is caught.
+
+**What it costs, and what is open.**
+- The schematic alone reads 40.0 uV of noise at tt (the architecture's
+  budget is 35): CE was sized on the drawn block, whose E2 wiring the
+  schematic lacks. The project's configuration still simulates the
+  schematic; with the preamp's layout key it would read the drawn block.
+- Stage 2's outputs sit 85 mV lower at ss, -20 C (VDDA - 0.92 V, op): the
+  pair keeps ~0.26 V across it there; VR is 0.72 V at ss_cold (0.78 V
+  before), so the S2 switches are a little weaker in AZ.
+- The comparator bench at ss_cold holds G2P/G2N at TAIL1 through 1 TOhm,
+  and the AZ switches' leakage lifts them ~0.2 V above it (op: 1.415 V
+  against 1.21 V), so stage 2's pair runs near triode there: 39.7 dB
+  (45.5 dB for the schematic before, in a copy of that bench's biasing)
+  against preamp_gain's 48.5 dB at ss_cold; its ss_cold noise figure is of
+  that operating point. The bench is not changed here.
+- At ss_cold the +100 uV decision after the -50 mV trial takes 7.4 ns
+  (3.7 ns on the schematic before): a small residue is left.
+- preamp_layout_offset is 5.9 / 2.3 / 10.4 uV (the note on the AZB kick
+  offset recorded 2.6 / 1.3 / 5.6 uV for the floor plan before): E2P
+  carries ~1.8 fF more than E2N (its trunk runs down to C2P), which at that
+  note's ~3 uV per fF at ff_hot is about the difference (not isolated).
