@@ -51,13 +51,15 @@ from melsense.bench import BenchError, env  # noqa: E402
 STATES = dem.STATES
 SEL_READS = tuple(f"v(sel{k})" for k in range(STATES))
 # Most points reach their operating point through ngspice's gmin stepping (the
-# gate drivers' and cdac_switches' latches are hard for Newton from its first
-# guess, and ngspice starts each temperature of a sweep afresh); once in 40 runs
-# a step met a singular matrix at a pnp's
-# inner emitter node, which voids the run. 1 TOhm from every node to ground keeps
-# the matrix regular; it moves E_L by ~0.1 nV (scratch run against the deck
-# without it) and the emitters carry 10 and 50 uA.
-SHUNT = ".options rshunt=1e12\n"
+# gate drivers' latches are hard for Newton from its first guess, and ngspice
+# starts each temperature of a sweep afresh); now and then a step meets a
+# singular matrix at a pnp's inner emitter node, which voids the run. A shunt
+# from every node to ground keeps the matrix regular: 1 TOhm did on the
+# schematic, but on the drawn front end one die (ff_hot, sample 6) still met the
+# singular step; 100 GOhm passed it and moved E_L by 0.6 uV and E_H by 0.2 uV
+# against 1 TOhm (mu by ~2e-6, 0.001 C; the same deck, doc/failures/
+# dem-bench-singular-gmin-step.md). The emitters carry 10 and 50 uA.
+SHUNT = ".options rshunt=1e11\n"
 VDDD = re.compile(r"(?m)^\.param\s+vddd\s*=\s*([-+0-9.eE]+)\s*$")
 
 

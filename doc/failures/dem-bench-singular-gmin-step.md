@@ -27,3 +27,12 @@ now runs the front end alone (its leakage load moved mu by at most 4.6e-6,
 benches/dem.py), where the same faulted die converged with no singular step
 (scratch run of that deck, 3.4 s), and in the CI run of fb9cd31 all 30 fault
 runs gave values (1.08-1.2 C, caught).
+
+**Again, on the drawn front end.** With the front end extracted from
+layout/frontend.tcl (its twenty dummy pnp each draw their own local mismatch,
+so every sample is a new die), the dem and fine benches met the singular
+matrix at ff_hot, sample 6 (E_H's pnp X94, a gmin step at 110 C), with the
+1 TOhm shunt in place (`make signoff` in the work tree, 2026-12-26). The
+same deck with rshunt = 1e11 (100 GOhm) and 1e10 converged with no singular
+step; against 1 TOhm, 1e11 moved E_L by 0.6 uV and E_H by 0.2 uV (mu by
+~2e-6, ~0.001 C) and 1e10 by ten times that. The bench now uses 1e11.
