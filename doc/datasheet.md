@@ -2,9 +2,9 @@
 
 Reference manual of the hard macro. Every figure names the run that made it
 and says whether it comes from the **schematic** (blocks simulated as
-transistors from their hand-written netlists), the **extracted array** (the
-capacitor array as drawn by `layout/draw_cdac_array.py` and extracted,
-capacitance only) or the **model** (the real-number SystemVerilog model in
+transistors from their hand-written netlists), **extracted** blocks (a block as
+drawn by its script under `layout/` and extracted, capacitance only; the
+**extracted array** is the capacitor array so drawn) or the **model** (the real-number SystemVerilog model in
 `model/` with the real SAR logic). Unless a row says otherwise, the figures
 come from one whole `make signoff` run (both configurations, every bench,
 corner and mismatch sample, every planted fault) on the tree of commit
@@ -12,16 +12,17 @@ corner and mismatch sample, every planted fault) on the tree of commit
 the extracted one (RUN below). Plots are made from that run's folders by
 `tools/plot_datasheet.py` (`make datasheet`).
 
-Only the capacitor array is drawn. The other blocks have no layout yet: their
-figures carry estimated wire loads, and the macro's area is not known.
-
 Since that run the front end has gained dynamic element matching (six
 rotating mirror units, eight pnp a side), the logic the fine word, and the
 whole-circuit runs take the logic as its RTL co-simulated in ngspice inside
-kit buffers on its pins. Sections 4 to 9 still give the figures of the run of
-08486e7, before these changes; section 10 gives the fine word, the trim and
-their figures from the runs that it names. The sign-off table of the present
-tree is the README's.
+kit buffers on its pins; the front end, the preamp and the StrongARM latch are
+drawn (section 9), and every sign-off run now simulates the four drawn blocks
+from their extractions (capacitance only); the preamp was reworked to its
+budgets (30 µA with its bias, 35 µV of noise at tt) before it was drawn.
+Sections 4 to 8 still give the figures of the run of 08486e7, before these
+changes, unless a row names a later run; section 9 gives the drawn blocks and
+section 10 the fine word, the trim and their figures from the runs that they
+name. The sign-off table of the present tree is the README's.
 
 ## 1. What it is
 
@@ -240,7 +241,27 @@ variable of the tt estimate; its trimmed error with the noise on is printed
 beside the noise-free one (section 6). kT/C on TP is ≈ 0.36 LSB rms at
 ff_hot (hand estimate, design review).
 
-## 9. Layout of the capacitor array
+## 9. Layout of the drawn blocks
+
+Four blocks are drawn, each by one script under `layout/` that places the
+kit's own devices (the array's square MIM units with gdstk; the others with
+Magic's sky130 device generators from a batch Tcl script) and wires them by
+hand-placed shapes. Each is judged alone in a configuration of kind analog
+(`signoff/NAME.toml`, with the locked corners): the kit's KLayout DRC and
+Magic's full rules, LVS by Magic and netgen against its schematic, extraction
+of capacitance, one row on the block alone that its extraction can miss, and
+one planted layout fault that the row catches. Every figure in this section
+comes from those configurations' runs in CIRUN (extracted, no mismatch) unless
+it names another run. Pictures by `tools/plot_layout.py` (`make layout-png`).
+
+| block | size | area | its own row (limit) | tt / ss_cold / ff_hot | planted layout fault |
+|---|---|---|---|---|---|
+| cdac_array | 227.1 × 155.6 µm | 35 324 µm² | array_dnl (≤ 0.5 LSB) | ARRAY_DNL | BV9's line in the gaps under TP |
+| frontend | 150.0 × 121.2 µm | 18 180 µm² | vcp_load: VCP's charge over its wake-up swing (≤ 1 pF, design review R19) | FE_ROW | the IBIAS MIM's top plate drawn to VCP |
+| preamp | 70.3 × 61.0 µm | PA_AREA µm² | preamp_layout_offset: offset at the first strobe after auto-zero, no mismatch (within ±18 µV, design review R3's 50 µV less the schematic's worst seed) | PA_ROW | AZB's trunk beside G2N |
+| strongarm | 22.5 × 12.3 µm | SA_AREA µm² | strongarm_offset: the latch's trip point, no mismatch (within ±1 mV, the latch's budget behind the preamp) | SA_ROW | OB's cross line drawn past its gate link |
+
+### Capacitor array
 
 ![cdac_array](cdac_array.png)
 
@@ -253,6 +274,52 @@ matrix. KLayout and Magic DRC clean, LVS matched (1293 devices, 24 ports;
 tt): one unit 14.47 fF as extracted, each BV line's coupling to TP ≤ 0.058 fF,
 each BH line's ≤ 0.22 fF, S to TP besides the bridge 0.013 fF, S to ground
 3.73 fF; crossings of bit lines under TP: none.
+
+### Front end
+
+![frontend](layout_frontend.png)
+
+`layout/frontend.tcl`. The eight 16/2 mirror devices (the six DEM units, the
+sense unit and the reference) are each drawn as two 8/2 halves in one
+common-centroid row pair with a dummy half at each end of each row; the
+cascodes sit under the six gate drivers, each unit's pair under its own
+driver; the sixteen pnp form a 4 × 4 checkerboard (E_L and E_H interleaved)
+inside a ring of twenty dummy pnp; the 64-device sense array is one block of
+its eight strings. Ports: E_L, E_H, VPROC at the left part of the top edge,
+IBP at its right part, SEL0..5, VDDD and PD on the left edge, IBIAS on the
+bottom edge, VDDA and VSS straps at the right and bottom edges. VCP's wiring
+adds about 0.1 pF to the 0.16 pF of its devices; a DEM swap at ss_cold kicks
+VCP by 178 mV, back within 1 mV in 141 ns (vcp_load bench; the swap figures
+are printed, not judged). The block is 121.2 µm tall against the floor
+plan's band of about 100 µm (signoff/pending). `doc/frontend-layout.md`
+compares the drawn block with its schematic.
+
+### Preamp
+
+![preamp](layout_preamp.png)
+
+`layout/preamp.tcl`. Each stage's input pair is a common-centroid quad
+(ABBA/BAAB), loads, tails and clamps mirrored about the same axis; the
+storage capacitors stand in one column right beside their stages (C1 level
+with the input quad, C2 and CE with stage 2), each pair the same cell side by
+side, under a met5 plate on VSS drawn in the preamp's own cell (design
+review R24). A first floor plan with the capacitors to one side put about a
+third more capacitance on the six signal nodes and the extracted preamp
+recovered from a full-scale trial 13 times too slowly; the drawn block now
+recovers within 40 µV at every corner (doc/failures/
+preamp-extracted-recovery.md).
+
+### StrongARM latch
+
+![strongarm](layout_strongarm.png)
+
+`layout/strongarm.tcl`. The tail, input pair, both cross-coupled pairs,
+precharge devices and output inverters are mirrored about one axis, wires
+included, with VSS walls beside the core; the SR latch and the clock buffer
+sit to its right; a met5 VSS plate covers the block. Where OA and OB (and
+INP and INN) cross the axis one must step over the other; the ~0.14 fF left
+to ground by that step is balanced by a met1 stub on OB sized on the
+extraction (doc/failures/strongarm-wiring-offset.md).
 
 ## 10. Fine word and trim
 
@@ -318,9 +385,13 @@ a reading as good as a fine word's.
 
 ## 11. What is not covered
 
-- Only the capacitor array is drawn; the macro has no layout, so its area, the
-  wiring between blocks (estimated loads in spice/melsense.spice) and the
-  routed SAR logic's place in it are open.
-- The comparator's noise is an estimate; it stands over the architecture's
-  35 µV budget (signoff/pending), and the preamp draws more than its 30 µA
-  budget (signoff/pending); both are within the specification's rows.
+- The switch block is not drawn (its schematic carries estimated wire
+  loads), and the macro is not assembled: its area, the wiring between the
+  blocks (estimated loads in spice/melsense.spice) and the routed SAR logic's
+  place in it are open (signoff/pending).
+- The drawn front end is 121.2 µm tall against the floor plan's band of about
+  100 µm (signoff/pending).
+- The comparator's noise is an estimate from .noise; on the drawn preamp and
+  latch it meets the architecture's 35 µV budget at tt and stands over it at
+  ff_hot (signoff/pending); the specification's row prints it and gates
+  nothing.

@@ -15,7 +15,7 @@ kit's KLayout deck and Magic's full rules, LVS by Magic and netgen against
 | mirror (U0..U5, P, R: 16/2 each) | row pair under the cascodes | each device as two 8/2 halves; row A U0 U1 U2 P R U3 U4 U5, row B the reverse (common centroid, row B mirrored about x), a dummy half at each end of each row; VGP a met1 ladder between the rows, the drains on met3 tracks there |
 | pnp pair (XQL1..8, XQH1..8) | bottom left | 4 x 4 checkerboard inside a ring of 20 dummies (E, B, C on VSS), the kit's cell at its 6.44 um step; two met2 emitter lines a row |
 | sense array (XS1..8) | bottom, beside the pnp | eight strings, each one generator device of eight 0.42/0.15 fingers in series, stacked |
-| NMOS bias | bottom middle | MN2, MN0, MN1, MN3 stacked with MN0 between its copies, a 2/4 dummy at each end; MN0, MN1, MN2 as four 2/4 fingers (a lower IBP takes one change of MN2's finger count) |
+| NMOS bias | bottom middle | MN2, MN0, MN1, MN3 stacked with MN0 between its copies, a 2/4 dummy at each end; MN0 and MN1 as four 2/4 fingers, MN2 (IBP, 2.5 uA for the two-stage preamp) and MN3 as one |
 | power-down devices, MPB | beside the bias | one small row cell |
 | XC0 (IBIAS MIM 20 x 20) | bottom right | top plate on a tab from the IBIAS line |
 
