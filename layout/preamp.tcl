@@ -3,15 +3,9 @@
 # Run from the project's root by `make build/gds/preamp.gds`; writes
 # build/gds/preamp.gds. Every length in um.
 #
-# Floor plan (70.3 x 61.0 um, band 3 on the right, under the array's
+# Floor plan (82.2 x 61.3 um, band 3 on the right, under the array's
 # TP/TN corner): devices on the left (x < 44), the offset-storage
-# capacitors in one column right beside them under a met5 VSS plate
-# (design review R24), each level with the stage it serves: C1P and C1N
-# beside the stage-1 quad's two rows, C2N beside stage 2, C2P below it, CE
-# right of C2. The quad rows' DA/DB buses run on to C1's bottom plates, and
-# every trunk goes only as far as its own plate: the six signal nodes (DA,
-# DB, G2P, G2N, E2P, E2N) carry no long tracks (see the note on the
-# extracted recovery).
+# capacitors on the right under a met5 VSS plate (design review R24).
 # Ports: INP, INN top edge (TP/TN come down from the array); AZ, PD left
 # edge (switch row); IBP bottom edge (front end); OUTP, OUTN right edge
 # (latch); VDDA and VSS as met4 straps from the bottom edge to the top edge.
@@ -22,14 +16,12 @@
 # group is placed about one axis, x = AX: the stage-1 tail units, the
 # stage-1 input pair (common-centroid quad ABBA/BAAB), its loads and clamp,
 # the stage-2 pair (ABBA/BAAB), its tail, loads and clamp. The storage
-# capacitors of each pair are equal cells in one orientation, picked up
-# alike (a met3 tab on the column's near side, the top plate out on the
-# left); their floating top plates (G2P/G2N, OUTP/OUTN) are routed so that
-# AZB's edge and the latch's kick reach both alike (row
-# preamp_layout_offset).
-# What wiring is left on the six nodes is mostly inherent: the met5 plate
-# over C1's top plates (~17 fF on each of G2P/G2N), C1's own edges (DA-G2N,
-# DB-G2P, parallel to C1), the rows' gate bars and stripes.
+# capacitors of each pair are equal cells side by side in one orientation;
+# their floating top plates (G2P/G2N, OUTP/OUTN) are routed so that AZB's
+# edge and the latch's kick reach both alike (row preamp_layout_offset).
+# Open: the capacitors' distance from the devices adds about a third to the
+# signal nodes' capacitance, and the extracted block's recovery from a
+# full-scale trial falls short (see the note on the extracted recovery).
 
 set AX 22.0
 
@@ -254,7 +246,7 @@ row [expr {$AX - 0.5*(3.43+$RGAP) - 0.5*(1.73+$RGAP) + 0.5*(3.43+$RGAP)}] $TDT \
     [list XMPD $PS 1 0.3 1] [list XMB1 $PV 6 2 1] \
     [list XMT1 $PV 6.86 2 1] [list XMT2 $PV 6.86 2 1] [list XMT3 $PV 6.86 2 1] \
     [list XMT4 $PV 6.86 2 1] [list XMT5 $PV 6.86 2 1] [list XMT6 $PV 6.86 2 1] \
-    [list XMT7 $PV 6.86 2 1] [list XMB6 $PV 1.15 2 1]
+    [list XMT7 $PV 6.86 2 1] [list XMB6 $PV 3 2 1]
 
 # Rows P1/P2: the stage-1 input pair as a common-centroid quad, ABBA over
 # BAAB (A = INP, drains on DA; B = INN, drains on DB): four 20 um devices a
@@ -283,16 +275,15 @@ row $AX $Q1DT [list XM2P1 $NS 1.55 1 1] [list XM2N1 $NS 1.55 1 1] [list XM2N2 $N
 row $AX $Q2DT [list XM2N3 $NS 1.55 1 1] [list XM2P3 $NS 1.55 1 1] [list XM2P4 $NS 1.55 1 1] [list XM2N4 $NS 1.55 1 1]
 # Row Q3: NB2's diode, stage 2's two tail units about the axis, VR's sink
 set Q3DT [expr {$Q2DT - 1.55 - $RING_C_N - $RGAP - $RING_C_N}]
-row $AX $Q3DT [list XMN2D $NS 0.42 2 1] [list XMT2A $NS 1.8 2 1] [list XMT2B $NS 1.8 2 1] [list XMRN $NS 0.9 2 1]
+row $AX $Q3DT [list XMN2D $NS 1.6 2 1] [list XMT2A $NS 1.6 2 1] [list XMT2B $NS 1.6 2 1] [list XMRN $NS 1.6 2 1]
 
 # Row B1 (second nwell): stage-2 loads mirrored about the axis, the clamp's
 # halves at the ends, VR's replica beyond. No top gate contact: sources on
-# VDDA reach the ring's met1 straight up; gates at the bottom. 4.23: MRP's
-# width at L = 2.8, so that the six mirrored devices stay on the axis.
+# VDDA reach the ring's met1 straight up; gates at the bottom.
 set B1DT 19.1
-row [expr {$AX + 0.5*(4.23+$RGAP)}] $B1DT [list XMC2A $PV 2 1 2 0 1] [list XML2XP $PV 0.81 2 1 0 1] \
+row [expr {$AX + 0.5*(3.43+$RGAP)}] $B1DT [list XMC2A $PV 2 1 2 0 1] [list XML2XP $PV 0.81 2 1 0 1] \
     [list XML2DP $PV 1.19 2 1 0 1] [list XML2DN $PV 1.19 2 1 0 1] [list XML2XN $PV 0.81 2 1 0 1] \
-    [list XMC2B $PV 2 1 2 0 1] [list XMRP $PV 1.4 2.8 1 0 1]
+    [list XMC2B $PV 2 1 2 0 1] [list XMRP $PV 2 2 1 0 1]
 # S2: the AZ switches of C2's top plates to VR
 set B2DT 14.8
 mos XS2P $PV 36.0 $B2DT 1 2 1
@@ -353,8 +344,7 @@ m2h [sx XMT1 1] [sx XMT7 1] $yt
 v2 $AX $yt
 # NB2: MB6's drain, trunk down to stage 2's bias row
 set XNB2 39.2
-# (MB6 is 1.15 um wide: NB2 0.55 below the sources' VDDA bus)
-set ynb [expr {$TDT-0.8}]
+set ynb [expr {$TDT-1.7}]
 sd XMB6 1 $ynb
 m2h [sx XMB6 1] $XNB2 $ynb
 v2 $XNB2 $ynb
@@ -408,10 +398,8 @@ foreach n {XMIP1 XMIN3} s {XS1P XS1N} {
     v123 $XVDD $D($n,rt)
 }
 # S1P/S1N: TAIL1 on stripe 0 (the row's TAIL1 bus), G2P/G2N on stripe 1
-# G2N's and G2P's trunks 2.6 um apart: side by side at 0.8 um they read
-# 3 fF G2P-G2N, a differential load on stage 1 twice its size
 set XG2N 43.9
-set XG2P 46.5
+set XG2P 44.7
 # AZB's trunk left of the S1 switches: AZB's 1.8 V edge at the end of
 # auto-zero must reach G2P and G2N (and OUTP, OUTN) alike; 0.4 fF more on one
 # side is ~0.1 mV at the input (preamp_kick, extracted)
@@ -431,13 +419,11 @@ foreach n {XS1P XS1N} {
     set S1G($n) $y
 }
 
-# Row L: buses DB / SLF / DA from the top, SLF between the two outputs (DA
-# and DB side by side, 0.24 um apart over the row, read 10 fF DA-DB); the
-# cross devices' gates: MLXA (on DB) by its top bar, MLXB (on DA) by its
-# bottom bar; diodes tied in met1 to their bars
-set ylb [expr {$LDT-0.2}]
-set ysl [expr {$LDT-0.7}]
-set yla [expr {$LDT-1.2}]
+# Row L: buses SLF / DA / DB; the cross devices' gates: MLXA (on DB) by its
+# top bar, MLXB (on DA) by its bottom bar; diodes tied in met1 to their bars
+set ysl [expr {$LDT-0.2}]
+set yla [expr {$LDT-0.7}]
+set ylb [expr {$LDT-1.2}]
 sd XMLXA 0 $ysl; sd XMLDA 1 $ysl; sd XMLDB 0 $ysl; sd XMLXB 1 $ysl
 sd XMLXA 1 $yla; sd XMLDA 0 $yla; sd XMCA 0 $yla; sd XMCA 2 $yla; sd XMCB 1 $yla
 sd XMLDB 1 $ylb; sd XMLXB 0 $ylb; sd XMCA 1 $ylb; sd XMCB 0 $ylb; sd XMCB 2 $ylb
@@ -453,8 +439,6 @@ v2 $XDB $ylb
 set ydbg [gv XMLXA top]
 m2h $D(XMLXA,cx) $XDB $ydbg
 v2 $XDB $ydbg
-# the DB bus's via2 and this one, 0.47 apart, as one piece of met2 (met2.2)
-rect metal2 [expr {$XDB-0.185}] $ylb [expr {$XDB+0.185}] $ydbg
 set ydag [gv XMLXB bot]
 m2h $XDA $D(XMLXB,cx) $ydag
 v2 $XDA $ydag
@@ -464,10 +448,9 @@ ringline [expr {$D(XMCA,cx)-$D(XMCA,hx)}] $XVSS $D(XMCA,rt)
 v123 $XVSS $D(XMCA,rt)
 
 # Rows Q1/Q2: buses TAIL2 / E2N / E2P; G2P on the A devices' top bars, G2N
-# on the B devices' bottom bars; all run right to the channel's trunks.
-# The channel's trunks, left to right: G2N E2N OUTN G2P OUTP E2P (OUTN below
-# stage 2's rows, G2P above them; each OUT beside its own stage-2 output,
-# which only adds to its C2)
+# on the B devices' bottom bars; all run right to the channel's trunks
+# the channel's trunks, left to right: G2N G2P E2N OUTN OUTP E2P (each OUT
+# beside its own stage-2 output, which only adds to its C2)
 set XE2N 45.5
 set XE2P 47.9
 foreach r {1 2} dt [list $Q1DT $Q2DT] as [list {XM2P1 XM2P2} {XM2P3 XM2P4}] bs [list {XM2N1 XM2N2} {XM2N3 XM2N4}] {
@@ -506,8 +489,7 @@ foreach dt [list $Q1DT $Q2DT] n {XM2P1 XM2P3} {
 # Row Q3: SLF / TAIL2 / VR buses; NB2 on every top bar (MN2D a diode)
 set ys3 [expr {$Q3DT-0.2}]
 set yt3 [expr {$Q3DT-0.75}]
-# VR at the TAIL2 bus's height, right of the tail units (MRN is 0.9 um wide)
-set yvr [expr {$Q3DT-0.75}]
+set yvr [expr {$Q3DT-1.3}]
 sd XMN2D 0 $ys3; sd XMT2A 0 $ys3; sd XMT2B 1 $ys3; sd XMRN 1 $ys3
 sd XMT2A 1 $yt3; sd XMT2B 0 $yt3
 sd XMRN 0 $yvr
@@ -553,8 +535,8 @@ rect metal2 [expr {$D(XML2XN,cx)-0.185}] $yj [expr {$D(XML2XN,cx)+0.185}] $y
 v2 $D(XML2XN,cx) $yj
 m3v $D(XML2XN,cx) $yj $yb1p
 v2 $D(XML2XN,cx) $yb1p
-# VR: MRP's drain (a diode) at the stripe's foot, below the E2N bus
-set yvp [expr {$D(XMRP,dbot)+0.15}]
+# VR: MRP's drain (a diode) at the stripe's foot
+set yvp [expr {$D(XMRP,dbot)+0.3}]
 sd XMRP 0 $yvp
 m2h [sx XMRP 0] $XVR $yvp
 v2 $XVR $yvp
@@ -654,10 +636,9 @@ rect metal1 [expr {$D(XIAZp,cx)+$D(XIAZp,hx)}] [expr {$D(XIPDp,rt)-0.115}] [expr
 # ---- the offset-storage capacitors ---------------------------------------------
 # Magic's cap_mim_m3_1: capm between the met3 bottom plate and the met4 top
 # plate; the generator puts the bottom plate's via3 column and met4 pad on
-# the cell's right side. Each pair's two capacitors are the same cell, one
-# over the other in the same orientation, picked up at the same place
-# (bottom plate by via2 on a met3 tab at the left edge, top plate by met4
-# out on the left).
+# the cell's right side. Each pair's two capacitors are the same cell, side
+# by side in the same orientation, picked up at the same place (bottom
+# plate by via2 from met2 beside the via column, top plate by met4).
 set CAP_MET3_L 0.2   ;# generator: bottom plate met3 past capm on the left
 set CAP_MET3_R 1.66  ;#   and on the right (its via3 column)
 set CAP_GAP 1.2      ;# bottom plate to bottom plate (capm.2b)
@@ -677,89 +658,95 @@ proc mim {name w cxm cym} {
     set D($name,cx) $cxm
     set D($name,cy) $cym
 }
-# Placement: the capacitors in one column right beside the devices, each
-# beside the stage it serves, so that the six signal nodes carry short tracks
-# (see the note on the extracted recovery): C1P (DB -> G2P) level with the
-# quad's upper row, C1N (DA -> G2N) with its lower row; C2N (E2N -> OUTN)
-# level with stage 2, C2P (E2P -> OUTP) below it; CEN and CEP right of C2N and
-# C2P, their top plates (E2N, E2P) on the C2 bottom plates' via columns.
-# Each pair is the same cell in the same orientation, picked up alike.
-set XC1L 49.5                                    ;# left capm edge of the column
-set XC1 [expr {$XC1L + 7}]
-set XC2 [expr {$XC1L + 6}]
-mim XC1P 14 $XC1 52.0
-mim XC1N 14 $XC1 36.4
-mim XC2N 12 $XC2 21.6
-mim XC2P 12 $XC2 8.0
-set WCE 2
-set XCE [expr {$D(XC2N,x2) + $CAP_MET3_R + $CAP_GAP + $CAP_MET3_L + $WCE/2.0}]
-mim XCEN $WCE $XCE $D(XC2N,cy)
-mim XCEP $WCE $XCE $D(XC2P,cy)
-set XRIGHT [expr {$D(XCEN,x2) + 0.73 + 1.62 + 0.8 + 0.4}]
+# columns: N (C1N, C2N, CEN) and P, the P column one plate gap right of N's via column
+set XCN 56.0
+set XCP [expr {$XCN + 7 + $CAP_MET3_R + $CAP_GAP + 0.2 + $CAP_MET3_L + 7}]
+mim XC1N 14 $XCN 52.4
+mim XC1P 14 $XCP 52.4
+mim XC2N 12 $XCN 37.8
+mim XC2P 12 $XCP 37.8
+# CE: both beside the channel, one over the other, so that E2N's and
+# E2P's wiring is of one length (their parasitics to VSS set the latch's
+# kick into an offset: 6 fF apart read 18.7 uV at ff_hot, preamp_kick)
+mim XCEN 5 53.0 26.0
+mim XCEP 5 53.0 19.3
+set XRIGHT [expr {$XCP + 7 + $CAP_MET3_R + 0.45}]
 
-# bottom plates: a met3 tab on the column's near side, via2 0.14 from capm
-proc bottab {name y xfrom} {
+# bottom plates: via2 beside each capacitor's via column, met2 to the net
+proc botpick {name y} {
     global D CAP_VIA2
-    set xt [expr {$D($name,x1) - $CAP_VIA2}]
-    rect metal3 [expr {$xt-0.3}] [expr {$y-0.35}] $D($name,x1) [expr {$y+0.35}]
-    v2 $xt $y
-    m2h $xfrom $xt $y
+    set x [expr {$D($name,x2) + $CAP_VIA2}]
+    v2 $x $y
+    return $x
 }
-# DB -> C1P on the upper row's DB bus, DA -> C1N on the lower row's DA bus:
-# each bus runs on to its plate, ~14 um past the quad (no trunk)
-set xq [expr {$D(XMIN4,cx) + 2.6}]
-bottab XC1P $PY(1,db) $xq
-bottab XC1N $PY(2,da) $xq
-# E2N -> C2N: the load row's E2N bus runs on to C2N's lower edge; E2P ->
-# C2P: its trunk down to C2P's upper edge (E2P's and E2N's wiring differ by
-# ~5 um of trunk: the latch's kick into an offset goes with their difference)
-bottab XC2N $yb1n [expr {$XE2P+0.3}]
-set ytep [expr {$D(XC2P,y2) - 0.5}]
+# DA -> C1N, DB -> C1P: straight met2 tracks from the DA/DB trunks, under the
+# capacitors, both picked up at the same point of their plates
+set ytda 58.0
+set ytdb 55.0
+m3v $XDA $PY(1,da) $ytda
+m3v $XDB $PY(1,db) $ytdb
+v2 $XDA $ytda
+v2 $XDB $ytdb
+m2h $XDA [botpick XC1N $ytda] $ytda
+m2h $XDB [botpick XC1P $ytdb] $ytdb
+# E2N -> C2N, E2P -> C2P
+set yten 36.0
+set ytep 35.4
+v2 $XE2N $yten
 v2 $XE2P $ytep
-bottab XC2P $ytep $XE2P
-# CE top plates on the C2 bottom plates' via columns (met4), bottoms on VSS
-# through their own via columns and via4 to the plate
-foreach c {XC2N XC2P} e {XCEN XCEP} {
-    m4h [expr {$D($c,x2) + 1.4}] [expr {$D($e,x1) + 0.6}] $D($c,cy) 0.8
-    v4 [expr {$D($e,x2) + 0.73 + 1.62}] $D($e,cy)
-}
+m2h $XE2N [botpick XC2N $yten] $yten
+# E2P to C2P's near side (a met3 tab, via2 0.14 from capm): E2N's and
+# E2P's tracks of about one length
+set xt [expr {$D(XC2P,x1) - $CAP_VIA2}]
+rect metal3 [expr {$xt-0.3}] [expr {$ytep-0.35}] $D(XC2P,x1) [expr {$ytep+0.35}]
+v2 $xt $ytep
+m2h $XE2P $xt $ytep
+# CEN, CEP bottoms on VSS
+# CE bottoms on VSS through their via columns' met4 and via4 to the plate
+foreach n {XCEN XCEP} { v4 [expr {$D($n,x2) + 0.73 + 1.62}] $D($n,cy) }
 
 # top plates: met4
 proc topleft {name y xfrom} {
     global D M4W
     m4h $xfrom [expr {$D($name,x1)+1.0}] $y 0.4
 }
+# C1N (G2N) out on the left; C1P (G2P) over the top of the column
 set M4S 0.4
-# C1P (G2P) and C1N (G2N) out on the left to their trunks
-v3 $XG2P $D(XC1P,cy)
-topleft XC1P $D(XC1P,cy) $XG2P
 v3 $XG2N $D(XC1N,cy)
 topleft XC1N $D(XC1N,cy) $XG2N
-# C2N (OUTN): on the left to the S2 switches' trunk, and through the C1N/C2N
-# gap to the right edge; C2P (OUTP): the same through the C2N/C2P gap
+set ytop4 60.4
+v3 $XG2P $ytop4
+m4h $XG2P [expr {$D(XC1P,x1)+2.0}] $ytop4 $M4S
+m4v [expr {$D(XC1P,x1)+2.0}] $ytop4 [expr {$D(XC1P,y2)-1.0}] $M4S
+# C2N (OUTN): out on the left to the S2 switches' trunk, and through the
+# C1/C2 gap to the right edge; C2P (OUTP): through the C2/CE gap to both
 set yg12 [expr {($D(XC1N,y1)+$D(XC2N,y2))/2}]
-set yg2e [expr {($D(XC2N,y1)+$D(XC2P,y2))/2}]
+set yg2e [expr {($D(XC2N,y1)+$D(XCEN,y2))/2 + 0.2}]
 v3 $XOUTN $D(XC2N,cy)
 topleft XC2N $D(XC2N,cy) $XOUTN
 m4v [expr {$D(XC2N,x1)+2.0}] $yg12 [expr {$D(XC2N,y2)-1.0}] $M4S
 m4h [expr {$D(XC2N,x1)+2.0}] $XRIGHT $yg12 $M4S
-set ytop2 [expr {$D(XC2P,y2) - 1.0}]
-v3 $XOUTP $ytop2
-topleft XC2P $ytop2 $XOUTP
-m4v [expr {$D(XC2P,x1)+2.0}] $yg2e [expr {$D(XC2P,y2)-1.0}] $M4S
-m4h [expr {$D(XC2P,x1)+2.0}] $XRIGHT $yg2e $M4S
+v3 $XOUTP $yg2e
+m4h $XOUTP $XRIGHT $yg2e $M4S
+m4v [expr {$D(XC2P,x1)+2.0}] $yg2e [expr {$D(XC2P,y1)+1.0}] $M4S
+# CEN (E2N) and CEP (E2P) out on the left to their trunks
+v3 $XE2N $D(XCEN,cy)
+topleft XCEN $D(XCEN,cy) $XE2N
+v3 $XE2P $D(XCEP,cy)
+topleft XCEP $D(XCEP,cy) $XE2P
+set ybe [expr {$D(XCEP,y1)}]
 
-# the channel's trunks, each as far as its own plate
-m3v $XG2N $QY(2,g2n) [expr {max($D(XC1N,cy), $PY(2,tl))}]
-m3v $XG2P $QY(2,g2p) [expr {max($D(XC1P,cy), $PY(1,tl))}]
-m3v $XE2N $yb1n $QY(1,t2)
-m3v $XE2P $ytep [expr {$Q1DT-0.2}]
+# the channel's trunks
+m3v $XG2N $QY(2,g2n) $D(XC1N,cy)
+m3v $XG2P $QY(2,g2p) $ytop4
+m3v $XE2N $yb1n $yten
+m3v $XE2P $yb1p $ytep
 m3v $XOUTN $ys2a $D(XC2N,cy)
-m3v $XOUTP $yor $ytop2
+m3v $XOUTP $yor $yg2e
 
 # met5 VSS plate over the capacitors (design review R24: their floating top
 # plates G2P/G2N and OUTP/OUTN face no wire of the chip), on the VSS strap
-set YPL1 [expr {$D(XC2P,y1) - 1.0}]
+set YPL1 [expr {$ybe - 1.0}]
 rect metal5 [expr {$XVSS-0.8}] $YPL1 $XRIGHT $YTOP
 foreach y [list [expr {$YPL1+1.0}] 40.0 57.0] { v4 $XVSS $y }
 

@@ -3,7 +3,7 @@
 *   INP/INN -> stage 1 (PMOS pair, low-Vt NMOS diode + cross-coupled load,
 *              ~24 V/V) -> C1 (0.89 passes) -> stage 2 (NMOS pair, low-Vt
 *              PMOS diode + cross-coupled load, ~13 V/V) -> C2 -> OUTP/OUTN
-*              (the latch); 49.6 dB in all (preamp_gain, tt, extracted)
+*              (the latch); 48.8 dB in all (preamp_gain, tt)
 * Why two stages (the plan, Blocks in the architecture, asks one stage with
 * output offset storage): with one stage the latch's kick (~0.5 V common mode
 * at each strobe) went through the storage capacitors into the stage's
@@ -15,16 +15,11 @@
 * need stage 2 to settle in the ~3 ns before the DAC's plates move.
 *
 * Budgets (architecture, Budgets): supply current <= 30 uA with the bias
-* diode, .noise estimate <= 35 uV at tt. The current (op, tt): 2.5 uA bias
-* diode + 19.2 uA stage 1 + 0.63 uA NB2 + 5.2 uA stage 2 + 1.3 uA VR = 28.9
-* uA (the front end sinks 2.5 uA from IBP); preamp_gain with the block
-* extracted reads 28.9 uA at tt, 28.1 ss_cold, 29.8 ff_hot. The noise
-* (comparator, block extracted): 33.0 uV at tt, 36.4 ff_hot (ss_cold: see
-* the note on the extracted recovery); the schematic alone reads 40.0 uV at
-* tt, for it lacks the ~50 fF a side of wiring that the drawn block puts on
-* E2P/E2N (see CE). Stage 2's share and CE were set on the extracted block,
-* for its recovery from a full-scale trial (see the note on the extracted
-* recovery). Input-referred noise of such a stage
+* diode, .noise estimate <= 35 uV at tt. The current: 2.5 uA bias diode + 20
+* uA stage 1 + 1.25 uA NB2 + 2.5 uA stage 2 + 1.25 uA VR = 27.5 uA (the front
+* end sinks 2.5 uA from IBP); preamp_gain reads 27.8 uA at tt, 26.7 ss_cold,
+* 29.0 ff_hot. The noise (comparator): 33.4 uV at tt, 31.7 ss_cold, 38.2
+* ff_hot (46 uA and 42.9 uV before). Input-referred noise of such a stage
 * goes as kT/(A C), i.e. 1/sqrt(gm1 tau); with the current cut, gm1 fell, so
 * the noise came down by the loads (long low-Vt devices at low gm/ID: less
 * thermal and 1/f noise against gm1) and a wider input pair (more gm1 per
@@ -143,25 +138,21 @@ XS1P G2P AZB TAIL1 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0
 XS1N G2N AZB TAIL1 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Stage 2
-* bias: a fifth of a bias unit (W = 1.15 um, 0.63 uA at tt) into a narrow
-* NMOS diode (NB2), 0.42/2 um: VGS ~0.73 V (op, tt). The tail (2 x 1.8 um)
-* and VR's sink (0.9 um) mirror it ~8x and ~2x, so that of stage 2's 7.2 uA
-* only 1.9 uA is bias (was 2.5 of 5 uA): a clipped stage 2 recharges its
-* outputs, which carry ~50 fF a side of wiring when drawn, on twice the
-* current. 29.8 uA in all at ff_hot, against the 30 uA budget. Off in PD
-* with the units (IBP at VDDA).
-XMB6 NB2 IBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.15 l=2 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
-XMN2D NB2 NB2 SLF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bias: half a bias unit (W = 3 um, 1.25 uA) into an NMOS diode (NB2)
+* nfet_01v8 L=2: 1.25 uA in W = 1.6 um is 0.78 uA/um, gm/ID ~ 15, VGS
+* ~0.66 V. Off in PD with the units (IBP at VDDA).
+XMB6 NB2 IBP VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN2D NB2 NB2 SLF VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
-* tail: two units of 1.8/2 um, 5.2 uA at tt (4.9 ff_hot, 5.6 ss_cold; op)
-* The tail node sits at TAIL1 - VGS2, ~0.45 V at all three corners (op).
-XMT2A TAIL2 NB2 SLF VSS sky130_fd_pr__nfet_01v8 w=1.8 l=2 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XMT2B TAIL2 NB2 SLF VSS sky130_fd_pr__nfet_01v8 w=1.8 l=2 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* tail: two copies of the diode = 2.5 uA
+* VDS,sat ~ 2/(gm/ID) ~ 0.13 V; the tail node sits at TAIL1 - VGS2 ~ 0.5-0.6 V.
+XMT2A TAIL2 NB2 SLF VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMT2B TAIL2 NB2 SLF VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * input pair: standard-Vt NMOS, four 1.55/1 um instances a side
-* Its offset is stored on C2, and its noise is divided by A1. 2.6 uA a side
-* in W = 6.2 um at L = 1 (0.42 uA/um, still weak inversion); input
-* capacitance ~40 fF against C1 (0.9 of the signal passes). Four
+* Its offset is stored on C2, and its noise is divided by A1. 1.25 uA a side
+* in W = 6.2 um at L = 1 (0.2 uA/um): weak inversion, gm/ID ~ 22, gm2 ~ 27
+* uS; input capacitance ~40 fF against C1 (0.9 of the signal passes). Four
 * instances a side for the drawn common-centroid quad (ABBA/BAAB).
 * G2P up (INP > INN) pulls E2N down and lets E2P rise: OUTP follows INP.
 XM2P1 E2N G2P TAIL2 VSS sky130_fd_pr__nfet_01v8 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
@@ -173,13 +164,11 @@ XM2N2 E2P G2N TAIL2 VSS sky130_fd_pr__nfet_01v8 w=1.55 l=1 ad=0.4495 as=0.4495 p
 XM2N3 E2P G2N TAIL2 VSS sky130_fd_pr__nfet_01v8 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
 XM2N4 E2P G2N TAIL2 VSS sky130_fd_pr__nfet_01v8 w=1.55 l=1 ad=0.4495 as=0.4495 pd=3.68 ps=3.68
 
-* load: low-Vt PMOS diode + cross-coupled, 2.6 uA a side
-* pfet_01v8_lvt L=2 at 1.3 uA/um: W_d + W_x = 2.0 um; W_x/W_d = 0.68:
-* conductance (1-r)/(1+r)*gm_load + gds; gain and gm scale together with the
-* current. Margin against latching 32 %. Low-Vt: the output common mode,
-* VDDA - 0.77 V at tt and VDDA - 0.92 V at ss, -20 C (op; 85 mV lower than
-* at half the current), leaves stage 2's pair ~0.26 V across it there (a
-* standard-Vt load would sit ~1.1 V below VDDA at the old current).
+* load: low-Vt PMOS diode + cross-coupled, 1.25 uA a side
+* pfet_01v8_lvt L=2 at 0.62 uA/um: W_d + W_x = 2.0 um; W_x/W_d = 0.68:
+* conductance (1-r)/(1+r)*gm_load + gds, A2 ~ 13. Margin against latching
+* 32 %. Low-Vt: the output common mode VDDA - 0.68 V leaves stage 2's pair
+* saturated at ss, -20 C (a standard-Vt load would sit ~1.1 V below VDDA).
 XML2DP E2P E2P VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.19 l=2 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
 XML2XP E2P E2N VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=0.81 l=2 ad=0.2349 as=0.2349 pd=2.2 ps=2.2
 XML2DN E2N E2N VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.19 l=2 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
@@ -194,29 +183,24 @@ XMC2A E2P E2P E2N VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.
 XMC2B E2N E2N E2P VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VR: replica of stage 2's output common mode
-* Half a side's load at half its current: 1.4/2.8 um, the W/L of 1.19 + 0.81
-* um at L = 2 over two (W = 1.4 so that its drain is reached below the E2N
-* bus in the drawn row), on a 0.9/2 um sink (~1.3 uA at tt). VR sits 6 mV
-* below the outputs' common mode at tt, 34 mV below at ff_hot and 17 mV above
-* at ss_cold (op, AZ). C2's top plates are held there in AZ.
-XMRP VR VR VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1.4 l=2.8 ad=0.406 as=0.406 pd=3.38 ps=3.38
-XMRN VR NB2 SLF VSS sky130_fd_pr__nfet_01v8 w=0.9 l=2 ad=0.261 as=0.261 pd=2.38 ps=2.38
+* One side's load (W = 1.19 + 0.81 um as one diode) at the side's 1.25 uA,
+* sunk by one copy of the NB2 diode: VR ~ VDDA - 0.68 V. C2's top plates are
+* held there in AZ.
+XMRP VR VR VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRN VR NB2 SLF VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * C2: stage 2's output offset storage, on the latch inputs
 * 12 x 12 um ~ 0.29 pF against the latch's ~20 fF input: 0.93 of the signal
 * passes. An error here is divided by A1*A2.
 XC2P OUTP E2P sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XC2N OUTN E2N sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* CE: a 2 x 2 um MIM (~10 fF) from each stage-2 output to VSS. Together with
-* the ~50 fF a side that the drawn block's wiring puts on E2P/E2N (VSS, VDDA,
-* the other output) it takes the latch's gate charge at the strobe's end
-* (see the note on the AZ switch leak) and sets the band: the noise goes as
-* 1/sqrt(tau). On the schematic 5 x 5 um (~45 fF) left -22 uV after a -50 mV
-* trial; on the extracted block, with the tail at 2 x 1.6 um and VR's sink at
-* 1.12 um, 3 x 3 um left -41 uV at tt and -52 uV at ff_hot, 2 x 2 um -30 and
-* -43 uV; with this tail 2 x 2 um leaves -22 and -38 uV (preamp_gain).
-XCEP E2P VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCEN E2N VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* CE: ~45 fF from each stage-2 output to VSS (5 x 5 um MIM). It takes the
+* latch's gate charge at the strobe's end (see the note on the AZ switch
+* leak) and sets the band: the noise goes as 1/sqrt(tau); 7 x 7 um read 32.7
+* uV but a -50 mV trial left -55 uV in the next (comparator, preamp_gain,
+* tt); 5 x 5 um leaves -22 uV.
+XCEP E2P VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCEN E2N VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * AZ switches to VR: low-Vt PMOS (VR is 0.8 V at ss, -20 C: a standard-Vt
 * PMOS with its body on VDDA would be off there). L = 2 um: a 0.42/0.35 um
 * switch leaked C2's charge when a top plate rested near VDDA (see the note

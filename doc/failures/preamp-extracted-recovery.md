@@ -1,4 +1,4 @@
-# preamp: the drawn block recovers from a full-scale trial too slowly (closed)
+# preamp: the drawn block recovers from a full-scale trial too slowly (open)
 
 **What failed.** preamp_gain and comparator with the preamp extracted from
 layout/preamp.tcl (capacitance only; a copy of the project's configuration
@@ -140,3 +140,27 @@ preamp_azb_beside_g2n (its patch regenerated against the new script) reads
   offset recorded 2.6 / 1.3 / 5.6 uV for the floor plan before): E2P
   carries ~1.8 fF more than E2N (its trunk runs down to C2P), which at that
   note's ~3 uV per fF at ff_hot is about the difference (not isolated).
+
+**Attempt 3 in the whole circuit, and what stands now.** With attempt 3
+(its floor plan and its stage-2 changes) named in the macro's configuration,
+the CI run of 6d0081e (clean clone, 2026-12-26) missed two rows at ss_cold
+(ss, 1.62 V, -20 C): every code read 3-5 LSB above the code of its own sampled
+ratio (conversion_dem 4 LSB: codes 438 / 438 / 437 against 433; wakeup: no
+valid code, 438 against the settled 433), and a conversion at the same corner
+(`signoff sim ... conversion --corner ss_cold --at temp=-20`) read 438 / 771
+against 433 / 767. Attempt 3's schematic alone read 3 LSB in conversion_dem
+there. The comparator benches on their own (comparator_offset: -3.3 uV,
+extracted; preamp_gain: decisions right after overload) do not show it; in
+the conversion the top plates float, and after a small residue's decision
+TP - TN read +0.18 to +0.40 mV with the bit kept, a threshold about 0.4 mV
+off. The cause was not isolated in the time: stage 2 at twice the current
+(its outputs 85 mV lower at ss, -20 C, VR 0.72 V) and CE 2 x 2 um are what
+attempt 3 changed against the preamp of the first floor plan, which met both
+rows at that corner (make signoff in the work tree, 2026-12-26: conversion_dem
+0 LSB, wake-up 10.25 us).
+So the preamp of the first floor plan (its schematic and layout/preamp.tcl as
+first drawn, signoff/preamp.toml passing) stands, and the macro's
+configuration simulates its schematic, not its extraction; the open item is
+in signoff/pending. What is left to try: stage 2's headroom at ss, -20 C
+with the current doubled (wider loads), and a bench of the comparator with
+floating 13 pF inputs that shows the 0.4 mV before a whole conversion does.
