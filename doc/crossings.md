@@ -45,15 +45,15 @@ whole macro at 100 kS/s: a temperature and a process conversion after PD release
 | figure | target or limit | ff_hot_lv | tt_vdda_lo | tt_vdda_hi | source |
 |---|---|---|---|---|---|
 | code_err_lsb | <= 3 LSB | 0 | 0 | 0 | specification rows conversion, conversion_hot (limit); budget target 2 |
-| sample_err_lsb | <= 0.5 LSB | 0.000707 | 0.000461 | 0.00029 | Budgets: sampled vs settled ratio |
-| power_uw | <= 400 uW | 189.5 | 180.2 | 225.2 | specification row active_power (set at tt only: reference here) |
+| sample_err_lsb | <= 0.5 LSB | 0.000702 | 0.000468 | 0.000303 | Budgets: sampled vs settled ratio |
+| power_uw | <= 400 uW | 188.3 | 178.5 | 223.0 | specification row active_power (set at tt only: reference here) |
 | code_0 | printed | 641 | 508 | 508 | temperature conversion |
 | ideal_0 | printed | 641 | 508 | 508 | code of its own sampled ratio |
 | code_1 | printed | 599 | 680 | 681 | process conversion |
 | ideal_1 | printed | 599 | 680 | 681 | code of its own sampled ratio |
 
-Runs: `build/crossings/conversion/<corner>/`, 3 runs, 12.8 CPU-minutes.
-At every corner: extracted from their layouts (Magic, capacitance only): cdac_array, frontend, preamp, strongarm; signoff: Schematic of sky130_fd_sc_hd__inv_1, cdac_switches, sar_logic.
+Runs: `build/crossings/conversion/<corner>/`, 3 runs, 9.0 CPU-minutes.
+At every corner: extracted from their layouts (Magic, capacitance only): cdac_array, frontend, strongarm; signoff: Schematic of sky130_fd_sc_hd__inv_1, cdac_switches, preamp, sar_logic.
 
 ## frontend_dc
 
@@ -140,21 +140,21 @@ preamp and strongarm: gain, decisions, overload recovery, supply current.
 
 | figure | target or limit | tt | ss_cold | ff_hot | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high | tt_vdda_lo | tt_vdda_hi | source |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| gain_db | >= 30 dB | 49.65 | 48.47 | 48.18 | 49.62 | 44.15 | 48.71 | 50.62 | 49.14 | 50.00 | Budgets, comparator offset: preamp gain 30 dB |
+| gain_db | >= 30 dB | 48.68 | 47.67 | 47.63 | 48.25 | 45.07 | 47.69 | 49.71 | 48.39 | 48.88 | Budgets, comparator offset: preamp gain 30 dB |
 | dec_ok | = 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | four decisions after full-scale trials right |
-| az_res_uv | abs <= 30 uV | 9.256 | 10.23 | 8.207 | 11.00 | 12.36 | 11.28 | 7.296 | 9.143 | 9.362 | Budgets, comparator offset: 30 uV (residual after auto-zero, nominal) |
-| ovl2_err_uv | abs <= 40 uV | -21.62 | -4.327 | -37.63 | -0.263 | -16.73 | -11.09 | -35.92 | -20.92 | -21.89 | overload recovery error: half the code step at TP (Principle: one code is 80-87 uV at TP) |
-| ovl4_err_uv | abs <= 40 uV | 24.08 | 6.601 | 33.25 | 3.843 | 12.88 | 14.72 | 37.04 | 23.67 | 23.55 | overload recovery error: half the code step at TP (Principle: one code is 80-87 uV at TP) |
-| t_dec0_ns | <= 417 ns | 2.068 | 8.631 | 1.332 | 1.900 | 2.205 | 2.854 | 1.640 | 3.649 | 1.497 | Timing: decided within the half clock before the next edge |
-| t_dec2_ns | <= 417 ns | 1.753 | 7.410 | 1.197 | 1.608 | 1.885 | 2.432 | 1.418 | 3.029 | 1.308 | the same, after overload |
-| t_dec4_ns | <= 417 ns | 1.683 | 7.111 | 1.160 | 1.532 | 1.833 | 2.334 | 1.362 | 2.908 | 1.250 | the same, after overload |
-| settle_pct (%) | printed | 99.90 | 99.89 | 99.88 | 99.89 | 99.88 | 99.88 | 99.90 | 99.89 | 99.90 | step settled at the strobe |
-| kick_in_uv (uV) | printed | 0.834 | -0.207 | 9.795 | 0.741 | 1.610 | -0.463 | 4.229 | -0.631 | 5.124 | latch kick referred to the input |
-| i_vdda_ua | <= 30 uA | 28.91 | 28.07 | 29.80 | 28.81 | 29.28 | 29.13 | 28.68 | 28.58 | 29.21 | Budgets, active power: preamp 30 uA (its bias diode's 2.5 uA included) |
-| i_pd_na | <= 300 nA | 0.122 | 0.0934 | 0.958 | 0.133 | 0.838 | 0.113 | 0.132 | 0.107 | 0.143 | Budgets, PD current: preamp, mirror and latch together 0.3 uA |
+| az_res_uv | abs <= 30 uV | -0.137 | 0.0302 | -0.625 | -0.0616 | -0.491 | -0.0866 | -0.169 | -0.0752 | -0.204 | Budgets, comparator offset: 30 uV (residual after auto-zero, nominal) |
+| ovl2_err_uv | abs <= 40 uV | -26.00 | -26.14 | -22.91 | -22.71 | -16.37 | -19.09 | -33.94 | -27.30 | -24.71 | overload recovery error: half the code step at TP (Principle: one code is 80-87 uV at TP) |
+| ovl4_err_uv | abs <= 40 uV | 29.01 | 27.67 | 25.29 | 25.86 | 18.13 | 22.46 | 36.43 | 29.94 | 27.66 | overload recovery error: half the code step at TP (Principle: one code is 80-87 uV at TP) |
+| t_dec0_ns | <= 417 ns | 2.048 | 7.559 | 1.381 | 1.866 | 2.229 | 2.664 | 1.666 | 3.268 | 1.528 | Timing: decided within the half clock before the next edge |
+| t_dec2_ns | <= 417 ns | 1.700 | 6.381 | 1.194 | 1.569 | 1.838 | 2.194 | 1.409 | 2.570 | 1.312 | the same, after overload |
+| t_dec4_ns | <= 417 ns | 1.597 | 6.051 | 1.126 | 1.473 | 1.731 | 2.069 | 1.320 | 2.424 | 1.230 | the same, after overload |
+| settle_pct (%) | printed | 99.75 | 99.82 | 99.74 | 99.82 | 99.78 | 99.79 | 99.63 | 99.74 | 99.75 | step settled at the strobe |
+| kick_in_uv (uV) | printed | -0.941 | -0.302 | -0.411 | -1.397 | -1.226 | -0.608 | -0.614 | -0.566 | -0.583 | latch kick referred to the input |
+| i_vdda_ua | <= 30 uA | 27.84 | 26.68 | 29.04 | 27.34 | 28.56 | 27.50 | 28.16 | 27.53 | 28.11 | Budgets, active power: preamp 30 uA (its bias diode's 2.5 uA included) |
+| i_pd_na | <= 300 nA | 0.115 | 0.082 | 1.014 | 0.121 | 0.895 | 0.104 | 0.12 | 0.1 | 0.14 | Budgets, PD current: preamp, mirror and latch together 0.3 uA |
 
-Runs: `build/crossings/preamp_gain/<corner>/`, 9 runs, 9.0 CPU-minutes.
-At every corner: extracted from their layouts (Magic, capacitance only): preamp, strongarm; signoff: Configured netlists.
+Runs: `build/crossings/preamp_gain/<corner>/`, 9 runs, 6.0 CPU-minutes.
+At every corner: extracted from their layouts (Magic, capacitance only): strongarm; signoff: Schematic of preamp.
 
 ## comparator
 
@@ -162,12 +162,12 @@ preamp and strongarm: input-referred noise, an estimate from .noise.
 
 | figure | target or limit | tt | ss_cold | ff_hot | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high | tt_vdda_lo | tt_vdda_hi | source |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| noise_uvrms | <= 35 uV | 32.99 | 33.75 | **36.38 MISS** | 30.88 | **40.06 MISS** | 34.30 | 31.57 | 33.42 | 32.70 | Budgets, comparator noise (specification row comparator_noise prints it) |
-| noise_gain_db (dB) | printed | 49.11 | 39.73 | 48.25 | 48.91 | 44.17 | 47.54 | 50.36 | 48.31 | 49.66 | gain at 10 kHz |
-| f3db_mhz (MHz) | printed | 2.395 | 2.649 | 2.106 | 2.642 | 2.287 | 2.493 | 2.262 | 2.399 | 2.394 | bandwidth |
+| noise_uvrms | <= 35 uV | 33.00 | 31.37 | **37.69 MISS** | 30.36 | **39.74 MISS** | 34.44 | 31.44 | 33.22 | 32.85 | Budgets, comparator noise (specification row comparator_noise prints it) |
+| noise_gain_db (dB) | printed | 48.45 | 45.93 | 47.77 | 47.99 | 45.15 | 47.33 | 49.57 | 48.08 | 48.73 | gain at 10 kHz |
+| f3db_mhz (MHz) | printed | 2.331 | 2.559 | 2.175 | 2.524 | 2.269 | 2.475 | 2.162 | 2.325 | 2.339 | bandwidth |
 
-Runs: `build/crossings/comparator/<corner>/`, 9 runs, 0.5 CPU-minutes.
-At every corner: extracted from their layouts (Magic, capacitance only): preamp, strongarm; signoff: Configured netlists.
+Runs: `build/crossings/comparator/<corner>/`, 9 runs, 0.3 CPU-minutes.
+At every corner: extracted from their layouts (Magic, capacitance only): strongarm; signoff: Schematic of preamp.
 
 ## powerdown
 
@@ -175,20 +175,20 @@ whole macro with PD high: VDDA current by block, IBIAS pin.
 
 | figure | target or limit | tt | ss_cold | ff_hot | ss_cold_hv | ff_hot_lv | ss_rc_low | ff_rc_high | tt_vdda_lo | tt_vdda_hi | ff_hot_vddd_lo | ff_hot_vddd_hi | source |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ivdda_ua | <= 1 uA | 0.00104 | 0.000812 | 0.00604 | 0.00108 | 0.005 | 0.00097 | 0.0118 | 0.000929 | 0.00119 | 0.00604 | 0.005 | specification row powerdown (set at ff_hot); budget target 0.5 uA |
-| i_sw_ua | <= 0.1 uA | 0.000663 | 0.000505 | 0.0039 | 0.000644 | 0.00308 | 0.000601 | 0.00784 | 0.000598 | 0.000739 | 0.0039 | 0.00308 | Budgets, PD current: driver rail behind the header 0.1 uA |
-| i_fe_ua (uA) | printed | 0.000255 | 0.000212 | 0.00116 | 0.0003 | 0.00105 | 0.000254 | 0.00387 | 0.000222 | 0.000306 | 0.00116 | 0.00105 | front end (with preamp and latch: 0.3 uA budget) |
-| i_pa_ua (uA) | printed | 7.1e-05 | 5.19e-05 | 0.000456 | 6.6e-05 | 0.000437 | 6.22e-05 | 7.48e-05 | 6.41e-05 | 7.82e-05 | 0.000456 | 0.000437 | preamp |
-| i_sa_ua (uA) | printed | 5.28e-05 | 4.31e-05 | 0.000527 | 6.92e-05 | 0.000425 | 5.32e-05 | 5.55e-05 | 4.46e-05 | 6.74e-05 | 0.000527 | 0.000425 | latch |
+| ivdda_ua | <= 1 uA | 0.00103 | 0.0008 | 0.00609 | 0.00107 | 0.00506 | 0.000953 | 0.0118 | 0.00092 | 0.00118 | 0.00609 | 0.00506 | specification row powerdown (set at ff_hot); budget target 0.5 uA |
+| i_sw_ua | <= 0.1 uA | 0.00066 | 0.000504 | 0.0039 | 0.000644 | 0.00308 | 0.000596 | 0.00784 | 0.000596 | 0.00074 | 0.0039 | 0.00308 | Budgets, PD current: driver rail behind the header 0.1 uA |
+| i_fe_ua (uA) | printed | 0.000256 | 0.000212 | 0.00116 | 0.0003 | 0.00105 | 0.000254 | 0.00387 | 0.000222 | 0.000306 | 0.00116 | 0.00105 | front end (with preamp and latch: 0.3 uA budget) |
+| i_pa_ua (uA) | printed | 6.37e-05 | 4.04e-05 | 0.000511 | 5.17e-05 | 0.000494 | 5.01e-05 | 6.62e-05 | 5.73e-05 | 7.03e-05 | 0.000511 | 0.000494 | preamp |
+| i_sa_ua (uA) | printed | 5.28e-05 | 4.32e-05 | 0.000527 | 6.93e-05 | 0.000425 | 5.32e-05 | 5.55e-05 | 4.46e-05 | 6.74e-05 | 0.000527 | 0.000425 | latch |
 | ibias_v | <= 0.1 V | 0.0106 | 0.0102 | 0.0127 | 0.00833 | 0.0153 | 0.0113 | 0.00998 | 0.0119 | 0.00974 | 0.0127 | 0.0153 | design review R5: IBIAS pin in PD |
-| i_vddd_ua (uA) | printed | 0.00666 | 0.00586 | 0.0289 | 0.0059 | 0.029 | 0.00569 | 0.00791 | 0.00665 | 0.00666 | 0.0289 | 0.029 | logic supply (not in the row) |
+| i_vddd_ua (uA) | printed | 0.00666 | 0.00595 | 0.0287 | 0.00584 | 0.0291 | 0.00569 | 0.00791 | 0.00665 | 0.00666 | 0.0287 | 0.0291 | logic supply (not in the row) |
 
-Runs: `build/crossings/powerdown/<corner>/`, 11 runs, 27.7 CPU-minutes.
-At every corner: extracted from their layouts (Magic, capacitance only): cdac_array, frontend, preamp, strongarm; signoff: Schematic of sky130_fd_sc_hd__inv_1, cdac_switches, sar_logic.
+Runs: `build/crossings/powerdown/<corner>/`, 11 runs, 21.6 CPU-minutes.
+At every corner: extracted from their layouts (Magic, capacitance only): cdac_array, frontend, strongarm; signoff: Schematic of sky130_fd_sc_hd__inv_1, cdac_switches, preamp, sar_logic.
 
 ## Misses
 
-- comparator.noise_uvrms, against <= 35 uV (Budgets, comparator noise (specification row comparator_noise prints it)): missed at the specification's corners too (ff_hot): the block misses it as it stands, not only at the crossings. Values (uV): ff_hot 36.38, ff_hot_lv 40.06.
+- comparator.noise_uvrms, against <= 35 uV (Budgets, comparator noise (specification row comparator_noise prints it)): missed at the specification's corners too (ff_hot): the block misses it as it stands, not only at the crossings. Values (uV): ff_hot 37.69, ff_hot_lv 39.74.
 
 No figure misses its target at a crossing while meeting it at the specification's three corners.
 
@@ -201,9 +201,9 @@ The tree is shared and its blocks change while a run lasts: each run's netlists
 - cdac_switches (schematic): one version, 9e141192b8, in all 32 runs that hold it.
 - frontend (extracted): one version, e21de8a372, in all 32 runs that hold it.
 - frontend (schematic): one version, f71f53b3e2, in all 9 runs that hold it.
-- preamp (extracted): one version, 3b868f275c, in all 32 runs that hold it.
+- preamp (schematic): one version, d66c2eeb31, in all 32 runs that hold it.
 - sar_logic (schematic): one version, 0bc969a1d6, in all 14 runs that hold it.
 - sky130_fd_sc_hd__inv_1 (schematic): one version, 3a096fa286, in all 14 runs that hold it.
 - strongarm (extracted): one version, fba77c8384, in all 32 runs that hold it.
 
-The whole run: 68 simulations, 56.7 CPU-minutes.
+The whole run: 68 simulations, 43.7 CPU-minutes.

@@ -16,9 +16,11 @@ Since that run the front end has gained dynamic element matching (six
 rotating mirror units, eight pnp a side), the logic the fine word, and the
 whole-circuit runs take the logic as its RTL co-simulated in ngspice inside
 kit buffers on its pins; the front end, the preamp and the StrongARM latch are
-drawn (section 9), and every sign-off run now simulates the four drawn blocks
-from their extractions (capacitance only); the preamp was reworked to its
-budgets (30 µA with its bias, 35 µV of noise at tt) before it was drawn.
+drawn (section 9), and the sign-off runs simulate the array, the front end
+and the latch from their extractions (capacitance only) and the preamp from
+its schematic (its extraction recovers from a full-scale trial too slowly:
+signoff/pending); the preamp was reworked to its budgets (30 µA with its
+bias, 35 µV of noise at tt) before it was drawn.
 Sections 4 to 8 still give the figures of the run of 08486e7, before these
 changes, unless a row names a later run; section 9 gives the drawn blocks and
 section 10 the fine word, the trim and their figures from the runs that they
@@ -258,7 +260,7 @@ it names another run. Pictures by `tools/plot_layout.py` (`make layout-png`).
 |---|---|---|---|---|---|
 | cdac_array | 227.1 × 155.6 µm | 35 324 µm² | array_dnl (≤ 0.5 LSB) | ARRAY_DNL | BV9's line in the gaps under TP |
 | frontend | 150.0 × 121.2 µm | 18 180 µm² | vcp_load: VCP's charge over its wake-up swing (≤ 1 pF, design review R19) | FE_ROW | the IBIAS MIM's top plate drawn to VCP |
-| preamp | 70.3 × 61.0 µm | PA_AREA µm² | preamp_layout_offset: offset at the first strobe after auto-zero, no mismatch (within ±18 µV, design review R3's 50 µV less the schematic's worst seed) | PA_ROW | AZB's trunk beside G2N |
+| preamp | 82.6 × 61.0 µm | 5 037 µm² | preamp_layout_offset: offset at the first strobe after auto-zero, no mismatch (within ±18 µV, design review R3's 50 µV less the schematic's worst seed) | PA_ROW | AZB's trunk beside G2N |
 | strongarm | 22.5 × 12.3 µm | SA_AREA µm² | strongarm_offset: the latch's trip point, no mismatch (within ±1 mV, the latch's budget behind the preamp) | SA_ROW | OB's cross line drawn past its gate link |
 
 ### Capacitor array
@@ -300,14 +302,18 @@ compares the drawn block with its schematic.
 
 `layout/preamp.tcl`. Each stage's input pair is a common-centroid quad
 (ABBA/BAAB), loads, tails and clamps mirrored about the same axis; the
-storage capacitors stand in one column right beside their stages (C1 level
-with the input quad, C2 and CE with stage 2), each pair the same cell side by
-side, under a met5 plate on VSS drawn in the preamp's own cell (design
-review R24). A first floor plan with the capacitors to one side put about a
-third more capacitance on the six signal nodes and the extracted preamp
-recovered from a full-scale trial 13 times too slowly; the drawn block now
-recovers within 40 µV at every corner (doc/failures/
-preamp-extracted-recovery.md).
+storage capacitors stand in a column to the right of the devices, each pair
+the same cell side by side, under a met5 plate on VSS drawn in the preamp's
+own cell (design review R24). The drawn block passes its configuration, but
+its wiring adds about a third to the capacitance of the six signal nodes
+between the stages, and extracted it recovers from a full-scale trial too
+slowly (preamp_gain: −284 / −399 / −152 µV left in the next trial at tt /
+ss_cold / ff_hot against a 40 µV target; the schematic −22 / −22 / −20 µV).
+Three floor plans with the capacitors beside their stages are recorded in
+doc/failures/preamp-extracted-recovery.md; the third met the recovery, but
+with its changes to stage 2 the whole converter read every code 3–5 LSB high
+at ss, 1.62 V, −20 °C. So the first floor plan stands and the macro's
+configuration simulates the preamp's schematic (signoff/pending).
 
 ### StrongARM latch
 
@@ -391,7 +397,8 @@ a reading as good as a fine word's.
   place in it are open (signoff/pending).
 - The drawn front end is 121.2 µm tall against the floor plan's band of about
   100 µm (signoff/pending).
-- The comparator's noise is an estimate from .noise; on the drawn preamp and
-  latch it meets the architecture's 35 µV budget at tt and stands over it at
-  ff_hot (signoff/pending); the specification's row prints it and gates
-  nothing.
+- The preamp's extraction recovers from a full-scale trial too slowly, so the
+  macro's configuration simulates its schematic (signoff/pending).
+- The comparator's noise is an estimate from .noise; it meets the
+  architecture's 35 µV budget at tt and stands over it at ff_hot
+  (signoff/pending); the specification's row prints it and gates nothing.
