@@ -56,10 +56,13 @@ SEL_READS = tuple(f"v(sel{k})" for k in range(STATES))
 # singular matrix at a pnp's inner emitter node, which voids the run. A shunt
 # from every node to ground keeps the matrix regular: 1 TOhm did on the
 # schematic, but on the drawn front end one die (ff_hot, sample 6) still met the
-# singular step; 100 GOhm passed it and moved E_L by 0.6 uV and E_H by 0.2 uV
-# against 1 TOhm (mu by ~2e-6, 0.001 C; the same deck, doc/failures/
-# dem-bench-singular-gmin-step.md). The emitters carry 10 and 50 uA.
-SHUNT = ".options rshunt=1e11\n"
+# singular step, and at 100 GOhm one die of the planted fault dem_el_gate_on_vcp
+# did; 30 GOhm passed every deck of the dem and fine benches and of that fault
+# (93 decks of one CI run, each at its own seed; doc/failures/
+# dem-bench-singular-gmin-step.md). Against 1 TOhm, 100 GOhm moved E_L by
+# 0.6 uV and E_H by 0.2 uV (mu by ~2e-6, 0.001 C); 10 GOhm ten times that. The
+# emitters carry 10 and 50 uA.
+SHUNT = ".options rshunt=3e10\n"
 VDDD = re.compile(r"(?m)^\.param\s+vddd\s*=\s*([-+0-9.eE]+)\s*$")
 
 

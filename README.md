@@ -16,6 +16,10 @@ element matching): with FINE high the macro sums fine words of 24 conversions,
 four cycles of the six states, on DSUM[14:0] with DSVALID, which averages the
 units' mismatch, the comparator's noise and the quantisation. The reading is
 trimmed with a fixed curvature term, T = A·µ + B + C·(µ − µ1)(µ − µ2).
+Four of its analog blocks are drawn with the kit's own devices by short
+scripts under `layout/` (the capacitor array, the front end, the preamp and
+the StrongARM latch); the switch block and the macro's assembly are not
+drawn yet.
 
 ## Block diagram
 
@@ -179,8 +183,9 @@ prints the run's CPU time against the recorded run's every 20 s:
     python3 -m pip install -r requirements.txt && make convert
 
 The tests (unit tests of the measurement code, the model's tools and the
-flow's report reading, the RTL bench, and `signoff run` on
-`signoff/cdac_array.toml` and `signoff/melsense.toml`, whole); CI runs this
+flow's report reading, the RTL bench, and `signoff run` on every
+configuration in `signoff/`, whole: the four drawn blocks alone, then the
+macro); CI runs this
 command through `.ci/run`:
 
     python3 -m pip install -r requirements.txt && make test
@@ -190,18 +195,21 @@ in 1 °C steps, both modes, a two-point trim and its error; seconds):
 
     make model-sweep
 
-Other targets: `make build` (the generated netlists and layout: the
+Other targets: `make build` (the generated netlists and layouts: the
 capacitor array's schematic from `tools/gen_cdac_array.py` and its GDS from
-`layout/draw_cdac_array.py`, the SAR logic through Yosys and
+`layout/draw_cdac_array.py`, the front end's, preamp's and latch's GDS from
+their Magic scripts `layout/NAME.tcl`, the SAR logic through Yosys and
 `tools/sar_netlist.py` as kit cells, and its co-simulation subcircuit for the
 whole-circuit runs from `tools/sar_cosim.py`), `make model-params` (regenerates
 `model/params_tt.txt` from the model bench's run at tt), `make flow` (the SAR
 logic through the stock flow alone, in build/flow), `make datasheet` (the
 datasheet's plots from the run folders of the last `make signoff`),
 `make tables` (gm/ID and delay tables from ngspice sweeps), `make layout-png`
-(the array's picture), `make crossings` (the crossing corners, outside CI,
-59 simulations, about 60 CPU-minutes; writes `doc/crossings.md`; last run
-on the front end before DEM). One bench
+(the drawn blocks' pictures), `make crossings` (the crossing corners, outside
+CI, 68 simulations, about 44 CPU-minutes; writes `doc/crossings.md`; last run
+on 2026-12-26 with the front end and the latch drawn and extracted, the
+preamp's schematic), `python3 tools/run_minutes.py build/signoff/NAME ...`
+(minutes by bench from a run's folders). One bench
 at one corner, while designing:
 `signoff sim signoff/melsense.toml BENCH --corner tt --out build/sim/BENCH`.
 
@@ -210,12 +218,13 @@ at one corner, while designing:
 | path | what |
 |---|---|
 | spice/ | hand-written blocks, one a file, and the top level `melsense.spice` |
+| layout/ | the drawn blocks' scripts: `draw_cdac_array.py` (gdstk) and `frontend.tcl`, `preamp.tcl`, `strongarm.tcl` (Magic batch scripts with the kit's device generators); their GDS is built, never committed |
 | rtl/, tb/ | SAR logic in SystemVerilog and its self-checking Icarus bench |
 | model/ | the real-number model (SystemVerilog, with rtl/sar_logic.sv), its sweep and logic benches, the typical corner's parameters |
 | flow/ | the SAR logic's stock OpenROAD flow: configuration, SDC, timing script |
 | benches/ | ngspice decks and command benches named in the configurations |
 | melsense/ | measurement code (ratio, codes from waveforms, trim with the curvature term and the one-point trim, wake-up, the DEM states and the swap run, the array's weights and DNL, the model's parameters) |
 | tests/ | pytest tests of the measurement code; planted faults (`tests/faults/`) |
-| tools/ | generators (array netlist and layout, logic netlist), sizing tables, summaries, the crossings runner |
-| signoff/ | sign-off configurations (`melsense.toml`, `cdac_array.toml`), the locked limits (copies), the pending list |
-| doc/ | the datasheet and its plots, design review table (`design_review.rst`), crossings and mismatch runs, the array's picture, design failures (`failures/`) |
+| tools/ | generators (array netlist, logic netlist), layout pictures, sizing tables, summaries, the crossings runner, minutes by bench from a run's folders |
+| signoff/ | sign-off configurations (`melsense.toml`, and one a drawn block: `cdac_array.toml`, `frontend.toml`, `preamp.toml`, `strongarm.toml`), the locked limits (copies), the pending list |
+| doc/ | the datasheet and its plots, design review table (`design_review.rst`), crossings and mismatch runs, the drawn blocks' pictures, the front end's layout note, design failures (`failures/`) |

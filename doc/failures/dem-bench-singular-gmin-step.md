@@ -35,4 +35,14 @@ matrix at ff_hot, sample 6 (E_H's pnp X94, a gmin step at 110 C), with the
 1 TOhm shunt in place (`make signoff` in the work tree, 2026-12-26). The
 same deck with rshunt = 1e11 (100 GOhm) and 1e10 converged with no singular
 step; against 1 TOhm, 1e11 moved E_L by 0.6 uV and E_H by 0.2 uV (mu by
-~2e-6, ~0.001 C) and 1e10 by ten times that. The bench now uses 1e11.
+~2e-6, ~0.001 C) and 1e10 by ten times that. The bench used 1e11 next.
+
+**And once more, under the fault.** In the CI run of 25559e2 (clean clone,
+2026-12-26) every row passed, but the planted fault dem_el_gate_on_vcp (now
+drawn in the front end's layout script) met the singular step at ff_hot,
+sample 5, with rshunt = 1e11, so dem_trim had no value there and signoff did
+not count the fault as caught (29 of 30 runs read 1.1-1.2 C). Every one of
+that run's 93 dem decks (the dem bench's 30, the fault's 30, the fine bench's
+33) was then run again with rshunt = 3e10 (30 GOhm): none met a singular
+step, each gave all 42 points. The bench uses 3e10; it moves mu by about
+6e-6 against 1 TOhm (~0.004 C, scaled from the 1e11 and 1e10 runs).
