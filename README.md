@@ -52,12 +52,15 @@ electrical characteristics and the main curves, is
 [doc/datasheet.md](doc/datasheet.md); its section on the fine word and the
 trim gives their procedure and accuracy.
 
-Every figure below comes from the CI run (`.ci/run`, a clean clone, both
-configurations whole: every bench, corner, mismatch sample and planted fault)
-of commit fb9cd31; it ended SIGNOFF PASS for `cdac_array` and SIGNOFF PASS for
-`melsense`. The analog blocks are simulated as transistors from their
-schematics, with the capacitor array **as drawn and extracted** (capacitance
-only, `layout/draw_cdac_array.py`); no other block is drawn yet. In the
+Every figure below comes from the CI run (`.ci/run`, a clean clone, every
+configuration whole: every bench, corner, mismatch sample and planted fault)
+of commit f1b97e5; it ended SIGNOFF PASS for `cdac_array`, `frontend`,
+`preamp`, `strongarm` and `melsense`. The analog blocks are simulated as
+transistors; the capacitor array, the front end and the StrongARM latch
+**as drawn and extracted** (capacitance only, `layout/`), the preamp and the
+switch block from their schematics (the preamp is drawn and passes its own
+configuration, but its extraction recovers from a full-scale trial too
+slowly: `signoff/pending`; the switch block is not drawn). In the
 whole-circuit runs the SAR logic is its RTL co-simulated in ngspice (XSPICE
 `d_cosim` with Icarus) inside a kit `sky130_fd_sc_hd__buf_1` on each of its
 pins, so the analog blocks see kit cells' drive and load; its timing is the
@@ -66,104 +69,119 @@ transistors it doubled every run). Figures marked *model* come from the
 real-number model (`model/`, with `rtl/sar_logic.sv` in Icarus), whose
 parameters its bench takes from block runs at the same corner and sample.
 Conversions run at 27 °C at each corner (tt 1.8 V; ss_cold ss 1.62 V;
-ff_hot ff 1.98 V) and once more hot (ff_hot at 110 °C); wake-up runs at
-ss_cold at −20 °C; mismatch rows use the kit's fixed-seed local mismatch,
-which draws the MOS and each pnp (the kit's pnp card carries its own local
-mismatch).
+ff_hot ff 1.98 V) and once more hot (ff_hot at 110 °C); wake-up and the DEM
+swap run at ss_cold at −20 °C; mismatch rows use the kit's fixed-seed local
+mismatch, which draws the MOS and each pnp (the kit's pnp card carries its
+own local mismatch).
 
 | figure | limit | tt | ss_cold | ff_hot | mismatch | status |
 |---|---|---|---|---|---|---|
-| conversion.code_err_lsb, each code against its own sampled ratio | ≤ 3 LSB | 0 | 1 | 0 (1 at 110 °C) | 0 – 1 in 5 samples (tt) | met |
-| conversion.power_uw, active power at 100 kS/s (analog supplies, the logic's pin buffers and the receivers) | ≤ 400 µW | 233.4 | (206.2) | (261.2) | | met at tt |
-| temperature.err_trim_c, front-end ratio after two-point trim, −20 to 110 °C | ≤ 2 °C (stretch 1) | | | | 0.15 – 0.19 / 0.17 – 0.21 / 0.13 – 0.17, 10 samples a corner | met, stretch met |
-| temperature.err_trim_curv_c, the same with the curvature term (own row) | ≤ 0.2 °C | | | | 0.047 – 0.073 / 0.059 – 0.093 / 0.049 – 0.075 | met |
-| temperature.err_raw_c, before trim | printed | | | | 0.40 – 3.31 | printed |
-| dem.err_trim_mean_c, six-state mean, two-point with curvature (own row) | ≤ 0.2 °C | | | | 0.046 – 0.063 / 0.062 – 0.084 / 0.049 – 0.076 | met |
-| dem.err_1pt_mean_c, six-state mean, one-point at 45 °C (own row) | ≤ 0.5 °C | | | | 0.033 – 0.359 / 0.036 – 0.333 / 0.034 – 0.382 | met |
-| conversion_dem: code after a DEM swap against its own sampled ratio; sampled against settled ratio (own rows) | ≤ 3 LSB; ≤ 0.5 LSB | | 0; 0.00018 | | | met |
-| fine.err_trim_c, fine words (*model*), two-point with curvature (own row) | ≤ 0.5 °C | | | | 0.075 – 0.282 / 0.080 – 0.251 / 0.120 – 0.275 | met |
-| fine.sweep_err_trim_c, fine words (*model*), −20 to 110 °C in 1 °C steps (own row) | ≤ 0.5 °C | 0.273 | 0.241 | 0.351 | | met |
+| conversion.code_err_lsb, each code against its own sampled ratio | ≤ 3 LSB | 0 | 1 | 0 (1 at 110 °C) | 0 in 5 samples (tt) | met |
+| conversion.power_uw, active power at 100 kS/s (analog supplies, the logic's pin buffers and the receivers) | ≤ 400 µW | 200.6 | (177.3) | (224.6) | 197.0 – 207.2 | met at tt |
+| temperature.err_trim_c, front-end ratio after two-point trim, −20 to 110 °C | ≤ 2 °C (stretch 1) | | | | 0.14 – 0.20 / 0.16 – 0.21 / 0.12 – 0.17, 10 samples a corner | met, stretch met |
+| temperature.err_trim_curv_c, the same with the curvature term (own row) | ≤ 0.2 °C | | | | 0.046 – 0.080 / 0.046 – 0.101 / 0.048 – 0.089 | met |
+| temperature.err_raw_c, before trim | printed | | | | 0.36 – 3.62 | printed |
+| dem.err_trim_mean_c, six-state mean, two-point with curvature (own row) | ≤ 0.2 °C | | | | 0.047 – 0.059 / 0.058 – 0.080 / 0.051 – 0.084 | met |
+| dem.err_1pt_mean_c, six-state mean, one-point at 45 °C (own row) | ≤ 0.5 °C | | | | 0.061 – 0.410 / 0.055 – 0.389 / 0.066 – 0.426 | met |
+| conversion_dem: code after a DEM swap against its own sampled ratio; sampled against settled ratio (own rows) | ≤ 3 LSB; ≤ 0.5 LSB | | 0; 0.00019 | | | met |
+| fine.err_trim_c, fine words (*model*), two-point with curvature (own row) | ≤ 0.5 °C | | | | 0.088 – 0.418 / 0.040 – 0.198 / 0.156 – 0.293 | met |
+| fine.sweep_err_trim_c, fine words (*model*), −20 to 110 °C in 1 °C steps (own row) | ≤ 0.5 °C | 0.242 | 0.198 | 0.225 | | met |
 | wakeup.wake_us, PD release to first valid code (FINE low) | ≤ 20 µs (stretch 13) | | 10.25 | | | met, stretch met |
-| powerdown.ivdda_ua, VDDA with PD high | ≤ 1 µA | | | 0.0061 (0.0063 with VDDD at 1.62 V, own row) | | met |
-| process.gap_codes, smallest gap slow/typical/fast at 27 °C | ≥ 20 codes | 45 | | | 35 – 54 in 10 samples (own row) | met |
+| powerdown.ivdda_ua, VDDA with PD high | ≤ 1 µA | | | 0.0059 (0.0061 with VDDD at 1.62 V, own row) | | met |
+| process.gap_codes, smallest gap slow/typical/fast at 27 °C | ≥ 20 codes | 45 | | | 32 – 58 in 10 samples (own row) | met |
 | array.dnl_lsb, DNL from the extracted array | ≤ 0.5 LSB | 0.119 | 0.100 | 0.142 | | met |
-| cdac_array.area_um2 | printed | 35 324 µm² (227.1 × 155.6 µm) | | | | printed |
-| model.code_diff_lsb, model against whole-circuit transistor codes at −20 / 45 / 110 °C and in process mode at 27 °C | ≤ 2 LSB | 0 (434 / 536 / 638 and 681 on both) | | | | met |
+| frontend: vcp_load.c_pf, VCP's load over its wake-up swing, extracted (own row, `frontend.toml`) | ≤ 1 pF | 0.270 | 0.264 | 0.268 | | met |
+| preamp: preamp_kick.off_dec_uv, offset at the first strobe after auto-zero, extracted, no mismatch (own row, `preamp.toml`) | within ±18 µV | 2.3 | 1.1 | 5.5 | | met |
+| strongarm: strongarm_offset.offset_mv, the latch's trip point, extracted, no mismatch (own row, `strongarm.toml`) | within ±1 mV | 0.19 | 0.16 | 0.21 | | met |
+| areas as drawn (printed) | | cdac_array 35 324 µm² (227.1 × 155.6), frontend 18 180 µm² (150.0 × 121.2), preamp 5 037 µm² (82.6 × 61.0), strongarm 277 µm² (22.5 × 12.3) | | | | printed |
+| model.code_diff_lsb, model against whole-circuit transistor codes at −20 / 45 / 110 °C and in process mode at 27 °C | ≤ 2 LSB | 0 | | | | met |
 | model.sweep_ideal_misses, model codes off the model's own ideal code over the 1 °C sweep (own row) | 0 | 0 | | | | met |
 | logic.failures, logic.reset_unknowns (Icarus, around the model) | 0; 0 | 0; 0 | | | | met |
 | flow: slack slow / fast / hold at ff −40 °C (5 % derate); routing DRC, antenna, GDS DRC, slew / cap / fanout violators | ≥ 0 ns; 0 | +0.499 / +0.183 / +0.169 ns; 0, 0, 0, 0 / 0 / 0 | | | | met |
 | temperature.el_leak_na, E_L lost into the switches at 110 °C (own row) | ≤ 10 nA | | | 0.131 | | met |
 | release gaps RST→AZ / AZ→first plate (own rows) | ≥ 1 / ≥ 3 ns | 2.66 / 5.66 | 3.14 / 6.31 | 2.55 / 5.59 | | met |
-| comparator.noise_uvrms, a .noise estimate | printed (budget 35 µV) | 42.9 | 40.3 | 49.4 | | printed; over the budget |
+| comparator.noise_uvrms, a .noise estimate (preamp's schematic, latch extracted) | printed (budget 35 µV) | 33.0 | 31.4 | 37.7 | | printed; over the budget at ff_hot |
 
 Mismatch ranges with three parts are tt / ss_cold / ff_hot. Power at ss_cold
-and ff_hot is shown for reference only; its row is set at tt. The logic's own
-core is not simulated in these runs: as kit transistors it drew 1.35 µA more
-from VDDD at tt (2.4 µW; the failure note), which the active power above
-leaves out. The drawn array (`doc/cdac_array.png`) passes the kit's KLayout
-DRC, Magic's full rules and LVS (1293 devices, 24 ports). The SAR logic goes
-through the kit's stock OpenROAD flow (sky130hd; `flow/`, run by
-`benches/flow.py`): 540 cells and 5619 µm² of cells, slow, fast and fast-cold
-corners, an SDC with a 5 % derate.
+and ff_hot is shown for reference only; its row is set at tt (233.4 µW before
+the preamp's rework to its 30 µA budget). The logic's own core is not
+simulated in these runs: as kit transistors it drew 1.35 µA more from VDDD at
+tt (2.4 µW; the failure note), which the active power above leaves out. Each
+drawn block passes the kit's KLayout DRC, Magic's full rules and LVS in its
+own configuration; their pictures and arrangement are in the datasheet
+(section 9). The SAR logic goes through the kit's stock OpenROAD flow
+(sky130hd; `flow/`, run by `benches/flow.py`): 540 cells and 5619 µm² of
+cells, slow, fast and fast-cold corners, an SDC with a 5 % derate.
 
-DEM and the fine word (the same CI run; schematic, the fine words on the
-*model*): the six-state spread at 45 °C is 2.6 – 7.2 °C (4 – 7 codes) and
-state 0 sits up to 1.73 °C from the six-state mean (`dem.s0_offset_c`), which
-is why each kind of word is trimmed on its own words (design review R17). In
-the swap run at ss_cold VCP kicks by 169 mV and is back within 1 mV of its
-sampled value 87 ns later (20 ns print step); the swapping unit's mirror VSD
-dips to 0.019 V during the break-before-make gap and sits at 0.321 V before
-it. A fine word's noise at 27 °C is 0.066 / 0.085 / 0.075 °C rms (nominal
-dies); plain words, one conversion each, trimmed on their own words, read
-0.27 – 1.68 °C off at the seven temperatures (samples) and 1.57 / 1.62 /
-1.56 °C over the 1 °C sweep of the nominal dies: one conversion's noise
-(≈ 0.6 LSB rms, estimates) over 131 draws.
+DEM and the fine word (the same CI run; the front end extracted, the fine
+words on the *model*): the six-state spread at 45 °C is 2.1 – 4.4 °C (3 – 7
+codes) and state 0 sits up to 1.90 °C from the six-state mean
+(`dem.s0_offset_c`), which is why each kind of word is trimmed on its own
+words (design review R17). In the swap run at ss_cold VCP kicks by 180 mV and
+is back within 1 mV 120 ns later (20 ns print step); the swapping unit's
+mirror VSD dips to 0.037 V during the break-before-make gap and sits at
+0.369 V before it.
 
 Planted faults, each caught in that run: the preamp's stage-1 tail drawn
-with two units instead of fourteen (row `model`, design review R15); the
+with one unit instead of seven (row `model`, design review R15); the
 ordered-release delay removed (row `release_az_plate`); the logic's output
 register cleared at once by PD (the RTL bench); the DEM pointer held at state
 0 (row `logic_bench`, R18); VP left out of the logic's reset branch (row
-`logic_reset`); unit 3's E_L cascode gate wired to VCP (row `dem_trim`:
-1.08 – 1.2 °C); BV9's line routed down the gaps under TP (row `array_dnl`, in
-`cdac_array.toml`). A planted slow-settling wake-up record (E_H behind a
-1.8 µs RC, one run at ss_cold on the front end of that time) moves `wake_us`
+`logic_reset`); in the front end's layout, unit 3's E_L cascode gate run to
+the VCP line (row `dem_trim`); and one layout slip a drawn block, each caught
+by that block's own row: BV9's line routed down the gaps under TP
+(`array_dnl`), the IBIAS MIM's top plate drawn to VCP (`vcp_load`), AZB's
+trunk beside G2N (`preamp_layout_offset`), OB's cross line drawn past its gate
+link (`strongarm_offset`). A planted slow-settling wake-up record (E_H behind
+a 1.8 µs RC, one run at ss_cold on the front end before DEM) moves `wake_us`
 by one conversion, 10.25 to 20.25 µs (`tests/test_wakeup_case.py`, design
 review R10). The model's known codes fail on two planted model slips
-(`tests/test_model.py`). The crossings and the mismatch runs of the block
-benches are in `doc/crossings.md` and `doc/mismatch.md` (both from the front
-end before DEM). Only `SIGNOFF PASS` from `signoff run` is signed off; a
-run whose only failures are rows listed in `signoff/pending` ends `SIGNOFF
-OPEN`. `signoff/pending` holds the project's open items (here the preamp's two
-architecture budgets, which gate no row), each with its reason.
+(`tests/test_model.py`). The crossings (`doc/crossings.md`, run on
+2026-12-26 with the front end and latch extracted) meet every target but the
+comparator's noise at ff_hot; the mismatch runs of the block benches
+(`doc/mismatch.md`) are from the front end before DEM. Only `SIGNOFF PASS`,
+the last line of `signoff run`, is signed off; a run whose only failures are
+rows listed in `signoff/pending` ends `SIGNOFF OPEN`. `signoff/pending` holds
+the project's open items, each with its reason: the preamp's extraction, the
+comparator's noise at ff_hot, the front end's height, the switch block and
+the macro's assembly, none of which gates a row.
 
-CPU count. The whole of `.ci/run` on a clean clone of commit 4bd9355 (the
-code of fb9cd31 with `signoff run` taking five cores at once on this 8-core
-machine; the same sign-off table, both configurations SIGNOFF PASS) used
-169.1 CPU-minutes (user and system time of the command: pip, synthesis, unit
-tests, the RTL bench and both `signoff run`s, every planted fault included)
-and took 36.2 minutes with nothing else running; the budget is 180
-CPU-minutes with no run over 30 minutes. Every ngspice run is one thread. By
-bench, from the run folders of that CI run (the time of each run; the model
-bench's four whole-circuit runs go side by side inside it, so its CPU time is
+CPU count. Every ngspice run is one thread. `.ci/run` on a clean clone of
+commit 4bd9355 (before the drawn blocks) used 169.1 CPU-minutes and took
+36.2 minutes on this 8-core machine. A profile of one conversion run showed
+ngspice cutting its truncation-error tolerance from 7 to 1 for the
+co-simulated logic's XSPICE devices (16 376 time points, 26 % rejected);
+with `set xtrtol=7` a run takes 8 669 points and the same codes
+(doc/failures/ci-xspice-trtol.md), and the wake-up run takes its settled code
+from the powered-up macro's operating point and converts twice (23 µs)
+instead of five times (53 µs). After that cut, still with every block but the
+array as a schematic (clean clone of 389e7c6, with other simulations running
+on the machine), `.ci/run` used 65.3 CPU-minutes and took 15.5 minutes. With
+the three drawn blocks and their configurations (CI run of f1b97e5) it used
+109.2 CPU-minutes and took 25.9 minutes; the budget is 180 CPU-minutes with
+no run over 30 minutes. A tt conversion with the four drawn blocks extracted
+took 4.05 CPU-minutes against 3.48 for the schematics run beside it (+16 %);
+the front end alone added 9 – 16 %, the latch nothing measurable. By bench
+(minutes of all runs, from each run's folder by `tools/run_minutes.py`; the
+model bench's four whole-circuit runs go side by side, so its CPU time is
 about four times its minutes):
 
-| bench | runs | minutes, all runs | each run |
+| bench | before the cut (4bd9355) | after the cut (389e7c6) | with the drawn blocks (f1b97e5) |
 |---|---|---|---|
-| conversion (tt, ss_cold, ff_hot at 27 °C, ff_hot at 110 °C, 5 samples at tt) | 9 | 69.0 | 7.2 – 9.0 |
-| wakeup (ss_cold, 53 µs of transient) | 1 | 18.1 | 18.1 |
-| conversion_dem (ss_cold, 32 µs, a DEM swap) | 1 | 10.5 | 10.5 |
-| fine (3 corners, nominal die and 10 samples) | 33 | 9.6 | ≤ 1.6 |
-| model (four 12.3 µs whole-circuit runs side by side, block runs, the model) | 1 | 5.8 wall; ≈ 20 CPU | 5.8 |
-| flow (ORFS, timing at three corners) | 1 | 5.9 | 5.9 |
-| temperature | 31 | 5.1 | ≤ 0.2 |
-| powerdown (ff_hot; ff_hot with VDDD 1.62 V) | 2 | 2.9 | ≤ 1.5 |
-| dem (3 corners × 10 samples) | 30 | 2.5 | ≤ 0.1 |
-| process | 11 | 2.0 | ≤ 0.2 |
-| release (3 corners) | 3 | 1.4 | ≤ 0.5 |
-| comparator, array (3 corners each), logic | 7 | 0.1 | |
-| faults: preamp_tail_starved (reruns the model bench), dem_el_gate_on_vcp (dem_trim, 30 runs), release_delay (3 corners), dem_pointer_held, vp_reset_missing, output_clear_async | | 10.1 wall (≈ 20 CPU), 8.0, 2.6, 0.2, 0.3, 0.0 | |
-| `signoff run signoff/cdac_array.toml` (DRC, LVS, extraction, array, its fault) | | 0.2 | |
+| conversion (9 runs) | 69.0 | 29.7 | 36.7 |
+| wakeup (1 run) | 18.1 | 3.3 | 3.5 |
+| conversion_dem (1 run) | 10.5 | 3.7 | 5.3 |
+| fine (33 runs) | 9.6 | 5.5 | 9.4 |
+| model (wall; four runs side by side) | 5.8 | 3.1 | 3.3 |
+| flow | 5.9 | 3.7 | 4.1 |
+| temperature (31 runs) | 5.1 | 3.2 | 4.2 |
+| powerdown (2 runs) | 2.9 | 1.9 | 3.0 |
+| dem (30 runs) | 2.5 | 1.4 | 5.6 |
+| process (11 runs) | 2.0 | 1.8 | 1.8 |
+| release (3 runs) | 1.4 | 0.7 | 0.9 |
+| faults of melsense.toml: preamp_tail_starved (model, wall), dem_el_gate_on_vcp, release_delay, logic | 10.1, 8.0, 2.6, 0.5 | 2.2, 3.0, 1.0, 0.2 | 2.9, 7.9, 1.0, 0.2 |
+| cdac_array.toml (array and its fault) | 0.2 | 0.1 | 0.1 |
+| frontend.toml, preamp.toml, strongarm.toml (rows and faults) | | | 1.0, 4.8, 2.9 (each with DRC, LVS and extraction: 0.7, 1.7, 1.9 wall minutes a whole run in the work tree) |
 
 ## Set-up and use
 

@@ -237,11 +237,15 @@ source; schematic blocks, extracted array).
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient: the comparator's noise is an **estimate** from `.noise` on the
-preamp in its trial state (comparator bench, schematic): 42.9 µV rms at tt, 40.3 µV at ss_cold, 49.4 µV at ff_hot, over the 35 µV that the architecture budgets (signoff/pending); the latch's own noise, divided by the preamp's gain of ~330, is left out. One code at
+preamp in its trial state (comparator bench): 33.0 µV rms at tt, 31.4 µV at
+ss_cold, 37.7 µV at ff_hot (the preamp's schematic, the latch extracted; CI
+run of f1b97e5), within the architecture's 35 µV budget at tt and over it at
+ff_hot (signoff/pending); 42.9 / 40.3 / 49.4 µV before the preamp's rework.
+The latch's own noise, divided by the preamp's gain, is left out. One code at
 TP is about 80–87 µV. The model draws the comparator noise as a seeded normal
-variable of the tt estimate; its trimmed error with the noise on is printed
-beside the noise-free one (section 6). kT/C on TP is ≈ 0.36 LSB rms at
-ff_hot (hand estimate, design review).
+variable of the estimate at its corner; its trimmed error with the noise on is
+printed beside the noise-free one (section 6). kT/C on TP is ≈ 0.36 LSB rms
+at ff_hot (hand estimate, design review).
 
 ## 9. Layout of the drawn blocks
 
@@ -253,15 +257,15 @@ hand-placed shapes. Each is judged alone in a configuration of kind analog
 Magic's full rules, LVS by Magic and netgen against its schematic, extraction
 of capacitance, one row on the block alone that its extraction can miss, and
 one planted layout fault that the row catches. Every figure in this section
-comes from those configurations' runs in CIRUN (extracted, no mismatch) unless
+comes from those configurations' runs in the CI run of f1b97e5 (a clean clone, 2026-12-26) (extracted, no mismatch) unless
 it names another run. Pictures by `tools/plot_layout.py` (`make layout-png`).
 
 | block | size | area | its own row (limit) | tt / ss_cold / ff_hot | planted layout fault |
 |---|---|---|---|---|---|
-| cdac_array | 227.1 × 155.6 µm | 35 324 µm² | array_dnl (≤ 0.5 LSB) | ARRAY_DNL | BV9's line in the gaps under TP |
-| frontend | 150.0 × 121.2 µm | 18 180 µm² | vcp_load: VCP's charge over its wake-up swing (≤ 1 pF, design review R19) | FE_ROW | the IBIAS MIM's top plate drawn to VCP |
-| preamp | 82.6 × 61.0 µm | 5 037 µm² | preamp_layout_offset: offset at the first strobe after auto-zero, no mismatch (within ±18 µV, design review R3's 50 µV less the schematic's worst seed) | PA_ROW | AZB's trunk beside G2N |
-| strongarm | 22.5 × 12.3 µm | SA_AREA µm² | strongarm_offset: the latch's trip point, no mismatch (within ±1 mV, the latch's budget behind the preamp) | SA_ROW | OB's cross line drawn past its gate link |
+| cdac_array | 227.1 × 155.6 µm | 35 324 µm² | array_dnl (≤ 0.5 LSB) | 0.119 / 0.100 / 0.142 LSB | BV9's line in the gaps under TP |
+| frontend | 150.0 × 121.2 µm | 18 180 µm² | vcp_load: VCP's charge over its wake-up swing (≤ 1 pF, design review R19) | 0.270 / 0.264 / 0.268 pF | the IBIAS MIM's top plate drawn to VCP |
+| preamp | 82.6 × 61.0 µm | 5 037 µm² | preamp_layout_offset: offset at the first strobe after auto-zero, no mismatch (within ±18 µV, design review R3's 50 µV less the schematic's worst seed) | +2.3 / +1.1 / +5.5 µV | AZB's trunk beside G2N |
+| strongarm | 22.5 × 12.3 µm | 277 µm² | strongarm_offset: the latch's trip point, no mismatch (within ±1 mV, the latch's budget behind the preamp) | +0.19 / +0.16 / +0.21 mV | OB's cross line drawn past its gate link |
 
 ### Capacitor array
 
