@@ -295,7 +295,7 @@ its eight strings. Ports: E_L, E_H, VPROC at the left part of the top edge,
 IBP at its right part, SEL0..5, VDDD and PD on the left edge, IBIAS on the
 bottom edge, VDDA and VSS straps at the right and bottom edges. VCP's wiring
 adds about 0.1 pF to the 0.16 pF of its devices; a DEM swap at ss_cold kicks
-VCP by 178 mV, back within 1 mV in 141 ns (vcp_load bench; the swap figures
+VCP by 178 mV, back within 1 mV in 141 ns (vcp_load bench on the extracted front end, crossings run of 2026-12-26; the swap figures
 are printed, not judged). The block is 121.2 µm tall against the floor
 plan's band of about 100 µm (signoff/pending). `doc/frontend-layout.md`
 compares the drawn block with its schematic.
