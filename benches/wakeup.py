@@ -23,7 +23,6 @@ each conversion. Exits non-zero when a run fails or a value is missing.
 
 from __future__ import annotations
 
-import os
 import subprocess
 import sys
 from pathlib import Path
