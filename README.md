@@ -87,9 +87,9 @@ own local mismatch).
 | fine.err_trim_c, fine words (*model*), two-point with curvature (own row) | ≤ 0.5 °C | | | | 0.088 – 0.418 / 0.040 – 0.198 / 0.156 – 0.293 | met |
 | fine.sweep_err_trim_c, fine words (*model*), −20 to 110 °C in 1 °C steps (own row) | ≤ 0.5 °C | 0.242 | 0.198 | 0.225 | | met |
 | wakeup.wake_us, PD release to first valid code (FINE low) | ≤ 20 µs (stretch 13) | | 10.25 | | | met, stretch met |
-| powerdown.ivdda_ua, VDDA with PD high | ≤ 1 µA | | | 0.0059 (0.0061 with VDDD at 1.62 V, own row) | | met |
+| powerdown.ivdda_ua, VDDA with PD high | ≤ 1 µA | | | 0.0059 (with VDDD at 1.62 V and PD driven to VDDA's level: 0.0061, own row; with PD at VDDD's level, as the pin table gives it, PD's first inverter in the switch block conducts and the current is higher) | | met |
 | process.gap_codes, smallest gap slow/typical/fast at 27 °C | ≥ 20 codes | 45 | | | 32 – 58 in 10 samples (own row) | met |
-| array.dnl_lsb, DNL from the extracted array | ≤ 0.5 LSB | 0.119 | 0.100 | 0.142 | | met |
+| array.dnl_lsb, DNL from the extracted array over the temperature codes (µ at −20 to 110 °C) | ≤ 0.5 LSB | 0.119 | 0.100 | 0.142 | | met |
 | frontend: vcp_load.c_pf, VCP's load over its wake-up swing, extracted (own row, `frontend.toml`) | ≤ 1 pF | 0.270 | 0.264 | 0.268 | | met |
 | preamp: preamp_kick.off_dec_uv, offset at the first strobe after auto-zero, extracted, no mismatch (own row, `preamp.toml`) | within ±18 µV | 2.3 | 1.1 | 5.5 | | met |
 | strongarm: strongarm_offset.offset_mv, the latch's trip point, extracted, no mismatch (own row, `strongarm.toml`) | within ±1 mV | 0.19 | 0.16 | 0.21 | | met |

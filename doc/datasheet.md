@@ -85,7 +85,7 @@ processor whose row currents drift with die temperature and global process.
 | VSS | ground | 0 V | common ground, array shield (BD) |
 | IBIAS | input, current | 10 µA into the pin | bias current from outside; sets E_L, E_H, VPROC and the preamp |
 | CLK | input | VDDD CMOS | 1.2 MHz clock, 50 % duty |
-| PD | input | VDDD CMOS | 1 = power-down, asynchronous |
+| PD | input | VDDD CMOS | 1 = power-down, asynchronous; high while the supplies come up |
 | MODE | input | VDDD CMOS | 0 = temperature, 1 = process; taken at the start of each conversion |
 | DOUT0..9 | output | VDDD CMOS | code, valid while DVALID is high |
 | DVALID | output | VDDD CMOS | one clock high when a new code stands on DOUT |
@@ -112,7 +112,10 @@ One conversion is 12 clocks (10 µs at 1.2 MHz); conversions run back to back.
   a whole clock or absent, also when PD rises inside the DVALID clock. After
   PD falls, the synchroniser holds the sampling state for two more clocks;
   then conversions run. Keep CLK running while PD is high, so that the outputs
-  clear.
+  clear. The logic has no power-on reset. PD must be high while VDDA and VDDD
+  come up and released once both are within their range. Before the first PD
+  release, DOUT, DVALID and SEL are undefined, and wrong codes with DVALID
+  high can follow.
 - **Wake-up**: the first valid code comes 10.25 µs after PD falls at
   ss_cold, −20 °C, 1.62 V (limit 20 µs, stretch 13 µs): the second DVALID
   after release. "Valid" means within 3 LSB of the settled code (the mean of
@@ -132,7 +135,7 @@ One conversion is 12 clocks (10 µs at 1.2 MHz); conversions run back to back.
 | parameter | min | typ | max | note |
 |---|---|---|---|---|
 | VDDA | 1.62 | 1.8 | 1.98 V | |
-| VDDD | 1.62 | 1.8 | 1.98 V | VDDD ≤ VDDA; 1.62 V with VDDA at 1.98 V is a row (powerdown_split) |
+| VDDD | 1.62 | 1.8 | 1.98 V | VDDD ≤ VDDA; 1.62 V with VDDA at 1.98 V is a row (powerdown_split), with PD driven to VDDA's level; with PD at VDDD's level the power-down current is higher (section 6) |
 | die temperature | −20 | | 110 °C | |
 | CLK | | 1.2 | | MHz (12 clocks a conversion, 100 kS/s) |
 | IBIAS | | 10 | | µA, from a source of ≥ 100 MΩ output resistance (benches) |
@@ -169,14 +172,14 @@ the spread of the fixed-seed mismatch runs.
 | power by block over a conversion: front end / preamp / switches / latch / logic | tt, 45 °C | | 147.4 / 84.7 / 1.0 / 0.3 / 1.9 | | µW | model (transistor runs) | schematic + extracted array |
 | bias source (10 µA at 1.8 V) | tt | | 18.0 | | µW | model (transistor runs) | schematic |
 | analog supply current, PD high, clock running | ff_hot, 110 °C | | 0.0051 | | ≤ 1 µA | powerdown | schematic + extracted array |
-| the same with VDDD at 1.62 V | ff_hot, VDDA 1.98 V | | 0.0053 | | ≤ 1 µA | powerdown (row powerdown_split) | schematic + extracted array |
+| the same with VDDD at 1.62 V and PD driven to VDDA's level; with PD at VDDD's level, as the pin table gives it, PD's first inverter in the switch block conducts and the current is higher | ff_hot, VDDA 1.98 V | | 0.0053 | | ≤ 1 µA | powerdown (row powerdown_split) | schematic + extracted array |
 | wake-up, PD release to the first valid code | ss_cold, −20 °C, 1.62 V | | 10.25 | | ≤ 20 µs (stretch 13) | wakeup | schematic + extracted array |
 | E_L current lost into the switches | ff_hot, 110 °C | | 0.146 | | ≤ 10 nA | temperature (row el_leakage) | schematic |
 | release: resets off to auto-zero off | three corners | 2.55 | 2.66 | 3.14 | ≥ 1 ns | release | schematic |
 | release: auto-zero off to the first plate switch | three corners | 5.59 | 5.66 | 6.30 | ≥ 3 ns | release | schematic |
 | comparator noise, input-referred (**estimate**, .noise) | three corners | 40.3 | 42.9 | 49.4 | printed | comparator | schematic |
 | comparator trip point after auto-zero | tt, nominal | | 0.36 | | µV | model (block run) | schematic |
-| DAC DNL from the array's capacitances | three corners | 0.100 | 0.119 | 0.142 | ≤ 0.5 LSB | array | extracted array |
+| DNL from the extracted array over the temperature codes (µ at −20 to 110 °C) | three corners | 0.100 | 0.119 | 0.142 | ≤ 0.5 LSB | array | extracted array |
 | α, ΔVBE bank over VBE bank | three corners | 16.0015 | 16.0018 | 16.0021 | | array | extracted array |
 | array area | | | 35 324 µm² (227.1 × 155.6 µm) | | printed | array_area | drawn layout |
 | SAR logic: worst slack, slow / fast corner | 5 % derate | | 0.424 / 0.145 | | ≥ 0 ns | flow | routed by the stock flow |
@@ -262,7 +265,7 @@ it names another run. Pictures by `tools/plot_layout.py` (`make layout-png`).
 
 | block | size | area | its own row (limit) | tt / ss_cold / ff_hot | planted layout fault |
 |---|---|---|---|---|---|
-| cdac_array | 227.1 × 155.6 µm | 35 324 µm² | array_dnl (≤ 0.5 LSB) | 0.119 / 0.100 / 0.142 LSB | BV9's line in the gaps under TP |
+| cdac_array | 227.1 × 155.6 µm | 35 324 µm² | array_dnl: DNL from the extracted array over the temperature codes (µ at −20 to 110 °C) (≤ 0.5 LSB) | 0.119 / 0.100 / 0.142 LSB | BV9's line in the gaps under TP |
 | frontend | 150.0 × 121.2 µm | 18 180 µm² | vcp_load: VCP's charge over its wake-up swing (≤ 1 pF, design review R19) | 0.270 / 0.264 / 0.268 pF | the IBIAS MIM's top plate drawn to VCP |
 | preamp | 82.6 × 61.0 µm | 5 037 µm² | preamp_layout_offset: offset at the first strobe after auto-zero, no mismatch (within ±18 µV, design review R3's 50 µV less the schematic's worst seed) | +2.3 / +1.1 / +5.5 µV | AZB's trunk beside G2N |
 | strongarm | 22.5 × 12.3 µm | 277 µm² | strongarm_offset: the latch's trip point, no mismatch (within ±1 mV, the latch's budget behind the preamp) | +0.19 / +0.16 / +0.21 mV | OB's cross line drawn past its gate link |
